@@ -19,15 +19,13 @@ The input is a 1.0 Vpp differential signal about a 0.9 V common mode, driven thr
 
 ## State of the design
 
-The sequencer (`rtl/breve_seq.sv`), its self-checking bench and reset test, and the SNDR and offset extractors (`breve/extract.py`) are built. No analog block is built yet, so the whole circuit does not convert yet. Every row of the specification that is not met, and every cell, bench and planted fault not built yet, is listed in `signoff/pending`, which CI prints.
+Only the sign-off configuration and the design review table are in place. No analog block, sequencer or extractor is built yet, so the whole circuit does not convert yet. Every row of the specification that is not met, and every cell, bench and planted fault not built yet, is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Sequencer bench, failed checks | 0 | 0 | `signoff run signoff/breve_loop.toml`, bench `logic` | RTL simulation (Verilator) |
-| Sequencer outputs unknown after reset | 0 | 0 | `signoff run signoff/breve_loop.toml`, bench `logic` | RTL simulation (Icarus) |
-| SNDR, noise, offset, wake, power, stability, start-up | not measured | see the specification | benches not built yet | none |
+| Every row of the specification | not measured | see the specification | benches not built yet | none |
 
 The cost of a whole-circuit transient in CPU seconds per clock period has not been measured yet, because the whole circuit is not built.
 
@@ -47,7 +45,7 @@ The cost of a whole-circuit transient in CPU seconds per clock period has not be
 
 You need the chip image's tools on PATH (ngspice, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout) and the SKY130 PDK under `$PDK_ROOT`. You also need `signoff`, the project's sign-off tool, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-To pass the tests on a fresh machine, run the command that CI runs. It installs the Python packages, builds the sequencer, runs pytest and then `signoff run` on every configuration in `signoff/`:
+To pass the tests on a fresh machine, run the command that CI runs. It installs the Python packages and runs `signoff run` on every configuration in `signoff/`:
 
 ```
 bash .ci/run
@@ -59,8 +57,5 @@ The main job, the whole circuit converting at the typical corner, is not built y
 
 | Folder | Contents |
 |---|---|
-| `rtl/` | Sequencer and its d_cosim wrapper |
-| `breve/` | Measurement code (SNDR, mean code, offset) |
-| `tests/` | pytest tests, the logic bench, planted faults (`tests/faults/`) |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review findings and design notes |
+| `doc/` | Design review findings |
