@@ -18,7 +18,7 @@ synth:
 	yosys -q -l build/synth/yosys.log -p "read_slang rtl/breve_seq.sv; synth -top breve_seq; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat" > build/synth/stat.txt
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests/test_extract.py
 
 logic:
 	bash tests/logic/run_logic.sh
@@ -30,7 +30,7 @@ signoff:
 	  signoff run $$config; \
 	done
 
-test: signoff
+test: pytest signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,1 @@
+# Measurements on breve-loop code records
