@@ -30,7 +30,7 @@ signoff:
 	  signoff run $$config; \
 	done
 
-test: pytest signoff
+test: all pytest signoff
 
 clean:
 	rm -rf build

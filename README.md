@@ -19,13 +19,15 @@ The input is a 1.0 Vpp differential signal about a 0.9 V common mode, driven thr
 
 ## State of the design
 
-Only the sign-off configuration and the design review table are in place. The SNDR and offset extractors (`breve/extract.py`) are built and tested under pytest. No analog block or sequencer is built yet, so the whole circuit does not convert yet. Every row of the specification that is not met, and every cell, bench and planted fault not built yet, is listed in `signoff/pending`, which CI prints.
+Only the sign-off configuration and the design review table are in place. The sequencer (`rtl/breve_seq.sv`) with its self-checking bench, reset test and planted fault, and the SNDR and offset extractors (`breve/extract.py`) under pytest are built. No analog block is built yet, so the whole circuit does not convert yet. Every row of the specification that is not met, and every cell, bench and planted fault not built yet, is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Every row of the specification | not measured | see the specification | benches not built yet | none |
+| Sequencer bench, failed checks | 0 | 0 | `signoff run signoff/breve_loop.toml`, bench `logic` | RTL simulation (Verilator) |
+| Sequencer outputs unknown after reset | 0 | 0 | `signoff run signoff/breve_loop.toml`, bench `logic` | RTL simulation (Icarus) |
+| Every other row of the specification | not measured | see the specification | benches not built yet | none |
 
 The cost of a whole-circuit transient in CPU seconds per clock period has not been measured yet, because the whole circuit is not built.
 
@@ -45,7 +47,7 @@ The cost of a whole-circuit transient in CPU seconds per clock period has not be
 
 You need the chip image's tools on PATH (ngspice, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout) and the SKY130 PDK under `$PDK_ROOT`. You also need `signoff`, the project's sign-off tool, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-To pass the tests on a fresh machine, run the command that CI runs. It installs the Python packages, runs pytest and then `signoff run` on every configuration in `signoff/`:
+To pass the tests on a fresh machine, run the command that CI runs. It installs the Python packages, lints and synthesises the sequencer, runs pytest and then `signoff run` on every configuration in `signoff/`:
 
 ```
 bash .ci/run
@@ -58,6 +60,7 @@ The main job, the whole circuit converting at the typical corner, is not built y
 | Folder | Contents |
 |---|---|
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `rtl/` | Sequencer and its d_cosim wrapper |
 | `breve/` | Measurement code (SNDR, mean code, offset) |
-| `tests/` | pytest tests of the measurement code |
+| `tests/` | pytest tests, the logic bench and planted faults |
 | `doc/` | Design review findings and design notes |
