@@ -9,14 +9,19 @@ LEVELS = (-1, 0, 1)
 MIN_SNDR_CODES = 256
 
 
-def _codes(codes, minimum=1):
+def _vector(values, what):
     try:
-        record = np.asarray(codes, dtype=float)
+        vector = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
-        raise ValueError(f"code record is not numeric: {error}") from None
+        raise ValueError(f"{what} is not numeric: {error}") from None
 
-    if record.ndim != 1:
-        raise ValueError(f"code record must be 1-D, got shape {record.shape}")
+    if vector.ndim != 1:
+        raise ValueError(f"{what} must be 1-D, got shape {vector.shape}")
+    return vector
+
+
+def _codes(codes, minimum=1):
+    record = _vector(codes, "code record")
     if record.size == 0:
         raise ValueError("code record is empty")
     if record.size < minimum:
@@ -102,13 +107,7 @@ def offset_mv(v_plus, v_minus):
 
 def offset_statistic(samples_mv):
     """|mean| + 3 sigma of offset samples, sigma with ddof=1."""
-    try:
-        samples = np.asarray(samples_mv, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"offset samples are not numeric: {error}") from None
-
-    if samples.ndim != 1:
-        raise ValueError(f"offset samples must be 1-D, got shape {samples.shape}")
+    samples = _vector(samples_mv, "offset samples")
     if samples.size < 2:
         raise ValueError(f"offset statistic needs at least 2 samples, got {samples.size}")
     if not np.all(np.isfinite(samples)):
