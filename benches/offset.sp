@@ -36,12 +36,13 @@ set num_threads=1
 
 * DAC +1 with +FS in
 op
-let vdd_value = v(vdd)
 let x1_plus = v(x1p) - v(x1n)
+let vdd_value = v(vdd)
 tf v(x1p,x1n) vdiff
 let gain_plus = transfer_function
 
 * DAC -1 with -FS in
+setplot op1
 alter vdiff dc=-0.5
 alter vh dc=0
 alter vhb dc=$&vdd_value
@@ -53,8 +54,10 @@ tf v(x1p,x1n) vdiff
 let gain_minus = transfer_function
 
 * Gain and level errors cancel in the sum
-let gain = (gain_plus + gain_minus)/2
-let vos_mv = 1000*(x1_plus + x1_minus)/(2*gain)
-print x1_plus x1_minus gain vos_mv
+let gain = (tf1.gain_plus + gain_minus)/2
+let vos_mv = 1000*(op1.x1_plus + op2.x1_minus)/(2*gain)
+let x1_plus_mv = 1000*op1.x1_plus
+let x1_minus_mv = 1000*op2.x1_minus
+print x1_plus_mv x1_minus_mv gain vos_mv
 .endc
 .end

@@ -76,10 +76,12 @@ meas tran supply_mean avg i(vsupply) from=$&start to=$&stop
 let power_uw = -supply_mean*vdd_value*1e6
 
 * Integrator swing
-meas tran x1_high max v(xdut.x1p,xdut.x1n) from=$&start to=$&stop
-meas tran x1_low min v(xdut.x1p,xdut.x1n) from=$&start to=$&stop
-meas tran x2_high max v(xdut.x2p,xdut.x2n) from=$&start to=$&stop
-meas tran x2_low min v(xdut.x2p,xdut.x2n) from=$&start to=$&stop
+let x1_diff = v(xdut.x1p) - v(xdut.x1n)
+let x2_diff = v(xdut.x2p) - v(xdut.x2n)
+meas tran x1_high max x1_diff from=$&start to=$&stop
+meas tran x1_low min x1_diff from=$&start to=$&stop
+meas tran x2_high max x2_diff from=$&start to=$&stop
+meas tran x2_low min x2_diff from=$&start to=$&stop
 let x1_peak_v = (x1_high - x1_low + abs(x1_high + x1_low))/2
 let x2_peak_v = (x2_high - x2_low + abs(x2_high + x2_low))/2
 
