@@ -23,9 +23,10 @@ breve-loop supply current with EN low and the clock running
 
 .param fclk=512k
 
-* Supply and reference
-vsupply vdd 0 {vdd}
-vref_source vref_src 0 0.9
+* Supply and reference ramped from zero with EN low
+* The ramp also gives the simulator an operating point it can always find.
+vsupply vdd 0 pwl(0 0 2u {vdd})
+vref_source vref_src 0 pwl(0 0 2u 0.9)
 rref vref_src vref 100
 cref vref 0 10p
 
@@ -36,7 +37,7 @@ rsrcp inp_src inp 10k
 rsrcn inn_src inn 10k
 
 * Clock running, enable held low
-vclock clk_src 0 pulse(0 {vdd} 1u 2n 2n {0.5/fclk-2n} {1/fclk})
+vclock clk_src 0 pulse(0 {vdd} 3u 2n 2n {0.5/fclk-2n} {1/fclk})
 rclock clk_src clk_in 1k
 cclock clk_in 0 20f
 venable en_src 0 0

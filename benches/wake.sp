@@ -26,9 +26,10 @@ breve-loop wake-up and conversion at +0.25 FS
 .param input_fs=0.25
 .param vin_diff={0.5*input_fs}
 
-* Supply and reference
-vsupply vdd 0 {vdd}
-vref_source vref_src 0 0.9
+* Supply and reference ramped from zero with EN low
+* The ramp also gives the simulator an operating point it can always find.
+vsupply vdd 0 pwl(0 0 2u {vdd})
+vref_source vref_src 0 pwl(0 0 2u 0.9)
 rref vref_src vref 100
 cref vref 0 10p
 
@@ -39,7 +40,7 @@ rsrcp inp_src inp 10k
 rsrcn inn_src inn 10k
 
 * Clock and enable with real edges
-vclock clk_src 0 pulse(0 {vdd} 1u 2n 2n {0.5/fclk-2n} {1/fclk})
+vclock clk_src 0 pulse(0 {vdd} 3u 2n 2n {0.5/fclk-2n} {1/fclk})
 rclock clk_src clk_in 1k
 cclock clk_in 0 20f
 venable en_src 0 pwl(0 0 {enable_at} 0 {enable_at+5n} {vdd})
@@ -58,7 +59,7 @@ tran 10n 340u
 
 * Wake-up time
 let period = 1/512e3
-meas tran vdd_value find v(vdd) at=1u
+meas tran vdd_value find v(vdd) at=5u
 let half = vdd_value/2
 meas tran enable_time when v(en_in)=$&half rise=1
 meas tran valid_time when v(valid)=$&half rise=1

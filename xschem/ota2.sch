@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=IBIAS}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
 T {feeds the NMOS cascode diode} 1440 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MNNC W=0.42 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MNNC W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l25 lab=NCAS}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=NCAS}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l27 lab=VSS}

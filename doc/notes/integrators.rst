@@ -98,3 +98,9 @@ Folding source at the saturation edge
 Model bin
   An nfet_01v8 cascode-bias diode at L = 25 um found no model bin (the
   longest is 20 um), so it is now L = 20 um.
+
+Cascode diode at the edge of the model bins
+  OTA2's NMOS cascode diode was W = 0.42 um, L = 20 um. In the whole-circuit
+  run at ss_cold the operating point failed with a singular matrix at that
+  device's internal drain node, although the integrator bench alone had passed.
+  W = 0.5 um, as in OTA1, fixed it; the cascode gate moves by a few millivolts.
