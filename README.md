@@ -19,17 +19,35 @@ The input is a 1.0 Vpp differential signal about a 0.9 V common mode, driven thr
 
 ## State of the design
 
-Only the sign-off configuration and the design review table are in place. The sequencer (`rtl/breve_seq.sv`) with its self-checking bench, reset test and planted fault, and the SNDR and offset extractors (`breve/extract.py`) under pytest are built. No analog block is built yet, so the whole circuit does not convert yet. Every row of the specification that is not met, and every cell, bench and planted fault not built yet, is listed in `signoff/pending`, which CI prints.
+Every analog block is built at transistor level as an xschem schematic on the kit's devices, with the levels above in hand-written SPICE, and the whole circuit converts at every corner with the sequencer acting in the run through d_cosim. The figures below come from the schematic, with junction areas and estimated wire loads. No block is drawn yet, so every row that the specification judges on the extracted core is still judged on the schematic. The loop model, the core's layout and the sequencer's OpenROAD run are not built yet. Every row that is not met, and every part not built yet, is listed in `signoff/pending`, which CI prints. The noise row is missed, at 19.4 uVrms against 15 uVrms.
 
 ## Results
 
-| Figure | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| Sequencer bench, failed checks | 0 | 0 | `signoff run signoff/breve_loop.toml`, bench `logic` | RTL simulation (Verilator) |
-| Sequencer outputs unknown after reset | 0 | 0 | `signoff run signoff/breve_loop.toml`, bench `logic` | RTL simulation (Icarus) |
-| Every other row of the specification | not measured | see the specification | benches not built yet | none |
+Each figure comes from `signoff run signoff/breve_loop.toml` (or `signoff sim` of the named bench) on the schematic, unless the table says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, low).
 
-The cost of a whole-circuit transient in CPU seconds per clock period has not been measured yet, because the whole circuit is not built.
+| Figure | tt | ss_cold | ff_hot | Limit | Bench |
+|---|---|---|---|---|---|
+| VALID after EN (us) | 65.2 | 65.3 | 65.3 | at most 100 | `wake` |
+| Mean of 128 codes at +0.25 FS (FS) | 0.250 | 0.250 | 0.258 | 0.20 to 0.30 | `wake` |
+| Active power (uW) | 89.4 | 61.1 | 134.7 | at most 160 at tt | `wake` |
+| Peak x1, differential (V) | 0.110 | 0.058 | 0.171 | printed only | `wake` |
+| Peak x2, differential (V) | 0.083 | 0.078 | 0.146 | printed only | `wake` |
+| Power-down current at 70 C (uA) | 0.015 | 0.005 | 0.138 | at most 1 | `powerdown` |
+| Input-referred noise, 1 Hz to 2 kHz (uVrms, .noise estimate) | 19.2 | 19.4 | 18.9 | at most 15, **missed** | `noise` |
+| Offset, \|mean\| + 3 sigma of 30 samples (mV) | 1.34 | 1.42 | not run | at most 6 | `offset` |
+| First integrator phase margin (deg) | 66.9 | 67.1 | 66.7 | at least 55 | `int1_loop` |
+| First integrator CMFB phase margin (deg) | 51.2 | 54.8 | 48.4 | at least 45 | `int1_loop` |
+| Second integrator phase margin (deg) | 79.5 | 80.6 | 78.2 | at least 55 | `int2_loop` |
+| Second integrator CMFB phase margin (deg) | 82.0 | 87.4 | 76.6 | at least 45 | `int2_loop` |
+| DAC reference loop phase margin (deg) | 66.7 | 65.5 | 69.0 | at least 55 | `dac_ref_loop` |
+| Bias settling after EN (us) | 1.08 | 1.43 | 0.89 | at most 20 | `startup` |
+| Bias settling after a supply ramp (us) | 5.15 | 5.74 | 4.54 | at most 20 | `startup` |
+| DAC charge error per pulse (ns·I_unit) | 0.051 | | | 0.5, plan budget | `dac_switch` (`signoff sim`) |
+| Sequencer bench, failed checks | 0 | | | 0 | `logic` (Verilator) |
+| Sequencer outputs unknown after reset | 0 | | | 0 | `logic` (Icarus) |
+| SNDR, model agreement, sequencer flow | not measured | | | see the specification | not built yet |
+
+The mean code at +0.25 FS holds at every corner, so the DAC full scale tracks the input resistors. The offset row is held at tt and ss_cold only. A whole-circuit transient costs 0.81 s of one core per clock period at tt (141 s for the 174 periods of `wake`, measured with `/usr/bin/time`), above the plan's 0.5 s target.
 
 ## Ports
 
@@ -45,22 +63,30 @@ The cost of a whole-circuit transient in CPU seconds per clock period has not be
 
 ## Running it
 
-You need the chip image's tools on PATH (ngspice, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout) and the SKY130 PDK under `$PDK_ROOT`. You also need `signoff`, the project's sign-off tool, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the chip image's tools on PATH (ngspice, xschem, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout) and the SKY130 PDK under `$PDK_ROOT`. You also need `signoff`, the project's sign-off tool, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-To pass the tests on a fresh machine, run the command that CI runs. It installs the Python packages, lints and synthesises the sequencer, runs pytest and then `signoff run` on every configuration in `signoff/`:
+To run the main job, the whole circuit waking up and converting +0.25 FS at the typical corner, use the command below. It netlists every cell, builds the sequencer for d_cosim and prints VALID time (`valid_us`), mean code (`mean_fs`) and power (`power_uw`). It takes about 2.5 minutes.
+
+```
+make wake
+```
+
+To pass the tests on a fresh machine, run the command that CI runs. It installs the Python packages, lints and synthesises the sequencer, netlists the cells, builds the d_cosim library, runs pytest and then `signoff run` on every configuration in `signoff/`:
 
 ```
 bash .ci/run
 ```
-
-The main job, the whole circuit converting at the typical corner, is not built yet. Its command will be `make wake`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `xschem/` | Leaf cells, one schematic and symbol per cell |
+| `spice/` | Levels above the leaf cells: integrators, quantizer, DAC and `breve_loop` |
+| `benches/` | Sign-off benches, and short cell benches in `benches/cell/` (run with `scripts/run_cell_bench.sh NAME`) |
+| `scripts/` | Netlisting and cell-bench scripts |
 | `rtl/` | Sequencer and its d_cosim wrapper |
 | `breve/` | Measurement code (SNDR, mean code, offset) |
 | `tests/` | pytest tests, the logic bench and planted faults |
-| `doc/` | Design review findings and design notes |
+| `doc/` | Design review findings, design notes and notes on each cell group |
