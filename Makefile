@@ -27,7 +27,8 @@ synth:
 # Netlist every leaf cell from its schematic
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
+# A parent cell carries its children, so every netlist follows every schematic
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 	scripts/netlist.sh $*
 
 # Build the sequencer for d_cosim

@@ -34,18 +34,18 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l18 lab=VREF}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l19 lab=TAIL}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l20 lab=VDD}
 T {input pair: lvt keeps the tail headroom at ss_cold} 40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MLA W=2.0 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MLA W=4 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l21 lab=DA}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l22 lab=DA}
-C {devices/lab_pin.sym} 20 1030 0 0 {name=l23 lab=FOOT}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l23 lab=LA}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l24 lab=VSS}
-T {load diode: long, low gm so its noise stays small} 40 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MLB W=2.0 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {load diode, upper half: two L=20 in series, as L=20 is the longest model bin, for area and low gm against flicker} 40 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MLB W=4 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l25 lab=VGP}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l26 lab=DA}
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l27 lab=FOOT}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l27 lab=LB}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l28 lab=VSS}
-T {load mirror} 40 1240 0 0 0.2 0.2 {}
+T {load mirror, upper half, equal to the diode stack} 40 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MFT W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l29 lab=FOOT}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l30 lab=BIAS_EN}
@@ -441,6 +441,18 @@ C {devices/lab_pin.sym} 5040 830 0 0 {name=l311 lab=VSS}
 C {devices/capa.sym} 5040 1000 0 0 {name=CDA m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 5040 970 0 0 {name=l312 lab=DA}
 C {devices/lab_pin.sym} 5040 1030 0 0 {name=l313 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5040 1200 0 0 {name=MLA2 W=4 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5060 1170 0 0 {name=l314 lab=LA}
+C {devices/lab_pin.sym} 5020 1200 0 0 {name=l315 lab=DA}
+C {devices/lab_pin.sym} 5060 1230 0 0 {name=l316 lab=FOOT}
+C {devices/lab_pin.sym} 5060 1200 0 0 {name=l317 lab=VSS}
+T {load diode, lower half} 5080 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5040 1400 0 0 {name=MLB2 W=4 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5060 1370 0 0 {name=l318 lab=LB}
+C {devices/lab_pin.sym} 5020 1400 0 0 {name=l319 lab=DA}
+C {devices/lab_pin.sym} 5060 1430 0 0 {name=l320 lab=FOOT}
+C {devices/lab_pin.sym} 5060 1400 0 0 {name=l321 lab=VSS}
+T {load mirror, lower half} 5080 1440 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=BIAS_EN}

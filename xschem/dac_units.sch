@@ -4,31 +4,31 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MREF W=36 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MREF W=72 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=RDS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VGP}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=RSR}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {reference: 3.6 units wide; pfet_01v8 keeps VGP under the OTA tail at ff_hot} 40 40 0 0 0.2 0.2 {}
+T {reference: 3.6 units wide, L=4 for flicker; pfet_01v8 keeps VGP under the OTA tail at ff_hot} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MREFC W=36 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l5 lab=REFD}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=VCP}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l7 lab=RDS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 lab=VDD}
 T {reference cascode} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP W=10 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP W=20 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l9 lab=PDS}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=VGP}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l11 lab=PSR}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l12 lab=VDD}
-T {Ip unit: 125 nA/sq, Vdsat about 0.1 V for the 0.72 V stack} 40 440 0 0 0.2 0.2 {}
+T {Ip unit: L=4 for flicker, 125 nA/sq keeps Vdsat about 0.1 V for the 0.72 V stack} 40 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MPC W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l13 lab=IP}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l14 lab=VCP}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l15 lab=PDS}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l16 lab=VDD}
 T {Ip cascode} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP2 W=10 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP2 W=20 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l17 lab=P2DS}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l18 lab=VGP}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l19 lab=P2SR}
@@ -40,13 +40,13 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l22 lab=VCP}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l23 lab=P2DS}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l24 lab=VDD}
 T {cascode of the NMOS reference feed} 40 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MDP1 W=10 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MDP1 W=20 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l28 lab=VDD}
 T {dummy} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MDP2 W=10 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MDP2 W=20 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l31 lab=VDD}
@@ -58,31 +58,31 @@ C {devices/lab_pin.sym} 340 0 0 0 {name=l34 lab=VCN}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l35 lab=NRDS}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l36 lab=VSS}
 T {NMOS reference cascode, gate tied from its drain} 400 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 200 0 0 {name=MNREF W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 200 0 0 {name=MNREF W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 170 0 0 {name=l37 lab=NRDS}
 C {devices/lab_pin.sym} 340 200 0 0 {name=l38 lab=GN}
 C {devices/lab_pin.sym} 380 230 0 0 {name=l39 lab=NRSR}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l40 lab=VSS}
-T {NMOS reference: 2 sq, moderate inversion} 400 240 0 0 0.2 0.2 {}
+T {NMOS reference: 400 um2 at 1 sq for flicker, moderate inversion} 400 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 400 0 0 {name=MNC W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 370 0 0 {name=l41 lab=IN}
 C {devices/lab_pin.sym} 340 400 0 0 {name=l42 lab=VCN}
 C {devices/lab_pin.sym} 380 430 0 0 {name=l43 lab=NDS}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l44 lab=VSS}
 T {In cascode} 400 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 600 0 0 {name=MN W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 600 0 0 {name=MN W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 570 0 0 {name=l45 lab=NDS}
 C {devices/lab_pin.sym} 340 600 0 0 {name=l46 lab=GN}
 C {devices/lab_pin.sym} 380 630 0 0 {name=l47 lab=NSR}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l48 lab=VSS}
 T {In unit, equal to its reference} 400 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 800 0 0 {name=MDN1 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 800 0 0 {name=MDN1 W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 770 0 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 340 800 0 0 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 380 830 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l52 lab=VSS}
 T {dummy} 400 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1000 0 0 {name=MDN2 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1000 0 0 {name=MDN2 W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 970 0 0 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 340 1000 0 0 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 380 1030 0 0 {name=l55 lab=VSS}

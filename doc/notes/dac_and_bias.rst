@@ -138,3 +138,21 @@ Open points
   because the 5 us ramp couples the core on. The planted fault is caught by
   the enable case at every corner.
 * The 20 pF of cap_mim_m3_1 in dac_ref is about 10,000 um2.
+
+Flicker noise of the DAC devices
+  The first cut read 19.2 uVrms at tt in the ``noise`` bench against 15. The
+  output noise was led by flicker of the NMOS unit and its reference (W = 8,
+  L = 4), the dac_ref OTA loads (W = 2, L = 10) and the PMOS reference and
+  units (L = 2). Larger, longer devices at the same inversion level fixed it:
+  PMOS units 20 um by 4 um and the reference 72 um by 4 um, NMOS unit and
+  reference 20 um by 20 um, and each OTA load a series pair of 4 um by 20 um
+  (nfet_01v8 has no model bin beyond L = 20.2 um). The bench now reads 11.8,
+  11.9 and 11.7 uVrms at tt, ss_cold and ff_hot. The cost is slower mirror
+  gates after enable: up to about 19 us at ff_hot in the cell bench, against
+  16.8 us before and the 20 us that the plan allows before INT_HOLD falls at
+  31 us. The dac_ref loop's phase margin fell from 66.7 to 60.7 degrees.
+
+  The runs that led there, each at tt: loads at W = 2, L = 20 alone gave
+  17.6 uVrms; adding PMOS units 20 by 4 and NMOS units 16 by 8 gave 13.3;
+  PMOS 30 by 6 and NMOS 20 by 20 gave 12.1; a series load pair gave 11.2 but
+  slowed VCN at ss_cold to 19.6 us, so the PMOS sizes went back to 20 by 4.
