@@ -19,7 +19,7 @@ The input is a 1.0 Vpp differential signal about a 0.9 V common mode, driven thr
 
 ## State of the design
 
-Every analog block is built at transistor level as an xschem schematic on the kit's devices, with the levels above in hand-written SPICE, and the whole circuit converts at every corner with the sequencer acting in the run through d_cosim. The figures below come from the schematic, with junction areas and estimated wire loads. No block is drawn yet, so every row that the specification judges on the extracted core is still judged on the schematic. The loop model, the core's layout and the sequencer's OpenROAD run are not built yet. Every row that is not met, and every part not built yet, is listed in `signoff/pending`, which CI prints. The noise row is missed, at 19.4 uVrms against 15 uVrms.
+Every analog block is built at transistor level as an xschem schematic on the kit's devices, with the levels above in hand-written SPICE, and the whole circuit converts at every corner with the sequencer acting in the run through d_cosim. The figures below come from the schematic, with junction areas and estimated wire loads. No block is drawn yet, so every row that the specification judges on the extracted core is still judged on the schematic. The loop model, the core's layout and the sequencer's OpenROAD run are not built yet. Every row that is not met, and every part not built yet, is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -28,26 +28,26 @@ Each figure comes from `signoff run signoff/breve_loop.toml` (or `signoff sim` o
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
 | VALID after EN (us) | 65.2 | 65.3 | 65.3 | at most 100 | `wake` |
-| Mean of 128 codes at +0.25 FS (FS) | 0.250 | 0.250 | 0.258 | 0.20 to 0.30 | `wake` |
+| Mean of 128 codes at +0.25 FS (FS) | 0.250 | 0.250 | 0.250 | 0.20 to 0.30 | `wake` |
 | Active power (uW) | 89.4 | 61.1 | 134.7 | at most 160 at tt | `wake` |
-| Peak x1, differential (V) | 0.110 | 0.058 | 0.171 | printed only | `wake` |
-| Peak x2, differential (V) | 0.083 | 0.078 | 0.146 | printed only | `wake` |
+| Peak x1, differential (V) | 0.068 | 0.065 | 0.160 | printed only | `wake` |
+| Peak x2, differential (V) | 0.081 | 0.080 | 0.124 | printed only | `wake` |
 | Power-down current at 70 C (uA) | 0.015 | 0.005 | 0.138 | at most 1 | `powerdown` |
-| Input-referred noise, 1 Hz to 2 kHz (uVrms, .noise estimate) | 19.2 | 19.4 | 18.9 | at most 15, **missed** | `noise` |
+| Input-referred noise, 1 Hz to 2 kHz (uVrms, .noise estimate) | 11.8 | 11.9 | 11.7 | at most 15 | `noise` |
 | Offset, \|mean\| + 3 sigma of 30 samples (mV) | 1.34 | 1.42 | not run | at most 6 | `offset` |
 | First integrator phase margin (deg) | 66.9 | 67.1 | 66.7 | at least 55 | `int1_loop` |
 | First integrator CMFB phase margin (deg) | 51.2 | 54.8 | 48.4 | at least 45 | `int1_loop` |
 | Second integrator phase margin (deg) | 79.5 | 80.6 | 78.2 | at least 55 | `int2_loop` |
 | Second integrator CMFB phase margin (deg) | 82.0 | 87.4 | 76.6 | at least 45 | `int2_loop` |
-| DAC reference loop phase margin (deg) | 66.7 | 65.5 | 69.0 | at least 55 | `dac_ref_loop` |
+| DAC reference loop phase margin (deg) | 60.7 | 61.3 | 62.7 | at least 55 | `dac_ref_loop` |
 | Bias settling after EN (us) | 1.08 | 1.43 | 0.89 | at most 20 | `startup` |
 | Bias settling after a supply ramp (us) | 5.15 | 5.74 | 4.54 | at most 20 | `startup` |
-| DAC charge error per pulse (ns·I_unit) | 0.051 | | | 0.5, plan budget | `dac_switch` (`signoff sim`) |
+| DAC charge error per pulse, worst (ns·I_unit) | 0.051 | 0.024 | 0.015 | 0.5, plan budget | `dac_switch` (`signoff sim`, no row) |
 | Sequencer bench, failed checks | 0 | | | 0 | `logic` (Verilator) |
 | Sequencer outputs unknown after reset | 0 | | | 0 | `logic` (Icarus) |
 | SNDR, model agreement, sequencer flow | not measured | | | see the specification | not built yet |
 
-The mean code at +0.25 FS holds at every corner, so the DAC full scale tracks the input resistors. The offset row is held at tt and ss_cold only. A whole-circuit transient costs 0.81 s of one core per clock period at tt (141 s for the 174 periods of `wake`, measured with `/usr/bin/time`), above the plan's 0.5 s target.
+The mean code at +0.25 FS holds at every corner, so the DAC full scale tracks the input resistors. The offset row is held at tt and ss_cold only. A whole-circuit transient costs 0.75 s of one core per clock period at tt (131 s for the 174 periods of the `wake` deck that signoff writes, one ngspice run timed with `/usr/bin/time`), above the plan's 0.5 s target.
 
 ## Ports
 
