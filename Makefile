@@ -27,9 +27,11 @@ synth:
 # Netlist every leaf cell from its schematic
 netlist: $(NETLISTS)
 
-# A parent cell carries its children, so every netlist follows every schematic
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	scripts/netlist.sh $*
+
+# The core's netlist carries its two children
+build/netlist/core.spice: xschem/ota1.sch xschem/ota1.sym xschem/dac_units.sch xschem/dac_units.sym
 
 # Build the sequencer for d_cosim
 # vlnggen names its output after the first argument ending in .v, so .sv sources give a

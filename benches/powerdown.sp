@@ -23,8 +23,7 @@ breve-loop supply current with EN low and the clock running
 
 .param fclk=512k
 
-* Supply and reference ramped from zero with EN low
-* The ramp also gives the simulator an operating point it can always find.
+* Supply and reference ramped from zero with EN low, as at power-up
 vsupply vdd 0 pwl(0 0 2u {vdd})
 vref_source vref_src 0 pwl(0 0 2u 0.9)
 rref vref_src vref 100

@@ -26,8 +26,7 @@ breve-loop wake-up and conversion at +0.25 FS
 .param input_fs=0.25
 .param vin_diff={0.5*input_fs}
 
-* Supply and reference ramped from zero with EN low
-* The ramp also gives the simulator an operating point it can always find.
+* Supply and reference ramped from zero with EN low, as at power-up
 vsupply vdd 0 pwl(0 0 2u {vdd})
 vref_source vref_src 0 pwl(0 0 2u 0.9)
 rref vref_src vref 100

@@ -1,4 +1,4 @@
-clock buffer delay, edges and current at tt
+clock buffer delay, edges and current
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/build/netlist/clock_buffer.spice
 .param vdd=1.8
@@ -19,14 +19,19 @@ cload clkg 0 30f
 
 .control
 set num_threads=1
-save clk clkg i(vsupply)
+save vdd clk clkg i(vsupply)
 tran 0.1n 19.5u 0 5n
 
+* thresholds from the supply
+let half = v(vdd)[0]/2
+let low = v(vdd)[0]/10
+let high = 9*v(vdd)[0]/10
+
 * delay and edges on the second period
-meas tran delay_rise trig v(clk) val=0.9 rise=2 targ v(clkg) val=0.9 rise=2
-meas tran delay_fall trig v(clk) val=0.9 fall=2 targ v(clkg) val=0.9 fall=2
-meas tran edge_rise trig v(clkg) val=0.18 rise=2 targ v(clkg) val=1.62 rise=2
-meas tran edge_fall trig v(clkg) val=1.62 fall=2 targ v(clkg) val=0.18 fall=2
+meas tran delay_rise trig v(clk) val=$&half rise=2 targ v(clkg) val=$&half rise=2
+meas tran delay_fall trig v(clk) val=$&half fall=2 targ v(clkg) val=$&half fall=2
+meas tran edge_rise trig v(clkg) val=$&low rise=2 targ v(clkg) val=$&high rise=2
+meas tran edge_fall trig v(clkg) val=$&high fall=2 targ v(clkg) val=$&low fall=2
 
 * current over four whole periods running, then with EN low and CLK toggling
 meas tran idd_run avg i(vsupply) from=0.4u to=8.2125u

@@ -1,4 +1,4 @@
-comparator decision, delay and current at tt
+comparator decision, delay and current
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/build/netlist/comparator.spice
 .param vdd=1.8
@@ -46,8 +46,10 @@ cqbl qbl 0 10f
 
 .control
 set num_threads=1
-save clk qh qbh ql qbl i(vsupply_h) i(vsupply_l)
+save vdd_h clk qh qbh ql qbl i(vsupply_h) i(vsupply_l)
 tran 0.2n 3.63562e-05 0 2n
+let half = v(vdd_h)[0]/2
+set half_value = $&half
 
 * supply current per comparator over whole periods
 let from = 1e-06 + 2 * 1.953125e-06
@@ -57,11 +59,11 @@ meas tran idd_l avg i(vsupply_l) from=$&from to=$&to
 
 * delay with 20 mV overdrive both ways
 let edge = 1e-06 + 17 * 1.953125e-06 - 20n
-meas tran delay_q_fall trig v(clk) val=0.9 rise=1 td=$&edge targ v(qh) val=0.9 fall=1 td=$&edge
-meas tran delay_qb_rise trig v(clk) val=0.9 rise=1 td=$&edge targ v(qbh) val=0.9 rise=1 td=$&edge
+meas tran delay_q_fall trig v(clk) val=$&half rise=1 td=$&edge targ v(qh) val=$&half fall=1 td=$&edge
+meas tran delay_qb_rise trig v(clk) val=$&half rise=1 td=$&edge targ v(qbh) val=$&half rise=1 td=$&edge
 let edge = 1e-06 + 18 * 1.953125e-06 - 20n
-meas tran delay_q_rise trig v(clk) val=0.9 rise=1 td=$&edge targ v(qh) val=0.9 rise=1 td=$&edge
-meas tran delay_qb_fall trig v(clk) val=0.9 rise=1 td=$&edge targ v(qbh) val=0.9 fall=1 td=$&edge
+meas tran delay_q_rise trig v(clk) val=$&half rise=1 td=$&edge targ v(qh) val=$&half rise=1 td=$&edge
+meas tran delay_qb_fall trig v(clk) val=$&half rise=1 td=$&edge targ v(qbh) val=$&half fall=1 td=$&edge
 
 * read each decision 100 ns after its clock edge on a uniform grid
 linearize v(qh) v(ql)
@@ -74,7 +76,7 @@ let k = 0
 while k < 17
   let index = floor((1e-06 + k * 1.953125e-06 + 100n - time[0]) / step + 0.5)
   let overdrive = -4e-3 + 0.5e-3 * k
-  if v(qh)[index] > 0.9
+  if v(qh)[index] > $half_value
     if first_h < 0
       let first_h = k
     end
@@ -86,7 +88,7 @@ while k < 17
       let errors_h = errors_h + 1
     end
   end
-  if v(ql)[index] > 0.9
+  if v(ql)[index] > $half_value
     if first_l < 0
       let first_l = k
     end
@@ -110,7 +112,7 @@ print errors_h errors_l offset_h_mv offset_l_mv
 let edge = 1e-06 + first_h * 1.953125e-06 - 20n
 set edge_small = $&edge
 setplot tran1
-meas tran delay_q_small trig v(clk) val=0.9 rise=1 td=$edge_small targ v(qh) val=0.9 rise=1 td=$edge_small
-meas tran delay_qb_small trig v(clk) val=0.9 rise=1 td=$edge_small targ v(qbh) val=0.9 fall=1 td=$edge_small
+meas tran delay_q_small trig v(clk) val=$half_value rise=1 td=$edge_small targ v(qh) val=$half_value rise=1 td=$edge_small
+meas tran delay_qb_small trig v(clk) val=$half_value rise=1 td=$edge_small targ v(qbh) val=$half_value fall=1 td=$edge_small
 .endc
 .end

@@ -1,8 +1,7 @@
-comparator power-down current at ff, 1.98 V, 70 C
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
+comparator power-down current, for the ff_hot corner
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/build/netlist/comparator.spice
-.param vdd=1.98
-.temp 70
+.param vdd=1.8
 
 * supplies
 vsupply 0 vdd {-vdd}

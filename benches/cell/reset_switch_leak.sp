@@ -1,8 +1,7 @@
-reset_switch leakage open at ff and 70 C
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
+reset_switch leakage when open, for the ff_hot corner
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/build/netlist/reset_switch.spice
-.param vdd=1.98
-.temp 70
+.param vdd=1.8
 
 * Drive supplies and an open switch
 vsupply vdd 0 {vdd}

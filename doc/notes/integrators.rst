@@ -33,44 +33,47 @@ while HOLD is high.
 Results
 -------
 
-The loop benches close each OTA in its integrator with the kit's resistors and
-capacitors and the next stage as load. The differential loop gain is taken by
-voltage and current injection at the OTA inputs. The CMFB loop closes inside
-the cell, so its gain is taken from how the output common mode follows VCM,
-T = H/(1 - H). At tt this agreed with the loop gain found by freezing the
-CMFB gate node (1.89 MHz and 55.7 degrees against 1.86 MHz and 57 degrees).
+The signoff benches ``int1_loop`` and ``int2_loop`` close each OTA in its
+integrator, built from the level's own resistors and capacitors, with the
+next stage as load (OTA1 as part of ``core``, with the DAC switches on its
+summing nodes). The differential loop gain is taken by voltage and current
+injection at the OTA inputs. The CMFB loop closes inside the cell, so its gain
+is taken from how the output common mode follows VCM, T = H/(1 - H). At tt
+this agreed with the loop gain found by freezing the CMFB gate node, in a
+first-cut bench of OTA1 alone (1.89 MHz and 55.7 degrees against 1.86 MHz and
+57 degrees). The table gives the figures of the last CI run, on the schematic.
 
-=====================  =======  =======  =======  =======  =======  =======
-Figure                 ota1 tt  ota1 ss  ota1 ff  ota2 tt  ota2 ss  ota2 ff
-=====================  =======  =======  =======  =======  =======  =======
-Supply current (uA)    27.7     27.6     27.9     8.0      7.9      8.1
-Loaded DC gain (dB)    40.4     40.2     40.2     35.8     35.7     35.7
-Loop unity gain (MHz)  6.97     7.14     6.54     4.51     4.63     4.22
-pm_deg                 67.1     66.8     67.6     85.4     85.2     85.8
-CMFB unity gain (MHz)  1.91     1.93     1.84     0.82     0.82     0.81
-cm_pm_deg              55.7     57.7     54.1     90.5     92.2     89.0
-Tail node (V)          0.455    0.419    0.502    0.430    0.395    0.474
-=====================  =======  =======  =======  =======  =======  =======
+======================  =======  =======  =======  =======  =======  =======
+Figure                  int1 tt  int1 ss  int1 ff  int2 tt  int2 ss  int2 ff
+======================  =======  =======  =======  =======  =======  =======
+Loaded DC gain (dB)     42.8     41.6     43.8     39.7     38.5     40.8
+Loop unity gain (MHz)   7.05     5.64     8.79     6.12     4.61     8.10
+pm_deg                  66.9     67.1     66.7     79.5     80.6     78.2
+CMFB unity gain (MHz)   2.01     1.70     2.36     1.18     0.90     1.53
+cm_pm_deg               51.2     54.8     48.4     82.0     87.4     76.6
+======================  =======  =======  =======  =======  =======  =======
 
-The ss column is ss at 1.62 V and 0 C, the ff column ff at 1.98 V and 70 C.
-At ss_cold every device in both OTAs stays saturated with OTA1 outputs at
-1.216 V and 0.698 V and OTA2 outputs at 1.170 V and 0.606 V. In OTA1 the
-folding sources have 0.29 of the input pair's gm and the sinks 0.11.
-Power-down current at ff and 70 C is 2 nA (ota1) and 0.8 nA (ota2).
+The ss column is ss_cold (1.62 V, 0 C, resistors and capacitors high) and the
+ff column ff_hot (1.98 V, 70 C, low). OTA1 draws 27.7 uA and OTA2 8.0 uA at
+tt. In the first-cut bench of each OTA alone, every device in both OTAs stayed
+saturated at ss_cold with OTA1 outputs at 1.216 V and 0.698 V and OTA2
+outputs at 1.170 V and 0.606 V, the input pair's tail sat at 0.42 V (OTA1) and
+0.40 V (OTA2), and in OTA1 the folding sources had 0.29 of the input pair's gm
+and the sinks 0.11. Power-down current at ff and 70 C was 2 nA (ota1) and
+0.8 nA (ota2). That bench was replaced by the two signoff benches above.
 
-The reset switch measures 6.9 kOhm at 0.9 V at tt (25 kOhm at ss_cold),
+The reset switch measures 6.9 kOhm at 0.9 V at tt (25 kOhm at ss_cold) and
 discharges 20 pF from 0.4 V to 0.4 mV in 1.2 us at tt (3.7 us at ss_cold)
-and leaks 0.46 pA at ff and 70 C with its ends 0.4 V apart.
+(``scripts/run_cell_bench.sh reset_switch``). It leaks 0.46 pA at ff_hot with
+its ends 0.4 V apart (``scripts/run_cell_bench.sh reset_switch_leak ff_hot``).
 
 Known limits
 ------------
 
-OTA2 has 35.8 dB of loaded gain at tt. No gain figure was set for it.
-OTA1's gain has about 0.4 dB of margin over 40 dB.
+OTA2 has 39.7 dB of loaded gain at tt in its integrator. No gain figure was
+set for it. OTA1's loaded gain has 1.6 dB of margin over 40 dB at ss_cold.
 The CMFB sense pairs are not degenerated, so at a full ±0.25 V swing the
 output common mode moves by up to 60 mV.
-The benches read the tail and fold nodes by their schematic names
-(``xdut.tail``, ``xdut.fp``), which an extracted netlist must keep.
 
 Design failures
 ---------------

@@ -79,12 +79,12 @@ The figures below are from the schematic benches in ``benches/cell`` at tt, 1.8 
    * - Current from VDD per comparator, including the 1 uA IBIAS diode
      - 3.50 uA
      - comparator
-   * - CLK to Q and QB at ss, 1.62 V, 0 C (0 wrong decisions)
-     - 2.37 ns, 2.79 ns
-     - comparator_ss
-   * - Comparator current with BIAS_EN low at ff, 1.98 V, 70 C
+   * - CLK to Q and QB at ss_cold, 0.5 mV overdrive (0 wrong decisions)
+     - 2.40 ns, 2.81 ns
+     - comparator at ss_cold
+   * - Comparator current with BIAS_EN low at ff_hot
      - 8.2 nA
-     - comparator_powerdown
+     - comparator_powerdown at ff_hot
    * - CLK to CLKG, rise and fall, into 30 fF
      - 1.11 ns, 1.32 ns
      - clock_buffer
@@ -92,10 +92,10 @@ The figures below are from the schematic benches in ``benches/cell`` at tt, 1.8 
      - 0.36 ns, 0.28 ns
      - clock_buffer
    * - Clock buffer current, running and with EN low
-     - 98 nA, 0.27 nA (7.2 nA at ff, 1.98 V, 70 C)
-     - clock_buffer, clock_buffer_ff
+     - 98 nA, 0.27 nA (7.2 nA at ff_hot)
+     - clock_buffer at tt and ff_hot
 
-Only the typical corner was run for the adder and the ladder. Mismatch was not run.
+Each bench is written at tt, and ``scripts/run_cell_bench.sh NAME CORNER`` runs it at ss_cold or ff_hot with the sign-off corner's models, supply and temperature. Only the typical corner was run for the adder and the ladder. Mismatch was not run.
 
 Design failures met
 -------------------

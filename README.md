@@ -84,7 +84,7 @@ bash .ci/run
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `xschem/` | Leaf cells, one schematic and symbol per cell |
 | `spice/` | Levels above the leaf cells: integrators, quantizer, DAC and `breve_loop` |
-| `benches/` | Sign-off benches, and short cell benches in `benches/cell/` (run with `scripts/run_cell_bench.sh NAME`) |
+| `benches/` | Sign-off benches, and short cell benches in `benches/cell/` (run with `scripts/run_cell_bench.sh NAME [tt\|ss_cold\|ff_hot]`) |
 | `scripts/` | Netlisting and cell-bench scripts |
 | `rtl/` | Sequencer and its d_cosim wrapper |
 | `breve/` | Measurement code (SNDR, mean code, offset) |
