@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from scipy import optimize
 from scipy.signal import windows
 
 LEVELS = (-1, 0, 1)
@@ -37,44 +38,88 @@ def _codes(codes, minimum=1):
 
 
 def sndr_db(codes, fs=512e3, band=2e3, beta=18.0, lobe_bins=6):
-    """SNDR in dB of a three-level code record.
-
-    A Kaiser window (beta 18) is used instead of a 4-term Blackman-Harris,
-    because the latter's -92 dB sidelobes, summed over the band, limit the
-    reading to about 88 dB. Signal power is summed over lobe_bins either
-    side of the largest in-band bin, and noise plus distortion is every
-    other in-band bin above the DC lobe. Noise in the excluded bins is not
-    restored, because shaped noise is far from flat.
-    """
+    """SNDR in dB of a three-level code record, from DC to band."""
     record = _codes(codes, MIN_SNDR_CODES)
     if not 0 < band <= fs / 2:
         raise ValueError(f"band {band} Hz must lie in (0, fs/2] for fs = {fs} Hz")
+    if np.all(record == record[0]):
+        raise ValueError("no signal in band; the record holds one code")
 
     # Window and transform
+    # A Kaiser window (beta 18) is used instead of a 4-term Blackman-Harris, because the
+    # latter's -92 dB sidelobes, summed over the band, limit the reading to about 88 dB.
     count = record.size
     window = windows.kaiser(count, beta, sym=False)
     power = np.abs(np.fft.rfft(record * window)) ** 2
 
-    # Find the signal bin
+    # Find the tone
     band_bins = int(math.floor(band / fs * count))
     first = lobe_bins + 1
     if band_bins < first:
         raise ValueError(f"{count} codes give no in-band bin above DC; use a longer record")
     peak = first + int(np.argmax(power[first:band_bins + 1]))
 
-    # Split signal and noise bins
-    in_band = np.zeros(power.size, dtype=bool)
-    in_band[first:band_bins + 1] = True
-    signal = np.zeros(power.size, dtype=bool)
-    signal[max(first, peak - lobe_bins):peak + lobe_bins + 1] = True
-    signal &= in_band
+    # The tone's lobe must clear the DC lobe and the band edge, or neither the tone nor
+    # the noise beside it can be told apart.
+    if peak - lobe_bins <= lobe_bins or peak + lobe_bins > band_bins:
+        raise ValueError(
+            f"{count} codes are too short to separate the tone (bin {peak}) from DC and the "
+            f"band edge (bin {band_bins}) with {lobe_bins}-bin lobes; use a longer record")
 
-    signal_power = float(np.sum(power[signal]))
-    noise_power = float(np.sum(power[in_band & ~signal]))
+    # Fit the tone and DC
+    # The fit is weighted by the window squared, so it minimises the windowed residual and
+    # out-of-band shaped noise cannot leak into it. The frequency is refined off the bin
+    # grid, because a tone left behind by a grid frequency reads as noise.
+    weight = window ** 2
+    time = np.arange(count)
+
+    def fit(frequency_bins):
+        phase = 2.0 * np.pi * frequency_bins / count * time
+        basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(count)])
+        gram = basis.T @ (weight[:, None] * basis)
+        coefficients = np.linalg.solve(gram, basis.T @ (weight * record))
+        return basis, gram, coefficients
+
+    def leftover(frequency_bins):
+        basis, _, coefficients = fit(frequency_bins)
+        residual = record - basis @ coefficients
+        return float(np.sum(weight * residual ** 2))
+
+    search = optimize.minimize_scalar(
+        leftover, bounds=(peak - 1.0, peak + 1.0), method="bounded",
+        options={"xatol": 1e-7, "maxiter": 200})
+    basis, gram, coefficients = fit(float(search.x))
+    signal_power = float(coefficients[0] ** 2 + coefficients[1] ** 2) / 2.0
     if signal_power == 0.0:
         raise ValueError("no signal in band")
-    if noise_power == 0.0:
-        return math.inf
+
+    # Sum the residual's in-band noise
+    # Bins 1 to band_bins count twice and DC once, as for a band from -band to +band.
+    residual = record - basis @ coefficients
+    residual_power = np.abs(np.fft.rfft(residual * window)) ** 2
+    noise_energy = float(residual_power[0] + 2.0 * np.sum(residual_power[1:band_bins + 1]))
+
+    # Restore the noise the fit took out
+    # The fit removes the noise that lies along the tone and DC, about 3.4 bins of it
+    # each side of the tone and 3.4 bins around DC with this window. Without it the
+    # reading is 0.3 dB high at 16,384 codes. The removed share is known for white noise
+    # and is scaled by the level of the nearest bins outside the lobes, taken from the
+    # spectrum before the fit.
+    removed = np.linalg.solve(gram, basis.T @ (weight[:, None] ** 2 * basis))
+    bins_per_dof = count / float(np.sum(weight))
+    removed_tone = bins_per_dof * float(removed[0, 0] + removed[1, 1])
+    removed_dc = bins_per_dof * float(removed[2, 2])
+
+    clear = np.arange(first, band_bins + 1)
+    clear = clear[np.abs(clear - peak) > lobe_bins]
+    near_tone = clear[np.argsort(np.abs(clear - peak), kind="stable")[:2 * lobe_bins]]
+    near_dc = clear[:2 * lobe_bins]
+    noise_energy += removed_tone * float(np.mean(power[near_tone]))
+    noise_energy += removed_dc * float(np.mean(power[near_dc]))
+
+    noise_power = noise_energy / (count * float(np.sum(weight)))
+    if not noise_power > 0.0:
+        raise ValueError("no noise in band; the record is not a modulator output")
     return 10.0 * math.log10(signal_power / noise_power)
 
 

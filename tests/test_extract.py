@@ -15,28 +15,10 @@ from breve.extract import (
     triangular_mean,
     worst,
 )
+from known_streams import delta_sigma_stream, modulate
 
 FS = 512e3
 BAND = 2e3
-
-
-def modulate(inputs):
-    """Second-order error-feedback modulator with a three-level quantizer.
-
-    The NTF is (1 - z^-1)^2 / (1 - z^-1 + 0.36 z^-2), with a peak gain of 1.7,
-    so the quantizer never overloads at these inputs.
-    """
-    a1, a2 = -1.0, 0.36
-    codes = np.empty(inputs.size)
-    e1 = e2 = s1 = s2 = 0.0
-    for index, value in enumerate(inputs.tolist()):
-        target = value - 2.0 * e1 + e2 - a1 * s1 - a2 * s2
-        code = min(1.0, max(-1.0, float(round(target))))
-        error = code - target
-        shaped = error - 2.0 * e1 + e2 - a1 * s1 - a2 * s2
-        e2, e1, s2, s1 = e1, error, s1, shaped
-        codes[index] = code
-    return codes
 
 
 def reference_sndr_db(codes, frequency):
@@ -83,7 +65,7 @@ def test_sndr_matches_reference_on_modulator(frequency):
     count = 2 ** 17
     time = np.arange(count) / FS
     inputs = 0.5 * np.sin(2 * np.pi * frequency * time) + rng.normal(0, 7e-4, count)
-    codes = modulate(inputs)
+    codes, _ = modulate(inputs)
 
     measured = sndr_db(codes)
     reference = reference_sndr_db(codes, frequency)
@@ -111,6 +93,64 @@ def test_sndr_sees_doubled_noise():
     print(f"doubled noise: drop {drop:.2f} dB, expected {expected_single - expected_double:.2f} dB")
     assert expected_single - expected_double == pytest.approx(10 * math.log10(2), abs=1e-9)
     assert abs(drop - 10 * math.log10(2)) < 0.3
+
+
+@pytest.mark.parametrize("count, seeds", [(16384, 160), (65536, 48)])
+def test_sndr_mean_error_on_delta_sigma_streams(count, seeds):
+    # Added noise near 70 dB SNDR, well above the modulator's own
+    errors = []
+    for seed in range(seeds):
+        codes, reference = delta_sigma_stream(count, 1.25e-8, seed)
+        errors.append(sndr_db(codes) - reference)
+    mean = float(np.mean(errors))
+    print(f"{count} codes, {seeds} seeds: mean error {mean:+.3f} dB, sigma {np.std(errors):.3f} dB")
+    assert abs(mean) < 0.3
+
+
+@pytest.mark.parametrize("noise_a, noise_b", [(2.5e-8, 1.25e-8), (1.25e-8, 2.5e-8)])
+@pytest.mark.parametrize("count", [16384, 65536])
+def test_sndr_ranks_unequal_streams(count, noise_a, noise_b):
+    # Same sine and noise shape, noise power differing by a factor of 2
+    for seed in range(100, 106):
+        codes_a, reference_a = delta_sigma_stream(count, noise_a, seed)
+        codes_b, reference_b = delta_sigma_stream(count, noise_b, seed)
+        measured = sndr_db(codes_a) - sndr_db(codes_b)
+        expected = reference_a - reference_b
+        print(f"{count} codes, seed {seed}: A - B {measured:+.2f} dB, reference {expected:+.2f} dB")
+        assert math.copysign(1.0, measured) == math.copysign(1.0, noise_b - noise_a)
+        assert abs(measured - expected) < 0.5
+
+
+@pytest.mark.parametrize("seed", range(4))
+def test_sndr_rejects_record_too_short(seed):
+    # 4,096 codes hold 16 in-band bins, fewer than two lobes and a tone
+    codes, _ = delta_sigma_stream(4096, 1.25e-8, seed)
+    with pytest.raises(ValueError, match="too short to separate the tone"):
+        sndr_db(codes)
+
+
+@pytest.mark.parametrize("frequency", [150.0, 1950.0])
+def test_sndr_rejects_tone_at_dc_or_band_edge(frequency):
+    sine = 0.5 * np.sin(2 * np.pi * frequency * np.arange(16384) / FS)
+    codes, _ = modulate(sine)
+    with pytest.raises(ValueError, match="too short to separate the tone"):
+        sndr_db(codes)
+
+
+@pytest.mark.parametrize("codes", [
+    [1] * 4096,
+    [0] * 16384,
+    ([1] * 128 + [-1] * 128) * 64,
+    ([1, 0, -1, 0] * 64 + [-1, 0, 1, 0] * 64) * 32,
+])
+def test_sndr_never_returns_infinity(codes):
+    try:
+        value = sndr_db(codes)
+    except ValueError as error:
+        print(f"raised: {error}")
+        return
+    print(f"read {value:.1f} dB")
+    assert math.isfinite(value)
 
 
 @pytest.mark.parametrize("codes, message", [
