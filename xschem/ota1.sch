@@ -77,24 +77,12 @@ C {devices/lab_pin.sym} 20 490 0 0 {name=l49 lab=NCAS}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l50 lab=BIAS_ENB}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 520 0 0 {name=M1 W=500 L=2 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 490 0 0 {name=l53 lab=FN}
-C {devices/lab_pin.sym} 280 520 0 0 {name=l54 lab=INP}
-C {devices/lab_pin.sym} 320 550 0 0 {name=l55 lab=TAIL}
-C {devices/lab_pin.sym} 320 520 0 0 {name=l56 lab=VSS}
-T {input pair: W*L >= 1000 um2 for offset and flicker, weak inversion} 240 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 520 0 0 {name=M2 W=500 L=2 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 490 0 0 {name=l57 lab=FP}
-C {devices/lab_pin.sym} 580 520 0 0 {name=l58 lab=INN}
-C {devices/lab_pin.sym} 620 550 0 0 {name=l59 lab=TAIL}
-C {devices/lab_pin.sym} 620 520 0 0 {name=l60 lab=VSS}
-T {input pair: W*L >= 1000 um2 for offset and flicker, weak inversion} 540 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 520 0 0 {name=MT W=2 L=4 nf=1 mult=19 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 490 0 0 {name=l61 lab=TAIL}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l62 lab=NBIAS}
 C {devices/lab_pin.sym} 920 550 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 920 520 0 0 {name=l64 lab=VSS}
-T {tail 18 units} 840 570 0 0 0.2 0.2 {}
+T {tail 19 units: 19 uA, 9.5 uA per input side} 840 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 520 0 0 {name=MTP W=14 L=6 nf=7 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 550 0 0 {name=l65 lab=FP}
 C {devices/lab_pin.sym} 1180 520 0 0 {name=l66 lab=IBIAS}
@@ -117,24 +105,24 @@ C {devices/lab_pin.sym} 320 810 0 0 {name=l77 lab=FN}
 C {devices/lab_pin.sym} 280 780 0 0 {name=l78 lab=CMG}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l79 lab=VDD}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l80 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 780 0 0 {name=MCP W=30 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 780 0 0 {name=MCP W=30 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 810 0 0 {name=l81 lab=OUTP}
 C {devices/lab_pin.sym} 580 780 0 0 {name=l82 lab=PCAS}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l83 lab=FP}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l84 lab=VDD}
-T {PMOS cascode lvt for headroom at 1.62 V} 540 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 780 0 0 {name=MCN W=30 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {PMOS cascode lvt for headroom at 1.62 V, six fingers of 5 um as drawn} 540 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 780 0 0 {name=MCN W=30 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 810 0 0 {name=l85 lab=OUTN}
 C {devices/lab_pin.sym} 880 780 0 0 {name=l86 lab=PCAS}
 C {devices/lab_pin.sym} 920 750 0 0 {name=l87 lab=FN}
 C {devices/lab_pin.sym} 920 780 0 0 {name=l88 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=MNCP W=10 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=MNCP W=10 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 750 0 0 {name=l89 lab=OUTP}
 C {devices/lab_pin.sym} 1180 780 0 0 {name=l90 lab=NCAS}
 C {devices/lab_pin.sym} 1220 810 0 0 {name=l91 lab=SP}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=l92 lab=VSS}
-T {NMOS cascode} 1140 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 780 0 0 {name=MNCN W=10 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {NMOS cascode, two fingers of 5 um as drawn} 1140 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 780 0 0 {name=MNCN W=10 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 750 0 0 {name=l93 lab=OUTN}
 C {devices/lab_pin.sym} 1480 780 0 0 {name=l94 lab=NCAS}
 C {devices/lab_pin.sym} 1520 810 0 0 {name=l95 lab=SN}
@@ -217,6 +205,129 @@ C {devices/lab_pin.sym} 1200 1590 0 0 {name=l150 lab=VSS}
 C {devices/capa.sym} 1500 1560 0 0 {name=CINN value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 1500 1530 0 0 {name=l151 lab=INN}
 C {devices/lab_pin.sym} 1500 1590 0 0 {name=l152 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1820 0 0 {name=M1A W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1790 0 0 {name=l201 lab=FN}
+C {devices/lab_pin.sym} -20 1820 0 0 {name=l202 lab=INP}
+C {devices/lab_pin.sym} 20 1850 0 0 {name=l203 lab=TAIL}
+C {devices/lab_pin.sym} 20 1820 0 0 {name=l204 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1820 0 0 {name=M1B W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 1790 0 0 {name=l205 lab=FN}
+C {devices/lab_pin.sym} 280 1820 0 0 {name=l206 lab=INP}
+C {devices/lab_pin.sym} 320 1850 0 0 {name=l207 lab=TAIL}
+C {devices/lab_pin.sym} 320 1820 0 0 {name=l208 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1820 0 0 {name=M1C W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 1790 0 0 {name=l209 lab=FN}
+C {devices/lab_pin.sym} 580 1820 0 0 {name=l210 lab=INP}
+C {devices/lab_pin.sym} 620 1850 0 0 {name=l211 lab=TAIL}
+C {devices/lab_pin.sym} 620 1820 0 0 {name=l212 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1820 0 0 {name=M1D W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 1790 0 0 {name=l213 lab=FN}
+C {devices/lab_pin.sym} 880 1820 0 0 {name=l214 lab=INP}
+C {devices/lab_pin.sym} 920 1850 0 0 {name=l215 lab=TAIL}
+C {devices/lab_pin.sym} 920 1820 0 0 {name=l216 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1820 0 0 {name=M1E W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1790 0 0 {name=l217 lab=FN}
+C {devices/lab_pin.sym} 1180 1820 0 0 {name=l218 lab=INP}
+C {devices/lab_pin.sym} 1220 1850 0 0 {name=l219 lab=TAIL}
+C {devices/lab_pin.sym} 1220 1820 0 0 {name=l220 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1820 0 0 {name=M1F W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1790 0 0 {name=l221 lab=FN}
+C {devices/lab_pin.sym} 1480 1820 0 0 {name=l222 lab=INP}
+C {devices/lab_pin.sym} 1520 1850 0 0 {name=l223 lab=TAIL}
+C {devices/lab_pin.sym} 1520 1820 0 0 {name=l224 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1820 0 0 {name=M1G W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1790 0 0 {name=l225 lab=FN}
+C {devices/lab_pin.sym} 1780 1820 0 0 {name=l226 lab=INP}
+C {devices/lab_pin.sym} 1820 1850 0 0 {name=l227 lab=TAIL}
+C {devices/lab_pin.sym} 1820 1820 0 0 {name=l228 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1820 0 0 {name=M1H W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1790 0 0 {name=l229 lab=FN}
+C {devices/lab_pin.sym} 2080 1820 0 0 {name=l230 lab=INP}
+C {devices/lab_pin.sym} 2120 1850 0 0 {name=l231 lab=TAIL}
+C {devices/lab_pin.sym} 2120 1820 0 0 {name=l232 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1820 0 0 {name=M1I W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1790 0 0 {name=l233 lab=FN}
+C {devices/lab_pin.sym} 2380 1820 0 0 {name=l234 lab=INP}
+C {devices/lab_pin.sym} 2420 1850 0 0 {name=l235 lab=TAIL}
+C {devices/lab_pin.sym} 2420 1820 0 0 {name=l236 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 1820 0 0 {name=M1J W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1790 0 0 {name=l237 lab=FN}
+C {devices/lab_pin.sym} 2680 1820 0 0 {name=l238 lab=INP}
+C {devices/lab_pin.sym} 2720 1850 0 0 {name=l239 lab=TAIL}
+C {devices/lab_pin.sym} 2720 1820 0 0 {name=l240 lab=VSS}
+T {input pair, INP side: 10 units of 50 by 2, W*L 1000 um2 per side for offset and flicker, weak inversion. Separate units for the common-centroid rows, each on its own gate contact} -60 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2080 0 0 {name=M2A W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2050 0 0 {name=l241 lab=FP}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=l242 lab=INN}
+C {devices/lab_pin.sym} 20 2110 0 0 {name=l243 lab=TAIL}
+C {devices/lab_pin.sym} 20 2080 0 0 {name=l244 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2080 0 0 {name=M2B W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 2050 0 0 {name=l245 lab=FP}
+C {devices/lab_pin.sym} 280 2080 0 0 {name=l246 lab=INN}
+C {devices/lab_pin.sym} 320 2110 0 0 {name=l247 lab=TAIL}
+C {devices/lab_pin.sym} 320 2080 0 0 {name=l248 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2080 0 0 {name=M2C W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 2050 0 0 {name=l249 lab=FP}
+C {devices/lab_pin.sym} 580 2080 0 0 {name=l250 lab=INN}
+C {devices/lab_pin.sym} 620 2110 0 0 {name=l251 lab=TAIL}
+C {devices/lab_pin.sym} 620 2080 0 0 {name=l252 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 2080 0 0 {name=M2D W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 2050 0 0 {name=l253 lab=FP}
+C {devices/lab_pin.sym} 880 2080 0 0 {name=l254 lab=INN}
+C {devices/lab_pin.sym} 920 2110 0 0 {name=l255 lab=TAIL}
+C {devices/lab_pin.sym} 920 2080 0 0 {name=l256 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2080 0 0 {name=M2E W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2050 0 0 {name=l257 lab=FP}
+C {devices/lab_pin.sym} 1180 2080 0 0 {name=l258 lab=INN}
+C {devices/lab_pin.sym} 1220 2110 0 0 {name=l259 lab=TAIL}
+C {devices/lab_pin.sym} 1220 2080 0 0 {name=l260 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 2080 0 0 {name=M2F W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2050 0 0 {name=l261 lab=FP}
+C {devices/lab_pin.sym} 1480 2080 0 0 {name=l262 lab=INN}
+C {devices/lab_pin.sym} 1520 2110 0 0 {name=l263 lab=TAIL}
+C {devices/lab_pin.sym} 1520 2080 0 0 {name=l264 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 2080 0 0 {name=M2G W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2050 0 0 {name=l265 lab=FP}
+C {devices/lab_pin.sym} 1780 2080 0 0 {name=l266 lab=INN}
+C {devices/lab_pin.sym} 1820 2110 0 0 {name=l267 lab=TAIL}
+C {devices/lab_pin.sym} 1820 2080 0 0 {name=l268 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 2080 0 0 {name=M2H W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 2050 0 0 {name=l269 lab=FP}
+C {devices/lab_pin.sym} 2080 2080 0 0 {name=l270 lab=INN}
+C {devices/lab_pin.sym} 2120 2110 0 0 {name=l271 lab=TAIL}
+C {devices/lab_pin.sym} 2120 2080 0 0 {name=l272 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 2080 0 0 {name=M2I W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2050 0 0 {name=l273 lab=FP}
+C {devices/lab_pin.sym} 2380 2080 0 0 {name=l274 lab=INN}
+C {devices/lab_pin.sym} 2420 2110 0 0 {name=l275 lab=TAIL}
+C {devices/lab_pin.sym} 2420 2080 0 0 {name=l276 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 2080 0 0 {name=M2J W=50 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2050 0 0 {name=l277 lab=FP}
+C {devices/lab_pin.sym} 2680 2080 0 0 {name=l278 lab=INN}
+C {devices/lab_pin.sym} 2720 2110 0 0 {name=l279 lab=TAIL}
+C {devices/lab_pin.sym} 2720 2080 0 0 {name=l280 lab=VSS}
+T {input pair, INN side: 10 units of 50 by 2, W*L 1000 um2 per side for offset and flicker, weak inversion. Separate units for the common-centroid rows, each on its own gate contact} -60 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2340 0 0 {name=MD1 W=12.5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2310 0 0 {name=l281 lab=TAIL}
+C {devices/lab_pin.sym} -20 2340 0 0 {name=l282 lab=VSS}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l283 lab=TAIL}
+C {devices/lab_pin.sym} 20 2340 0 0 {name=l284 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2340 0 0 {name=MD2 W=12.5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 2310 0 0 {name=l285 lab=TAIL}
+C {devices/lab_pin.sym} 280 2340 0 0 {name=l286 lab=VSS}
+C {devices/lab_pin.sym} 320 2370 0 0 {name=l287 lab=TAIL}
+C {devices/lab_pin.sym} 320 2340 0 0 {name=l288 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2340 0 0 {name=MD3 W=12.5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 2310 0 0 {name=l289 lab=TAIL}
+C {devices/lab_pin.sym} 580 2340 0 0 {name=l290 lab=VSS}
+C {devices/lab_pin.sym} 620 2370 0 0 {name=l291 lab=TAIL}
+C {devices/lab_pin.sym} 620 2340 0 0 {name=l292 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 2340 0 0 {name=MD4 W=12.5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 2310 0 0 {name=l293 lab=TAIL}
+C {devices/lab_pin.sym} 880 2340 0 0 {name=l294 lab=VSS}
+C {devices/lab_pin.sym} 920 2370 0 0 {name=l295 lab=TAIL}
+C {devices/lab_pin.sym} 920 2340 0 0 {name=l296 lab=VSS}
+T {dummy fingers at both ends of the two input pair rows, gates on VSS} -60 2390 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -40 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 0 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 40 0 0 {name=p3 lab=BIAS_EN}

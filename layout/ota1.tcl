@@ -1,0 +1,390 @@
+# First OTA layout
+
+# Paint and via helpers
+proc ota1_rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc ota1_via1 {x y} {
+    box [expr {$x - 0.13}]um [expr {$y - 0.13}]um [expr {$x + 0.13}]um [expr {$y + 0.13}]um
+    sky130::via1_draw
+}
+
+# Paint a vertical metal1 run and keep it for the clash check
+proc ota1_riser {net x y1 y2} {
+    global ota1_risers
+    if {$y1 > $y2} {
+        lassign [list $y1 $y2] y2 y1
+    }
+    lappend ota1_risers [list $net $x $y1 $y2]
+    ota1_rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# Open a channel: gate tracks of the row below, a tie strip, then the
+# source and drain tracks of the row above, each a metal2 track per net
+proc ota1_channel {name gates tap drains} {
+    global ota1_y ota1_track ota1_taps
+    set y [expr {$ota1_y + 0.45}]
+    foreach net $gates {
+        set ota1_track($name:g,$net) $y
+        set y [expr {$y + 0.6}]
+    }
+    if {$tap ne ""} {
+        set y [expr {$y + 0.15}]
+        lappend ota1_taps [list $tap $y]
+        set y [expr {$y + 0.75}]
+    }
+    foreach net $drains {
+        set ota1_track($name:s,$net) $y
+        set y [expr {$y + 0.6}]
+    }
+    set ota1_y [expr {$y - 0.15}]
+}
+
+# Ask for a riser from (x, y) to the net's track; drawn once every channel is placed
+proc ota1_link {name net x y} {
+    global ota1_links
+    lappend ota1_links [list $name $net $x $y]
+}
+
+proc ota1_draw_links {} {
+    global ota1_links ota1_track ota1_span
+    foreach link $ota1_links {
+        lassign $link name net x y
+        set yt $ota1_track($name,$net)
+        if {$y > $yt} {
+            ota1_riser $net $x [expr {$yt - 0.13}] $y
+        } else {
+            ota1_riser $net $x $y [expr {$yt + 0.13}]
+        }
+        ota1_via1 $x $yt
+        if {[info exists ota1_span($name,$net)]} {
+            lassign $ota1_span($name,$net) a b
+            set ota1_span($name,$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } else {
+            set ota1_span($name,$net) [list $x $x]
+        }
+    }
+}
+
+# Kit transistor at (x, y) with gate pads on top, each finger's pad joined in metal1.
+# Source and drain strips drop to channel "below", the gate rises to channel "above".
+proc ota1_mos {name model w l nf x y gate nets below above {gatefinger 0}} {
+    box position ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 0 topc 1 botc 0
+    if {[string match pfet* $model]} {
+        set dx [expr {$x + 0.18}]
+        set dy [expr {$y + 0.31}]
+        set pad {0.205 0.435}
+        set edge 0.36
+    } else {
+        set dx $x
+        set dy [expr {$y + 0.13}]
+        set pad {0.16 0.39}
+        set edge 0
+    }
+    set pitch [expr {$l + 0.29}]
+    set top [expr {$dy + $w}]
+
+    # Sources and drains
+    for {set i 0} {$i <= $nf} {incr i} {
+        set net [lindex $nets $i]
+        ota1_link $below:s $net [expr {$dx + 0.145 + $i * $pitch}] [expr {$dy + 0.1}]
+    }
+
+    # Gate pads and the gate riser
+    lassign $pad p1 p2
+    ota1_rect metal1 [expr {$dx + 0.31}] [expr {$top + $p1}] \
+        [expr {$dx + $nf * $pitch - 0.02}] [expr {$top + $p2}]
+    set xg [expr {$dx + 0.29 + $gatefinger * $pitch + $l / 2.0}]
+    ota1_link $above:g $gate $xg [expr {$top + $p1 + 0.05}]
+    return [expr {$x + $nf * $pitch + 0.29 + $edge}]
+}
+
+# One gate contact of the input pair: licon, li, mcon and metal1 pad on the poly bar
+proc ota1_gate_contact {x top} {
+    ota1_rect polycont [expr {$x - 0.085}] [expr {$top + 0.19}] [expr {$x + 0.085}] [expr {$top + 0.36}]
+    ota1_rect locali [expr {$x - 0.165}] [expr {$top + 0.19}] [expr {$x + 0.165}] [expr {$top + 0.36}]
+    ota1_rect mcon [expr {$x - 0.085}] [expr {$top + 0.19}] [expr {$x + 0.085}] [expr {$top + 0.36}]
+    ota1_rect metal1 [expr {$x - 0.145}] [expr {$top + 0.16}] [expr {$x + 0.145}] [expr {$top + 0.39}]
+}
+
+# Input pair row: ten units of four fingers, a dummy finger at each end.
+# Each unit's fingers share one poly bar with a single contact, and no poly
+# joins two units, so each unit's gate hangs on its own contact.
+proc ota1_pair_row {name x y order below above} {
+    global ota1_unit
+    set w 12.5
+    set l 2
+    set nf 42
+    set pitch [expr {$l + 0.29}]
+    box position ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name w $w l $l nf $nf guard 0 topc 0 botc 0
+    set dy [expr {$y + 0.13}]
+    set top [expr {$dy + $w}]
+    set drain(A) FN
+    set drain(B) FP
+    set input(A) INP
+    set input(B) INN
+
+    # Strips: tail on every odd strip and at both ends, unit drains between
+    for {set i 0} {$i <= $nf} {incr i} {
+        if {$i == 0 || $i == $nf || $i % 2 == 1} {
+            set net TAIL
+        } else {
+            set net $drain([lindex $order [expr {($i - 1) / 4}]])
+        }
+        ota1_link $below:s $net [expr {$x + 0.145 + $i * $pitch}] [expr {$dy + 0.1}]
+    }
+
+    # Dummy gates on VSS
+    foreach f [list 0 [expr {$nf - 1}]] {
+        set x1 [expr {$x + 0.29 + $f * $pitch}]
+        set xc [expr {$x1 + $l / 2.0}]
+        ota1_rect poly $x1 [expr {$top + 0.1}] [expr {$x1 + $l}] [expr {$top + 0.44}]
+        ota1_gate_contact $xc $top
+        ota1_link $above:g VSS $xc [expr {$top + 0.21}]
+    }
+
+    # Unit poly bars and gate risers; the contacts are placed one by one
+    for {set u 0} {$u < 10} {incr u} {
+        set x1 [expr {$x + 0.29 + (1 + 4 * $u) * $pitch}]
+        set x2 [expr {$x1 + 3 * $pitch + $l}]
+        ota1_rect poly $x1 [expr {$top + 0.1}] $x2 [expr {$top + 0.44}]
+        set xc [expr {$x + 0.145 + (3 + 4 * $u) * $pitch}]
+        set ota1_unit($name,$u) [list $xc $top]
+        ota1_link $above:g $input([lindex $order $u]) $xc [expr {$top + 0.21}]
+    }
+    return [expr {$x + $nf * $pitch + 0.29}]
+}
+
+proc ota1_unit_contact {name unit} {
+    global ota1_unit
+    ota1_gate_contact {*}$ota1_unit($name,$unit)
+}
+
+# Substrate or well tie strip with metal1 over it
+proc ota1_tap {kind x1 x2 y} {
+    set y1 [expr {$y - 0.085}]
+    set y2 [expr {$y + 0.085}]
+    if {$kind eq "p"} {
+        ota1_rect psubdiffcont $x1 $y1 $x2 $y2
+        ota1_rect psubdiff [expr {$x1 - 0.125}] [expr {$y1 - 0.125}] [expr {$x2 + 0.125}] [expr {$y2 + 0.125}]
+    } else {
+        ota1_rect nsubdiffcont $x1 $y1 $x2 $y2
+        ota1_rect nsubdiff [expr {$x1 - 0.125}] [expr {$y1 - 0.125}] [expr {$x2 + 0.125}] [expr {$y2 + 0.125}]
+    }
+    ota1_rect locali [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
+    ota1_rect mcon $x1 $y1 $x2 $y2
+    ota1_rect metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
+}
+
+load ota1
+box 0 0 0 0
+set ota1_risers {}
+set ota1_links {}
+set ota1_taps {}
+array unset ota1_track
+array unset ota1_span
+array unset ota1_unit
+
+# Trunk columns on the left, VSS innermost so the substrate ties reach it
+set left {VSS TAIL FN FP NBIAS NCAS PCAS INP INN BIAS_ENB VCM}
+set x0 [expr {0.6 + 0.7 * [llength $left]}]
+set i 0
+foreach net $left {
+    incr i
+    set ota1_trunk($net) [expr {$x0 - 0.7 * $i}]
+}
+
+# Input pair in two rows, A on INP and B on INN
+set ota1_y 0.0
+ota1_channel c0 {} p {TAIL FN FP}
+set xpair [expr {$x0 + 0.3}]
+set y1 $ota1_y
+set xright [ota1_pair_row PAIR1 $xpair $y1 {A B B A A B B A A B} c0 c1]
+set ota1_y [expr {$y1 + 0.13 + 12.5 + 0.44}]
+ota1_channel c1 {INP INN VSS} p {TAIL FN FP}
+set y2 $ota1_y
+ota1_pair_row PAIR2 $xpair $y2 {B A A B B A A B B A} c1 c2
+set ota1_y [expr {$y2 + 0.13 + 12.5 + 0.44}]
+
+# Gate contacts of the input pair, unit by unit
+ota1_unit_contact PAIR1 0
+ota1_unit_contact PAIR1 1
+ota1_unit_contact PAIR1 2
+ota1_unit_contact PAIR1 3
+ota1_unit_contact PAIR1 4
+ota1_unit_contact PAIR1 5
+ota1_unit_contact PAIR1 6
+ota1_unit_contact PAIR1 7
+ota1_unit_contact PAIR1 8
+ota1_unit_contact PAIR1 9
+ota1_unit_contact PAIR2 0
+ota1_unit_contact PAIR2 1
+ota1_unit_contact PAIR2 2
+ota1_unit_contact PAIR2 3
+ota1_unit_contact PAIR2 4
+ota1_unit_contact PAIR2 5
+ota1_unit_contact PAIR2 6
+ota1_unit_contact PAIR2 7
+ota1_unit_contact PAIR2 8
+ota1_unit_contact PAIR2 9
+
+# Tail, one row of 19 fingers
+ota1_channel c2 {INP INN VSS} p {VSS TAIL}
+set y $ota1_y
+set nets {}
+for {set i 0} {$i <= 19} {incr i} {
+    lappend nets [expr {$i % 2 ? "TAIL" : "VSS"}]
+}
+ota1_mos MT nfet_01v8 2 4 19 [expr {$x0 + 7.0}] $y NBIAS $nets c2 c3 9
+set ota1_y [expr {$y + 2.13 + 0.44}]
+
+# NMOS mirrors, cascodes and the common-mode sense pairs
+ota1_channel c3 {NBIAS} p {VSS CSA CSB SP SN CMD CMG OUTP OUTN NCAS NBIAS PCAS}
+set y $ota1_y
+set x [expr {$x0 + 2.0}]
+set x [ota1_mos MCL5 nfet_01v8 0.42 0.5 1 $x $y BIAS_ENB {NBIAS VSS} c3 c4]
+set x [ota1_mos MNB nfet_01v8 2 4 1 [expr {$x + 0.6}] $y NBIAS {NBIAS VSS} c3 c4]
+set x [ota1_mos MAT nfet_01v8 2 4 1 [expr {$x + 0.6}] $y NBIAS {CSA VSS} c3 c4]
+set x [ota1_mos MSP nfet_01v8 2 4 2 [expr {$x + 0.6}] $y NBIAS {VSS SP VSS} c3 c4]
+set x [ota1_mos MAO nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y OUTP {CMD CSA} c3 c4]
+set x [ota1_mos MAR nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y VCM {CSA CMG} c3 c4]
+set x [ota1_mos MNCP nfet_01v8 5 1 2 [expr {$x + 0.6}] $y NCAS {SP OUTP SP} c3 c4]
+set x [ota1_mos MNNC nfet_01v8 0.5 15 1 [expr {$x + 0.6}] $y NCAS {NCAS VSS} c3 c4]
+set x [ota1_mos MNCN nfet_01v8 5 1 2 [expr {$x + 0.6}] $y NCAS {SN OUTN SN} c3 c4]
+set x [ota1_mos MBR nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y VCM {CMG CSB} c3 c4]
+set x [ota1_mos MBO nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y OUTN {CSB CMD} c3 c4]
+set x [ota1_mos MSN nfet_01v8 2 4 2 [expr {$x + 0.6}] $y NBIAS {VSS SN VSS} c3 c4]
+set x [ota1_mos MBT nfet_01v8 2 4 1 [expr {$x + 0.6}] $y NBIAS {VSS CSB} c3 c4]
+set x [ota1_mos MNPC nfet_01v8 1 4 1 [expr {$x + 0.6}] $y NBIAS {VSS PCAS} c3 c4]
+set x [ota1_mos MCL6 nfet_01v8 0.42 0.5 1 [expr {$x + 0.6}] $y BIAS_ENB {VSS NCAS} c3 c4]
+set xright [expr {max($xright, $x)}]
+set ota1_y [expr {$y + 5.13 + 0.44}]
+
+# Substrate tie, then the n-well
+ota1_channel c4 {BIAS_ENB NBIAS OUTP VCM NCAS OUTN} p {}
+set ywell [expr {$ota1_y + 0.3}]
+set ota1_y [expr {$ywell + 0.2}]
+
+# Folding sources
+ota1_channel c5 {} n {VDD FP FN}
+set y $ota1_y
+set x [expr {$x0 + 0.4}]
+set x [ota1_mos MTP pfet_01v8 2 6 7 $x $y IBIAS {VDD FP VDD FP VDD FP VDD FP} c5 c6 3]
+set x [ota1_mos MTN pfet_01v8 2 6 7 [expr {$x + 0.4}] $y IBIAS {FN VDD FN VDD FN VDD FN VDD} c5 c6 3]
+set xright [expr {max($xright, $x)}]
+set ota1_y [expr {$y + 2.31 + 0.44}]
+
+# Bias diodes, trim sources and the CMFB diodes
+ota1_channel c6 {IBIAS} n {VDD IBIAS NCAS FP CMG CMD FN NBIAS}
+set y $ota1_y
+set x [expr {$x0 + 0.4}]
+set x [ota1_mos MPB pfet_01v8 2 6 1 $x $y IBIAS {VDD IBIAS} c6 c7]
+set x [ota1_mos MPNC pfet_01v8 1 6 1 [expr {$x + 0.4}] $y IBIAS {VDD NCAS} c6 c7]
+set x [ota1_mos MXP pfet_01v8_lvt 2 4 5 [expr {$x + 0.4}] $y CMG {VDD FP VDD FP VDD FP} c6 c7 2]
+set x [ota1_mos MDG pfet_01v8_lvt 2 4 1 [expr {$x + 0.4}] $y CMG {VDD CMG} c6 c7]
+set x [ota1_mos MDD pfet_01v8_lvt 2 4 1 [expr {$x + 0.4}] $y CMD {CMD VDD} c6 c7]
+set x [ota1_mos MXN pfet_01v8_lvt 2 4 5 [expr {$x + 0.4}] $y CMG {FN VDD FN VDD FN VDD} c6 c7 2]
+set x [ota1_mos MPN pfet_01v8 2 6 1 [expr {$x + 0.4}] $y IBIAS {NBIAS VDD} c6 c7]
+set xright [expr {max($xright, $x)}]
+set ota1_y [expr {$y + 2.31 + 0.44}]
+
+# Cascodes, cascode diode and the bias clamps
+ota1_channel c7 {IBIAS CMG CMD} n {VDD IBIAS PCAS FP OUTP FN OUTN CMG CMD}
+set y $ota1_y
+set x [expr {$x0 + 0.4}]
+set x [ota1_mos MCL1 pfet_01v8 0.42 0.5 1 $x $y BIAS_EN {VDD IBIAS} c7 c8]
+set x [ota1_mos MCL2 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD PCAS} c7 c8]
+set x [ota1_mos MCP pfet_01v8_lvt 5 1 6 [expr {$x + 0.4}] $y PCAS {FP OUTP FP OUTP FP OUTP FP} c7 c8 3]
+set x [ota1_mos MPPC pfet_01v8_lvt 2.2 20 1 [expr {$x + 0.4}] $y PCAS {VDD PCAS} c7 c8]
+set x [ota1_mos MCN pfet_01v8_lvt 5 1 6 [expr {$x + 0.4}] $y PCAS {FN OUTN FN OUTN FN OUTN FN} c7 c8 3]
+set x [ota1_mos MCL3 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD CMG} c7 c8]
+set x [ota1_mos MCL4 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD CMD} c7 c8]
+set xright [expr {max($xright, $x)}]
+set ota1_y [expr {$y + 5.31 + 0.44}]
+ota1_channel c8 {BIAS_EN PCAS} n {}
+set ywell_top [expr {$ota1_y + 0.3}]
+
+# Trunk columns on the right, VDD innermost so the well ties reach it
+set right {VDD CMG CMD OUTP OUTN IBIAS BIAS_EN}
+set i 0
+foreach net $right {
+    set ota1_trunk($net) [expr {$xright + 0.6 + 0.7 * $i}]
+    incr i
+}
+set xcell [expr {$xright + 0.6 + 0.7 * [llength $right]}]
+
+# Ties and the n-well
+set xa [expr {$x0 + 0.4}]
+set xb [expr {$xright - 0.4}]
+foreach tap $ota1_taps {
+    lassign $tap kind y
+    ota1_tap $kind $xa $xb $y
+    if {$kind eq "p"} {
+        ota1_rect metal1 [expr {$ota1_trunk(VSS) - 0.13}] [expr {$y - 0.115}] $xa [expr {$y + 0.115}]
+        lappend ota1_reach(VSS) $y
+    } else {
+        ota1_rect metal1 $xb [expr {$y - 0.115}] [expr {$ota1_trunk(VDD) + 0.13}] [expr {$y + 0.115}]
+        lappend ota1_reach(VDD) $y
+    }
+}
+ota1_rect nwell [expr {$x0 - 0.1}] $ywell [expr {$xright + 0.1}] $ywell_top
+
+# Risers and tracks, joined to their trunks
+ota1_draw_links
+foreach key [lsort [array names ota1_span]] {
+    lassign [split $key ,] name net
+    lassign $ota1_span($key) a b
+    set yt $ota1_track($name,$net)
+    lappend ota1_reach($net) $yt
+    if {[info exists ota1_trunk($net)]} {
+        set xt $ota1_trunk($net)
+        set a [expr {min($a, $xt)}]
+        set b [expr {max($b, $xt)}]
+        ota1_via1 $xt $yt
+    } elseif {[llength $ota1_reach($net)] > 1} {
+        error "ota1: net $net spans channels without a trunk"
+    }
+    ota1_rect metal2 [expr {$a - 0.13}] [expr {$yt - 0.15}] [expr {$b + 0.13}] [expr {$yt + 0.15}]
+}
+
+# Pads on the top edge: each trunk turns onto its own metal2 row, then rises to its pad
+set ports {VDD VSS BIAS_EN BIAS_ENB IBIAS VCM INP INN OUTP OUTN}
+set padx {
+    VCM 1.0 BIAS_ENB 3.8 INN 6.6 INP 9.4 VSS 12.2
+    VDD -12.2 OUTP -9.4 OUTN -6.6 IBIAS -3.8 BIAS_EN -1.0
+}
+set padx [lmap {net offset} $padx {list $net [expr {$offset > 0 ? $x0 + $offset : $xright + $offset}]}]
+set padx [concat {*}$padx]
+set yrow [expr {$ywell_top + 0.45}]
+set ytop [expr {$yrow + 0.6 * [llength $ports] + 1.0}]
+foreach {net xp} $padx {
+    set xt $ota1_trunk($net)
+    lappend ota1_reach($net) $yrow
+    ota1_via1 $xt $yrow
+    ota1_via1 $xp $yrow
+    ota1_rect metal2 [expr {min($xt, $xp) - 0.13}] [expr {$yrow - 0.15}] [expr {max($xt, $xp) + 0.13}] [expr {$yrow + 0.15}]
+    ota1_riser $net $xp [expr {$yrow - 0.13}] [expr {$ytop - 0.27}]
+    ota1_via1 $xp [expr {$ytop - 0.4}]
+    set ota1_pin($net) [list [expr {$xp - 0.4}] [expr {$ytop - 0.8}] [expr {$xp + 0.4}] $ytop]
+    ota1_rect metal2 {*}$ota1_pin($net)
+    set yrow [expr {$yrow + 0.6}]
+}
+set ota1_size [list $xcell $ytop]
+
+# Trunks
+foreach net [array names ota1_trunk] {
+    set ys [lsort -real $ota1_reach($net)]
+    ota1_riser $net $ota1_trunk($net) [expr {[lindex $ys 0] - 0.13}] [expr {[lindex $ys end] + 0.13}]
+}
+
+# Port labels on the pads, in the order of the subcircuit
+foreach net $ports {
+    lassign $ota1_pin($net) x1 y1 x2 y2
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $net c metal2
+    port make
+}
