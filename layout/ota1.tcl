@@ -22,24 +22,30 @@ proc ota1_riser {net x y1 y2} {
 }
 
 # Open a channel: gate tracks of the row below, a tie strip, then the
-# source and drain tracks of the row above, each a metal2 track per net
+# source and drain tracks of the row above, a metal2 track per net.
+# VSS and VDD land on the channel's tie strip instead of a track.
 proc ota1_channel {name gates tap drains} {
-    global ota1_y ota1_track ota1_taps
+    global ota1_y ota1_track ota1_tapped
     set y [expr {$ota1_y + 0.45}]
     foreach net $gates {
         set ota1_track($name:g,$net) $y
-        set y [expr {$y + 0.6}]
+        set y [expr {$y + 0.5}]
     }
     if {$tap ne ""} {
-        set y [expr {$y + 0.15}]
-        lappend ota1_taps [list $tap $y]
-        set y [expr {$y + 0.75}]
+        set y [expr {$y + 0.2}]
+        set net [expr {$tap eq "p" ? "VSS" : "VDD"}]
+        ota1_tap $tap $y
+        foreach side {g s} {
+            set ota1_track($name:$side,$net) $y
+            set ota1_tapped($name:$side,$net) 1
+        }
+        set y [expr {$y + 0.7}]
     }
     foreach net $drains {
         set ota1_track($name:s,$net) $y
-        set y [expr {$y + 0.6}]
+        set y [expr {$y + 0.5}]
     }
-    set ota1_y [expr {$y - 0.15}]
+    set ota1_y [expr {$y - 0.05}]
 }
 
 # Ask for a riser from (x, y) to the net's track; drawn once every channel is placed
@@ -49,10 +55,14 @@ proc ota1_link {name net x y} {
 }
 
 proc ota1_draw_links {} {
-    global ota1_links ota1_track ota1_span
+    global ota1_links ota1_track ota1_span ota1_tapped
     foreach link $ota1_links {
         lassign $link name net x y
         set yt $ota1_track($name,$net)
+        if {[info exists ota1_tapped($name,$net)]} {
+            ota1_riser $net $x $yt $y
+            continue
+        }
         if {$y > $yt} {
             ota1_riser $net $x [expr {$yt - 0.13}] $y
         } else {
@@ -164,8 +174,13 @@ proc ota1_unit_contact {name unit} {
     ota1_gate_contact {*}$ota1_unit($name,$unit)
 }
 
-# Substrate or well tie strip with metal1 over it
-proc ota1_tap {kind x1 x2 y} {
+# Substrate and well tie strips, drawn once the row widths are known
+proc ota1_tap {kind y} {
+    global ota1_taps
+    lappend ota1_taps [list $kind $y]
+}
+
+proc ota1_draw_tap {kind x1 x2 y} {
     set y1 [expr {$y - 0.085}]
     set y2 [expr {$y + 0.085}]
     if {$kind eq "p"} {
@@ -188,14 +203,15 @@ set ota1_taps {}
 array unset ota1_track
 array unset ota1_span
 array unset ota1_unit
+array unset ota1_tapped
 
 # Trunk columns on the left, VSS innermost so the substrate ties reach it
 set left {VSS TAIL FN FP NBIAS NCAS PCAS INP INN BIAS_ENB VCM}
-set x0 [expr {0.6 + 0.7 * [llength $left]}]
+set x0 [expr {0.6 + 0.6 * [llength $left]}]
 set i 0
 foreach net $left {
     incr i
-    set ota1_trunk($net) [expr {$x0 - 0.7 * $i}]
+    set ota1_trunk($net) [expr {$x0 - 0.6 * $i}]
 }
 
 # Input pair in two rows, A on INP and B on INN
@@ -205,7 +221,7 @@ set xpair [expr {$x0 + 0.3}]
 set y1 $ota1_y
 set xright [ota1_pair_row PAIR1 $xpair $y1 {A B B A A B B A A B} c0 c1]
 set ota1_y [expr {$y1 + 0.13 + 12.5 + 0.44}]
-ota1_channel c1 {INP INN VSS} p {TAIL FN FP}
+ota1_channel c1 {INP INN} p {TAIL FN FP}
 set y2 $ota1_y
 ota1_pair_row PAIR2 $xpair $y2 {B A A B B A A B B A} c1 c2
 set ota1_y [expr {$y2 + 0.13 + 12.5 + 0.44}]
@@ -233,7 +249,7 @@ ota1_unit_contact PAIR2 8
 ota1_unit_contact PAIR2 9
 
 # Tail, one row of 19 fingers
-ota1_channel c2 {INP INN VSS} p {VSS TAIL}
+ota1_channel c2 {INP INN} p {TAIL}
 set y $ota1_y
 set nets {}
 for {set i 0} {$i <= 19} {incr i} {
@@ -243,7 +259,7 @@ ota1_mos MT nfet_01v8 2 4 19 [expr {$x0 + 7.0}] $y NBIAS $nets c2 c3 9
 set ota1_y [expr {$y + 2.13 + 0.44}]
 
 # NMOS mirrors, cascodes and the common-mode sense pairs
-ota1_channel c3 {NBIAS} p {VSS CSA CSB SP SN CMD CMG OUTP OUTN NCAS NBIAS PCAS}
+ota1_channel c3 {NBIAS} p {CSA CSB SP SN CMD CMG OUTP OUTN NCAS NBIAS PCAS}
 set y $ota1_y
 set x [expr {$x0 + 2.0}]
 set x [ota1_mos MCL5 nfet_01v8 0.42 0.5 1 $x $y BIAS_ENB {NBIAS VSS} c3 c4]
@@ -270,7 +286,7 @@ set ywell [expr {$ota1_y + 0.3}]
 set ota1_y [expr {$ywell + 0.2}]
 
 # Folding sources
-ota1_channel c5 {} n {VDD FP FN}
+ota1_channel c5 {} n {FP FN}
 set y $ota1_y
 set x [expr {$x0 + 0.4}]
 set x [ota1_mos MTP pfet_01v8 2 6 7 $x $y IBIAS {VDD FP VDD FP VDD FP VDD FP} c5 c6 3]
@@ -279,7 +295,7 @@ set xright [expr {max($xright, $x)}]
 set ota1_y [expr {$y + 2.31 + 0.44}]
 
 # Bias diodes, trim sources and the CMFB diodes
-ota1_channel c6 {IBIAS} n {VDD IBIAS NCAS FP CMG CMD FN NBIAS}
+ota1_channel c6 {IBIAS} n {IBIAS NCAS FP CMG CMD FN NBIAS}
 set y $ota1_y
 set x [expr {$x0 + 0.4}]
 set x [ota1_mos MPB pfet_01v8 2 6 1 $x $y IBIAS {VDD IBIAS} c6 c7]
@@ -293,7 +309,7 @@ set xright [expr {max($xright, $x)}]
 set ota1_y [expr {$y + 2.31 + 0.44}]
 
 # Cascodes, cascode diode and the bias clamps
-ota1_channel c7 {IBIAS CMG CMD} n {VDD IBIAS PCAS FP OUTP FN OUTN CMG CMD}
+ota1_channel c7 {IBIAS CMG CMD} n {IBIAS PCAS FP OUTP FN OUTN CMG CMD}
 set y $ota1_y
 set x [expr {$x0 + 0.4}]
 set x [ota1_mos MCL1 pfet_01v8 0.42 0.5 1 $x $y BIAS_EN {VDD IBIAS} c7 c8]
@@ -312,17 +328,17 @@ set ywell_top [expr {$ota1_y + 0.3}]
 set right {VDD CMG CMD OUTP OUTN IBIAS BIAS_EN}
 set i 0
 foreach net $right {
-    set ota1_trunk($net) [expr {$xright + 0.6 + 0.7 * $i}]
+    set ota1_trunk($net) [expr {$xright + 0.6 + 0.6 * $i}]
     incr i
 }
-set xcell [expr {$xright + 0.6 + 0.7 * [llength $right]}]
+set xcell [expr {$xright + 0.6 + 0.6 * [llength $right]}]
 
 # Ties and the n-well
 set xa [expr {$x0 + 0.4}]
 set xb [expr {$xright - 0.4}]
 foreach tap $ota1_taps {
     lassign $tap kind y
-    ota1_tap $kind $xa $xb $y
+    ota1_draw_tap $kind $xa $xb $y
     if {$kind eq "p"} {
         ota1_rect metal1 [expr {$ota1_trunk(VSS) - 0.13}] [expr {$y - 0.115}] $xa [expr {$y + 0.115}]
         lappend ota1_reach(VSS) $y
@@ -360,7 +376,7 @@ set padx {
 set padx [lmap {net offset} $padx {list $net [expr {$offset > 0 ? $x0 + $offset : $xright + $offset}]}]
 set padx [concat {*}$padx]
 set yrow [expr {$ywell_top + 0.45}]
-set ytop [expr {$yrow + 0.6 * [llength $ports] + 1.0}]
+set ytop [expr {$yrow + 0.5 * [llength $ports] + 1.0}]
 foreach {net xp} $padx {
     set xt $ota1_trunk($net)
     lappend ota1_reach($net) $yrow
@@ -371,7 +387,7 @@ foreach {net xp} $padx {
     ota1_via1 $xp [expr {$ytop - 0.4}]
     set ota1_pin($net) [list [expr {$xp - 0.4}] [expr {$ytop - 0.8}] [expr {$xp + 0.4}] $ytop]
     ota1_rect metal2 {*}$ota1_pin($net)
-    set yrow [expr {$yrow + 0.6}]
+    set yrow [expr {$yrow + 0.5}]
 }
 set ota1_size [list $xcell $ytop]
 
