@@ -4,90 +4,104 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MREF W=72 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MREF W=72 L=4 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=RDS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VGP}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=RSR}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {reference: 3.6 units wide, L=4 for flicker; pfet_01v8 keeps VGP under the OTA tail at ff_hot} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MREFC W=36 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {18 fingers of 4 um, common centroid with MP and MP2 in three rows} 40 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MREFC W=36 L=1 nf=18 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l5 lab=REFD}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=VCP}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l7 lab=RDS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 lab=VDD}
 T {reference cascode} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP W=20 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {18 fingers of 2 um, each under its MREF finger} 40 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP W=20 L=4 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l9 lab=PDS}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=VGP}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l11 lab=PSR}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l12 lab=VDD}
 T {Ip unit: L=4 for flicker, 125 nA/sq keeps Vdsat about 0.1 V for the 0.72 V stack} 40 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MPC W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {5 fingers of 4 um in the MREF array} 40 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MPC W=10 L=1 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l13 lab=IP}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l14 lab=VCP}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l15 lab=PDS}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l16 lab=VDD}
 T {Ip cascode} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP2 W=20 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {5 fingers of 2 um, each under its MP finger} 40 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP2 W=20 L=4 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l17 lab=P2DS}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l18 lab=VGP}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l19 lab=P2SR}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l20 lab=VDD}
 T {feeds the NMOS reference, equal to Ip} 40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MP2C W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {5 fingers of 4 um in the MREF array} 40 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MP2C W=10 L=1 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l21 lab=GN}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l22 lab=VCP}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l23 lab=P2DS}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l24 lab=VDD}
 T {cascode of the NMOS reference feed} 40 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MDP1 W=20 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {5 fingers of 2 um, each under its MP2 finger} 40 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MDP1 W=20 L=4 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l28 lab=VDD}
 T {dummy} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MDP2 W=20 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {5 fingers of 4 um, ends and gaps of the MREF array} 40 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MDP2 W=20 L=4 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l32 lab=VDD}
 T {dummy} 40 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=MNREFC W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {5 fingers of 4 um, ends and gaps of the MREF array} 40 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=MNREFC W=8 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l33 lab=GN}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l34 lab=VCN}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l35 lab=NRDS}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l36 lab=VSS}
 T {NMOS reference cascode, gate tied from its drain} 400 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 200 0 0 {name=MNREF W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2 fingers of 4 um, interleaved with MNC} 400 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 200 0 0 {name=MNREF W=20 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 170 0 0 {name=l37 lab=NRDS}
 C {devices/lab_pin.sym} 340 200 0 0 {name=l38 lab=GN}
 C {devices/lab_pin.sym} 380 230 0 0 {name=l39 lab=NRSR}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l40 lab=VSS}
 T {NMOS reference: 400 um2 at 1 sq for flicker, moderate inversion} 400 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 400 0 0 {name=MNC W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2 fingers of 10 um, cross-coupled with MN} 400 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 400 0 0 {name=MNC W=8 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 370 0 0 {name=l41 lab=IN}
 C {devices/lab_pin.sym} 340 400 0 0 {name=l42 lab=VCN}
 C {devices/lab_pin.sym} 380 430 0 0 {name=l43 lab=NDS}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l44 lab=VSS}
 T {In cascode} 400 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 600 0 0 {name=MN W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2 fingers of 4 um, interleaved with MNREFC} 400 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 600 0 0 {name=MN W=20 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 570 0 0 {name=l45 lab=NDS}
 C {devices/lab_pin.sym} 340 600 0 0 {name=l46 lab=GN}
 C {devices/lab_pin.sym} 380 630 0 0 {name=l47 lab=NSR}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l48 lab=VSS}
 T {In unit, equal to its reference} 400 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 800 0 0 {name=MDN1 W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2 fingers of 10 um, cross-coupled with MNREF} 400 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 800 0 0 {name=MDN1 W=20 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 770 0 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 340 800 0 0 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 380 830 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l52 lab=VSS}
 T {dummy} 400 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1000 0 0 {name=MDN2 W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2 fingers of 10 um, row above MNREF and MN} 400 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1000 0 0 {name=MDN2 W=20 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 970 0 0 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 340 1000 0 0 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 380 1030 0 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l56 lab=VSS}
 T {dummy} 400 1040 0 0 0.2 0.2 {}
+T {2 fingers of 10 um, row below MNREF and MN} 400 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 1200 0 0 {name=MCLG W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1170 0 0 {name=l57 lab=GN}
 C {devices/lab_pin.sym} 340 1200 0 0 {name=l58 lab=BIAS_ENB}
@@ -438,3 +452,25 @@ C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=VCN}
 C {devices/opin.sym} -400 280 0 0 {name=p8 lab=REFD}
 C {devices/opin.sym} -400 320 0 0 {name=p9 lab=IP}
 C {devices/opin.sym} -400 360 0 0 {name=p10 lab=IN}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MDP3 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l306 lab=VDD}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l307 lab=VDD}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l308 lab=VDD}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l309 lab=VDD}
+T {dummy: the eleventh finger of the MREF array's ends and gaps} 40 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MDPC W=22 L=1 nf=11 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1830 0 0 {name=l310 lab=VDD}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l311 lab=VDD}
+C {devices/lab_pin.sym} 20 1770 0 0 {name=l312 lab=VDD}
+C {devices/lab_pin.sym} 20 1800 0 0 {name=l313 lab=VDD}
+T {dummy: 11 fingers of 2 um, one under each dummy finger of the MREF array} 40 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5760 0 0 0 {name=RDD1 W=0.35 L=26.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5760 -30 0 0 {name=l314 lab=VSS}
+C {devices/lab_pin.sym} 5760 30 0 0 {name=l315 lab=VSS}
+C {devices/lab_pin.sym} 5740 0 0 0 {name=l316 lab=VSS}
+T {dummy strip at the left end of the degeneration array} 5800 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5760 200 0 0 {name=RDD2 W=0.35 L=26.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5760 170 0 0 {name=l317 lab=VSS}
+C {devices/lab_pin.sym} 5760 230 0 0 {name=l318 lab=VSS}
+C {devices/lab_pin.sym} 5740 200 0 0 {name=l319 lab=VSS}
+T {dummy strip at the right end of the degeneration array} 5800 240 0 0 0.2 0.2 {}

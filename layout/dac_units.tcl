@@ -1,0 +1,536 @@
+# DAC unit sources
+
+# Drawing helpers
+
+# Snap to the 5 nm grid
+proc du_snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc du_rect {layer x1 y1 x2 y2} {
+    box [du_snap $x1]um [du_snap $y1]um [du_snap $x2]um [du_snap $y2]um
+    paint $layer
+}
+
+proc du_hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    du_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc du_vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    du_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# The kit's via1 needs a 0.26 um box and adds both metal enclosures.
+proc du_via1 {x y} {
+    box [expr {$x - 0.13}]um [expr {$y - 0.13}]um [expr {$x + 0.13}]um [expr {$y + 0.13}]um
+    sky130::via1_draw
+}
+
+# Metal1 strip from a device terminal to a metal2 track, with the via on the track
+proc du_drop {x yfrom ytrack} {
+    if {$ytrack < $yfrom} {
+        du_rect metal1 [expr {$x - 0.115}] [expr {$ytrack - 0.13}] [expr {$x + 0.115}] $yfrom
+    } else {
+        du_rect metal1 [expr {$x - 0.115}] $yfrom [expr {$x + 0.115}] [expr {$ytrack + 0.13}]
+    }
+    du_via1 $x $ytrack
+}
+
+# Horizontal tap strip with li, mcon and metal1 over it; kind is psc or nsc
+proc du_tap {kind x1 x2 y} {
+    set diff [expr {$kind eq "psc" ? "psd" : "nsd"}]
+    du_rect $kind $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    du_rect li [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
+    du_rect $diff [expr {$x1 - 0.12}] [expr {$y - 0.125}] [expr {$x2 + 0.12}] [expr {$y + 0.125}]
+    du_rect viali [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+    du_rect metal1 [expr {$x1 - 0.1}] [expr {$y - 0.2}] [expr {$x2 + 0.1}] [expr {$y + 0.2}]
+}
+
+# Vertical tap strip, same build turned
+proc du_vtap {kind x y1 y2} {
+    set diff [expr {$kind eq "psc" ? "psd" : "nsd"}]
+    du_rect $kind [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    du_rect li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
+    du_rect $diff [expr {$x - 0.125}] [expr {$y1 - 0.12}] [expr {$x + 0.125}] [expr {$y2 + 0.12}]
+    du_rect viali [expr {$x - 0.085}] [expr {$y1 + 0.1}] [expr {$x + 0.085}] [expr {$y2 - 0.1}]
+    du_rect metal1 [expr {$x - 0.15}] [expr {$y1 - 0.1}] [expr {$x + 0.15}] [expr {$y2 + 0.1}]
+}
+
+# Kit device with its origin at (cx, cy); offset is the origin's distance from the lower left
+proc du_device {name cx cy offset gencell} {
+    box position [du_snap [expr {$cx - [lindex $offset 0]}]]um [du_snap [expr {$cy - [lindex $offset 1]}]]um
+    magic::gencell sky130::[lindex $gencell 0] $name {*}[lrange $gencell 1 end]
+}
+
+proc du_pmain {name cx cy} {
+    du_device $name $cx $cy {2.47 2.49} \
+        {sky130_fd_pr__pfet_01v8 w 4 l 4 nf 1 guard 0 topc 1 botc 0}
+}
+
+proc du_pcasc {name cx cy} {
+    du_device $name $cx $cy {0.97 1.32} \
+        {sky130_fd_pr__pfet_01v8_lvt w 2 l 1 nf 1 guard 0 topc 0 botc 1}
+}
+
+proc du_nmain {name cx cy top} {
+    if {$top} {
+        set contacts {topc 1 botc 0}
+    } else {
+        set contacts {topc 0 botc 1}
+    }
+    du_device $name $cx $cy {10.29 5.285} \
+        [concat {sky130_fd_pr__nfet_01v8 w 10 l 20 nf 1 guard 0} $contacts]
+}
+
+proc du_ncasc {name cx cy} {
+    du_device $name $cx $cy {0.79 2.285} \
+        {sky130_fd_pr__nfet_01v8 w 4 l 1 nf 1 guard 0 topc 1 botc 0}
+}
+
+proc du_nclamp {name cx cy} {
+    du_device $name $cx $cy {0.54 0.495} \
+        {sky130_fd_pr__nfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0}
+}
+
+proc du_strip {name cx cy} {
+    du_device $name $cx $cy {0.175 15.13} \
+        {sky130_fd_pr__res_high_po_0p35 w 0.35 l 26.1 guard 0}
+}
+
+proc du_port {name layer x1 y1 x2 y2} {
+    box [du_snap $x1]um [du_snap $y1]um [du_snap $x2]um [du_snap $y2]um
+    label $name c $layer
+    port make
+}
+
+proc du_draw {} {
+global dac_units_pin dac_units_size
+
+load dac_units
+# Without a box, gencell places nothing in batch mode.
+box 0 0 0 0
+
+# Left channel: one metal1 vertical a net
+set channel {IN VCN BIAS_ENB GN RSR PSR P2SR VGP VCP REFD IP RDS PDS P2DS}
+set index 0
+foreach net $channel {
+    set chx($net) [expr {0.5 + 0.7 * $index}]
+    incr index
+}
+
+# Right side: VDD on metal1, VSS on metal2
+set vddx 77.0
+set vssx 80.0
+
+# NMOS mains, rows top to bottom: MDN1, MNREF MN, MN MNREF, MDN2
+# The lower rows are shifted right by 0.7 um so their strips pass the upper
+# row's strips in the shared track band; both devices keep one centroid.
+set yrail_bottom 0.6
+set yd2 6.4
+set yr2 [expr {$yd2 + 11.06}]
+set yr1 [expr {$yr2 + 13.2}]
+set yd1 [expr {$yr1 + 11.06}]
+set yrail_top [expr {$yd1 + 5.9}]
+set xn 19.0
+set shift 0.7
+set pitchn 21.2
+
+set track(NRSR) [expr {$yr1 - 5.75}]
+set track(NSR)  [expr {$yr1 - 6.35}]
+set track(NRDS) [expr {$yr1 - 6.95}]
+set track(NDS)  [expr {$yr1 - 7.55}]
+set gn_upper [expr {$yr1 + 5.45}]
+set gn_lower [expr {$yr2 - 5.45}]
+
+# Upper active row, gates on top
+foreach {column name source drain} {0 MNREF_1 NRSR NRDS 1 MN_1 NSR NDS} {
+    set cx [expr {$xn + $pitchn * $column}]
+    du_nmain $name $cx $yr1 1
+    du_rect metal1 [expr {$cx - 0.2}] [expr {$yr1 + 5.005}] [expr {$cx + 0.2}] [expr {$yr1 + 5.6}]
+    du_via1 $cx $gn_upper
+    du_drop [expr {$cx - 10.145}] [expr {$yr1 - 5.1}] $track($source)
+    du_drop [expr {$cx + 10.145}] [expr {$yr1 - 5.1}] $track($drain)
+}
+
+# Lower active row, gates below
+foreach {column name source drain} {0 MN_2 NSR NDS 1 MNREF_2 NRSR NRDS} {
+    set cx [expr {$xn + $shift + $pitchn * $column}]
+    du_nmain $name $cx $yr2 0
+    du_rect metal1 [expr {$cx - 0.2}] [expr {$yr2 - 5.6}] [expr {$cx + 0.2}] [expr {$yr2 - 5.005}]
+    du_via1 $cx $gn_lower
+    du_drop [expr {$cx - 10.145}] [expr {$yr2 + 5.1}] $track($source)
+    du_drop [expr {$cx + 10.145}] [expr {$yr2 + 5.1}] $track($drain)
+}
+
+# Dummy rows, every terminal on the VSS rail beside them
+foreach column {0 1} {
+    du_nmain MDN1_[expr {$column + 1}] [expr {$xn + $pitchn * $column}] $yd1 1
+    du_nmain MDN2_[expr {$column + 1}] [expr {$xn + $shift + $pitchn * $column}] $yd2 0
+}
+du_rect metal1 [expr {$xn - 10.26}] [expr {$yd1 - 5.155}] [expr {$xn + $pitchn + 10.26}] $yrail_top
+du_rect metal1 [expr {$xn + $shift - 10.26}] $yrail_bottom [expr {$xn + $shift + $pitchn + 10.26}] [expr {$yd2 + 5.155}]
+
+# NMOS rails with their substrate ties
+set nleft [expr {$xn - 10.4}]
+set nright [expr {$xn + $shift + $pitchn + 10.4}]
+du_tap psc [expr {$nleft + 0.3}] [expr {$nright - 0.3}] $yrail_bottom
+du_tap psc [expr {$nleft + 0.3}] 66.0 $yrail_top
+
+# Ties beside the NMOS mains and between their rows, within latch-up reach
+set tapx_left 8.2
+set tapx_right [expr {$nright + 1.0}]
+du_vtap psc $tapx_left [expr {$yrail_bottom + 0.5}] [expr {$yrail_top - 0.5}]
+du_vtap psc $tapx_right [expr {$yr2 - 6.0}] [expr {$yrail_top - 1.0}]
+du_rect metal1 [expr {$tapx_left - 0.15}] [expr {$yrail_bottom - 0.2}] [expr {$nleft + 0.5}] [expr {$yrail_bottom + 0.2}]
+du_rect metal1 [expr {$tapx_left - 0.15}] [expr {$yrail_top - 0.2}] [expr {$nleft + 0.5}] [expr {$yrail_top + 0.2}]
+du_vwire metal1 $tapx_right [expr {$yrail_top - 1.2}] $yrail_top
+set ymid [expr {($yr1 + $yr2) / 2.0}]
+du_rect psc $tapx_left [expr {$ymid - 0.085}] $tapx_right [expr {$ymid + 0.085}]
+du_rect li $tapx_left [expr {$ymid - 0.085}] $tapx_right [expr {$ymid + 0.085}]
+du_rect psd $tapx_left [expr {$ymid - 0.125}] $tapx_right [expr {$ymid + 0.125}]
+
+foreach y [list $yrail_bottom $yrail_top] {
+    du_via1 [expr {$nright + 0.6}] $y
+    du_rect metal1 [expr {$nright - 0.3}] [expr {$y - 0.2}] [expr {$nright + 0.8}] [expr {$y + 0.2}]
+    du_hwire metal2 $y [expr {$nright + 0.4}] [expr {$vssx + 0.3}]
+}
+
+# NMOS cascodes MNREFC MNC MNC MNREFC, gates on VCN
+set ycn [expr {$yr1 - 3.05}]
+set track(GN) [expr {$yr1 - 8.15}]
+set track(IN) [expr {$yr1 - 8.75}]
+set vcn_y [expr {$ycn + 2.45}]
+set index 0
+foreach {name source drain} {MNREFC_1 NRDS GN MNC_1 NDS IN MNC_2 NDS IN MNREFC_2 NRDS GN} {
+    set cx [expr {57.5 + 2.0 * $index}]
+    du_ncasc $name $cx $ycn
+    du_rect metal1 [expr {$cx - 0.2}] [expr {$ycn + 2.005}] [expr {$cx + 0.2}] [expr {$ycn + 2.6}]
+    du_via1 $cx $vcn_y
+    du_drop [expr {$cx - 0.645}] [expr {$ycn - 2.1}] $track($source)
+    du_drop [expr {$cx + 0.645}] [expr {$ycn - 2.1}] $track($drain)
+    incr index
+}
+set casc_right [expr {57.5 + 2.0 * 3 + 0.9}]
+
+# Power-down clamp on GN
+set xclamp 69.5
+set yclamp $ycn
+set enb_y [expr {$yclamp + 1.1}]
+set track(VSSCLAMP) [expr {$yr1 - 9.35}]
+du_nclamp MCLG $xclamp $yclamp
+du_rect metal1 [expr {$xclamp - 0.2}] [expr {$yclamp + 0.215}] [expr {$xclamp + 0.2}] [expr {$enb_y + 0.15}]
+du_via1 $xclamp $enb_y
+du_drop [expr {$xclamp - 0.395}] [expr {$yclamp - 0.3}] $track(VSSCLAMP)
+du_drop [expr {$xclamp + 0.395}] [expr {$yclamp - 0.3}] $track(GN)
+du_hwire metal2 $track(VSSCLAMP) [expr {$xclamp - 0.6}] [expr {$vssx + 0.3}]
+set tapx_clamp [expr {$xclamp - 1.2}]
+du_vtap psc $tapx_clamp [expr {$yclamp - 2.0}] [expr {$yclamp + 0.5}]
+du_rect metal1 $tapx_clamp [expr {$yclamp - 1.65}] [expr {$xclamp - 0.28}] [expr {$yclamp - 1.35}]
+
+# NMOS tracks
+du_hwire metal2 $gn_upper $chx(GN) [expr {$xn + $pitchn + 0.2}]
+du_hwire metal2 $gn_lower $chx(GN) [expr {$xn + $shift + $pitchn + 0.2}]
+du_hwire metal2 $track(NRDS) [expr {$xn - 10.3}] [expr {57.5 + 6.0 - 0.5}]
+du_hwire metal2 $track(NDS) [expr {$xn - 10.3}] [expr {57.5 + 4.0 - 0.5}]
+du_hwire metal2 $track(GN) $chx(GN) [expr {$xclamp + 0.6}]
+du_hwire metal2 $track(IN) $chx(IN) [expr {57.5 + 4.0 + 0.8}]
+du_hwire metal2 $vcn_y $chx(VCN) [expr {57.5 + 6.0 + 0.2}]
+du_hwire metal2 $enb_y $chx(BIAS_ENB) [expr {$xclamp + 0.2}]
+foreach net {GN IN VCN BIAS_ENB} y [list $gn_lower $track(IN) $vcn_y $enb_y] {
+    du_via1 $chx($net) $y
+}
+du_via1 $chx(GN) $gn_upper
+du_via1 $chx(GN) $track(GN)
+
+# Degeneration array: 77 strips interleaved, mirrored about the middle strip
+set quarter {P Q M N P Q M N P Q M N}
+set half [concat $quarter R $quarter R $quarter]
+set order [concat D $half R [lreverse $half] D]
+set nstrips [llength $order]
+set xr 10.0
+set pitchr 0.83
+
+# Strings: strips in order, first end, first and last nets
+foreach group {P Q M N R} { set strips($group) {} }
+for {set s 0} {$s < $nstrips} {incr s} {
+    set group [lindex $order $s]
+    if {$group ne "D"} { lappend strips($group) $s }
+}
+set strips(M) [lreverse $strips(M)]
+set strips(N) [lreverse $strips(N)]
+set string_def {
+    P RDP top VDD PSR
+    Q RDQ top VDD P2SR
+    M RDM bottom NRSR VSS
+    N RDN bottom NSR VSS
+    R RDR top RSR VDD
+}
+
+# Links and terminals at each end of the array
+set links(top) {}
+set links(bottom) {}
+set terminals(top) {}
+set terminals(bottom) {}
+foreach {group prefix first_end first_net last_net} $string_def {
+    set list $strips($group)
+    set count [llength $list]
+    set end $first_end
+    lappend terminals($end) [lindex $list 0] $first_net
+    for {set k 0} {$k < $count} {incr k} {
+        set other [expr {$end eq "top" ? "bottom" : "top"}]
+        if {$k < $count - 1} {
+            set a [lindex $list $k]
+            set b [lindex $list [expr {$k + 1}]]
+            if {$a > $b} { set t $a; set a $b; set b $t }
+            lappend links($other) [list $a $b]
+        } else {
+            lappend terminals($other) [lindex $list $k] $last_net
+        }
+        set end $other
+    }
+}
+
+# Give each link a track, lowest free first
+foreach end {top bottom} {
+    set sorted [lsort -integer -index 0 $links($end)]
+    set free {}
+    set assigned($end) {}
+    foreach link $sorted {
+        set a [lindex $link 0]
+        set b [lindex $link 1]
+        set t 0
+        while {$t < [llength $free] && [lindex $free $t] >= $a} { incr t }
+        if {$t == [llength $free]} { lappend free $b } else { lset free $t $b }
+        lappend assigned($end) [list $a $b $t]
+    }
+    set ntracks($end) [llength $free]
+}
+
+# Vertical positions of the array and its channels
+set yjb [expr {$yrail_top + 0.85}]
+for {set k 0} {$k < $ntracks(bottom)} {incr k} {
+    set btrack($k) [expr {$yjb + 0.6 * ($k + 1)}]
+}
+set yr [expr {$btrack([expr {$ntracks(bottom) - 1}]) + 0.55 + 15.1}]
+for {set k 0} {$k < $ntracks(top)} {incr k} {
+    set ttrack($k) [expr {$yr + 15.1 + 0.55 + 0.6 * $k}]
+}
+set ytop_last $ttrack([expr {$ntracks(top) - 1}])
+set junction(RSR) [expr {$ytop_last + 0.6}]
+set junction(PSR) [expr {$ytop_last + 1.2}]
+set junction(P2SR) [expr {$ytop_last + 1.8}]
+
+# Strips
+for {set s 0} {$s < $nstrips} {incr s} {
+    set xs($s) [expr {$xr + $pitchr * $s}]
+    set group [lindex $order $s]
+    du_strip R${group}_$s $xs($s) $yr
+}
+set head_top [expr {$yr + 15.1}]
+set head_bottom [expr {$yr - 15.1}]
+
+# Links
+foreach end {top bottom} {
+    foreach link $assigned($end) {
+        lassign $link a b t
+        if {$end eq "top"} {
+            set y $ttrack($t)
+            set from [expr {$head_top - 0.3}]
+        } else {
+            set y $btrack($t)
+            set from [expr {$head_bottom + 0.3}]
+        }
+        foreach s [list $a $b] {
+            du_vwire metal1 $xs($s) $from $y 0.26
+            du_via1 $xs($s) $y
+        }
+        du_hwire metal2 $y $xs($a) $xs($b)
+    }
+}
+
+# Substrate ties beside the array, joined to the end dummies
+set tapl [expr {$xs(0) - 1.2}]
+set tapr [expr {$xs([expr {$nstrips - 1}]) + 1.2}]
+foreach {x s} [list $tapl 0 $tapr [expr {$nstrips - 1}]] {
+    du_vtap psc $x [expr {$head_bottom + 0.5}] [expr {$head_top - 0.5}]
+    du_rect metal1 [expr {min($x, $xs($s))}] [expr {$head_top - 1.0}] [expr {max($x, $xs($s))}] [expr {$head_top - 0.7}]
+    du_rect metal1 [expr {min($x, $xs($s))}] [expr {$head_bottom + 0.7}] [expr {max($x, $xs($s))}] [expr {$head_bottom + 1.0}]
+}
+du_vwire metal1 $tapl $yrail_top [expr {$head_bottom + 0.5}]
+du_via1 $tapr [expr {$yr}]
+du_hwire metal2 $yr $tapr [expr {$vssx + 0.3}]
+
+# PMOS bands, three rows of 13 columns with a dummy at each end
+set pattern {
+    {R R P R P Q R D Q R R}
+    {D R Q D R R R P R D R}
+    {R Q P R R R D R R Q P}
+}
+set xp 12.9
+set pitchp 5.0
+set band 14.7
+set y0(2) [expr {$junction(P2SR) + 0.65 + $band - 3.2}]
+set y0(1) [expr {$y0(2) + $band}]
+set y0(0) [expr {$y0(1) + $band}]
+set role_nets {
+    R {RSR RDS REFD MREF MREFC}
+    P {PSR PDS IP MP MPC}
+    Q {P2SR P2DS GN MP2 MP2C}
+}
+set ucount(R) 0
+set ucount(P) 0
+set ucount(Q) 0
+set ucount(D) 0
+set xlast [expr {$xp + $pitchp * 12}]
+for {set b 0} {$b < 3} {incr b} {
+    set y $y0($b)
+    set yc [expr {$y - 9.3}]
+    set ptrack(RSR) [expr {$y - 2.9}]
+    set ptrack(PSR) [expr {$y - 3.5}]
+    set ptrack(P2SR) [expr {$y - 4.1}]
+    set ptrack(REFD) [expr {$y - 4.7}]
+    set ptrack(IP) [expr {$y - 5.3}]
+    set ptrack(GN) [expr {$y - 5.9}]
+    set ptrack(RDS) [expr {$y - 6.5}]
+    set ptrack(PDS) [expr {$y - 7.1}]
+    set ptrack(P2DS) [expr {$y - 7.7}]
+    set ptrack(VGP) [expr {$y + 2.45}]
+    set ptrack(VCP) [expr {$yc - 1.45}]
+    set row [concat D [lindex $pattern $b] D]
+    for {set c 0} {$c < 13} {incr c} {
+        set role [lindex $row $c]
+        set cx [expr {$xp + $pitchp * $c}]
+        incr ucount($role)
+        if {$role eq "D"} {
+            du_pmain MDP_$ucount(D) $cx $y
+            du_pcasc MDPC_$ucount(D) $cx $yc
+            du_rect metal1 [expr {$cx - 2.26}] [expr {$y + 1.0}] [expr {$cx + 2.26}] [expr {$y + 3.2}]
+            du_rect metal1 [expr {$cx - 0.76}] [expr {$y - $band + 3.2}] [expr {$cx + 0.76}] [expr {$yc + 1.18}]
+            continue
+        }
+        lassign [dict get $role_nets $role] source middle output main casc
+        du_pmain ${main}_$ucount($role) $cx $y
+        du_pcasc ${casc}_$ucount($role) $cx $yc
+        # Gates
+        du_rect metal1 [expr {$cx - 0.2}] [expr {$y + 2.025}] [expr {$cx + 0.2}] [expr {$y + 2.6}]
+        du_via1 $cx $ptrack(VGP)
+        du_rect metal1 [expr {$cx - 0.2}] [expr {$yc - 1.6}] [expr {$cx + 0.2}] [expr {$yc - 1.025}]
+        du_via1 $cx $ptrack(VCP)
+        # Source to its string, drain down to the cascode, cascode drain to the output
+        du_drop [expr {$cx - 2.145}] [expr {$y - 2.1}] $ptrack($source)
+        du_rect metal1 [expr {$cx + 2.03}] [expr {$yc - 0.1}] [expr {$cx + 2.26}] [expr {$y - 2.1}]
+        du_via1 [expr {$cx + 2.145}] $ptrack($middle)
+        du_rect metal1 [expr {$cx + 0.53}] [expr {$yc - 0.1}] [expr {$cx + 2.26}] [expr {$yc + 0.2}]
+        du_drop [expr {$cx - 0.645}] [expr {$yc + 1.1}] $ptrack($output)
+    }
+    foreach net {RSR PSR P2SR REFD IP GN RDS PDS P2DS VGP VCP} {
+        du_hwire metal2 $ptrack($net) $chx($net) [expr {$xlast - $pitchp + 2.3}]
+        du_via1 $chx($net) $ptrack($net)
+    }
+    # VDD rail and n-well ties
+    set yrail [expr {$y + 3.2}]
+    du_tap nsc [expr {$xp - 2.3}] [expr {$xlast + 2.3}] $yrail
+    du_rect metal1 [expr {$xp - 2.6}] [expr {$yrail - 0.2}] [expr {$vddx + 0.2}] [expr {$yrail + 0.2}]
+}
+set yrail_p [expr {$y0(2) - $band + 3.2}]
+du_tap nsc [expr {$xp - 2.3}] [expr {$xlast + 2.3}] $yrail_p
+du_rect metal1 [expr {$xp - 2.6}] [expr {$yrail_p - 0.2}] [expr {$vddx + 0.2}] [expr {$yrail_p + 0.2}]
+du_rect nwell [expr {$xp - 3.0}] [expr {$yrail_p - 0.6}] [expr {$xlast + 3.0}] [expr {$y0(0) + 3.8}]
+
+# Terminals of the strings
+foreach end {top bottom} {
+    foreach {s net} $terminals($end) {
+        set x $xs($s)
+        switch -- $net {
+            VDD {
+                if {$end eq "top"} {
+                    du_vwire metal1 $x [expr {$head_top - 0.3}] $yrail_p 0.26
+                } else {
+                    du_drop $x [expr {$head_bottom + 0.3}] $yjb
+                    du_hwire metal2 $yjb $x [expr {$vddx + 0.2}]
+                    du_via1 $vddx $yjb
+                }
+            }
+            VSS {
+                du_vwire metal1 $x [expr {$head_bottom + 0.3}] $yrail_top 0.26
+            }
+            NRSR - NSR {
+                du_drop $x [expr {$head_bottom + 0.3}] $track($net)
+                du_hwire metal2 $track($net) [expr {$xn - 10.3}] [expr {$x + 0.2}]
+            }
+            default {
+                du_drop $x [expr {$head_top - 0.3}] $junction($net)
+                du_hwire metal2 $junction($net) $chx($net) [expr {$x + 0.2}]
+                du_via1 $chx($net) $junction($net)
+            }
+        }
+    }
+}
+
+# Top zone: one metal2 line a port, out to its pad
+set ports_left {IN VCN BIAS_ENB VGP VCP REFD IP}
+set yzone [expr {$y0(0) + 4.1}]
+set index 0
+foreach net $ports_left {
+    set line($net) [expr {$yzone + 0.6 * $index}]
+    set padx($net) [expr {12.0 + 3.0 * $index}]
+    incr index
+}
+set padx(BIAS_EN) [expr {12.0 + 3.0 * $index}]
+set padx(VDD) $vddx
+set padx(VSS) $vssx
+set height [du_snap [expr {$line(IP) + 1.6}]]
+set pady1 [expr {$height - 0.8}]
+foreach net $ports_left {
+    du_via1 $chx($net) $line($net)
+    du_hwire metal2 $line($net) $chx($net) [expr {$padx($net) + 0.2}]
+    du_via1 $padx($net) $line($net)
+    du_drop $padx($net) $line($net) [expr {$pady1 + 0.4}]
+}
+
+# Channel verticals, each spanning its own lines
+foreach net $channel {
+    set ys {}
+    foreach {name y} [array get line] { if {$name eq $net} { lappend ys $y } }
+    switch -- $net {
+        IN { lappend ys $track(IN) }
+        VCN { lappend ys $vcn_y }
+        BIAS_ENB { lappend ys $enb_y }
+        GN { lappend ys $gn_upper $gn_lower $track(GN) }
+        RSR - PSR - P2SR { lappend ys $junction($net) }
+    }
+    if {[lsearch {RSR PSR P2SR REFD IP GN RDS PDS P2DS VGP VCP} $net] >= 0} {
+        for {set b 0} {$b < 3} {incr b} {
+            set y $y0($b)
+            set yc [expr {$y - 9.3}]
+            lappend ys [dict get [list RSR [expr {$y - 2.9}] PSR [expr {$y - 3.5}] \
+                P2SR [expr {$y - 4.1}] REFD [expr {$y - 4.7}] IP [expr {$y - 5.3}] \
+                GN [expr {$y - 5.9}] RDS [expr {$y - 6.5}] PDS [expr {$y - 7.1}] \
+                P2DS [expr {$y - 7.7}] VGP [expr {$y + 2.45}] VCP [expr {$yc - 1.45}]] $net]
+        }
+    }
+    set ys [lsort -real $ys]
+    du_vwire metal1 $chx($net) [expr {[lindex $ys 0] - 0.13}] [expr {[lindex $ys end] + 0.13}]
+}
+
+# Supplies on the right
+du_vwire metal1 $vddx [expr {$yjb - 0.2}] $height 0.4
+du_vwire metal2 $vssx $yrail_bottom $height 0.6
+du_via1 $vddx [expr {$pady1 + 0.4}]
+
+# Pads and ports, in the order of the schematic
+set width [expr {$vssx + 0.4}]
+foreach net {VDD VSS BIAS_EN BIAS_ENB VGP VCP VCN REFD IP IN} {
+    set x1 [expr {$padx($net) - 0.4}]
+    set x2 [expr {$padx($net) + 0.4}]
+    du_rect metal2 $x1 $pady1 $x2 $height
+    du_port $net metal2 $x1 $pady1 $x2 $height
+    set dac_units_pin($net) [list [du_snap $x1] [du_snap $pady1] [du_snap $x2] $height]
+}
+set dac_units_size [list $width $height]
+}
+
+du_draw
