@@ -206,7 +206,7 @@ array unset ota1_unit
 array unset ota1_tapped
 
 # Trunk columns on the left, VSS innermost so the substrate ties reach it
-set left {VSS TAIL FN FP NBIAS NCAS PCAS INP INN BIAS_ENB VCM}
+set left {VSS TAIL FN FP NBIAS INP NCAS PCAS VCM BIAS_ENB INN}
 set x0 [expr {0.6 + 0.6 * [llength $left]}]
 set i 0
 foreach net $left {
@@ -268,9 +268,9 @@ set x [ota1_mos MAT nfet_01v8 2 4 1 [expr {$x + 0.6}] $y NBIAS {CSA VSS} c3 c4]
 set x [ota1_mos MSP nfet_01v8 2 4 2 [expr {$x + 0.6}] $y NBIAS {VSS SP VSS} c3 c4]
 set x [ota1_mos MAO nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y OUTP {CMD CSA} c3 c4]
 set x [ota1_mos MAR nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y VCM {CSA CMG} c3 c4]
-set x [ota1_mos MNCP nfet_01v8 5 1 2 [expr {$x + 0.6}] $y NCAS {SP OUTP SP} c3 c4]
+set x [ota1_mos MNCP nfet_01v8 2.5 1 4 [expr {$x + 0.6}] $y NCAS {SP OUTP SP OUTP SP} c3 c4 1]
 set x [ota1_mos MNNC nfet_01v8 0.5 15 1 [expr {$x + 0.6}] $y NCAS {NCAS VSS} c3 c4]
-set x [ota1_mos MNCN nfet_01v8 5 1 2 [expr {$x + 0.6}] $y NCAS {SN OUTN SN} c3 c4]
+set x [ota1_mos MNCN nfet_01v8 2.5 1 4 [expr {$x + 0.6}] $y NCAS {SN OUTN SN OUTN SN} c3 c4 1]
 set x [ota1_mos MBR nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y VCM {CMG CSB} c3 c4]
 set x [ota1_mos MBO nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y OUTN {CSB CMD} c3 c4]
 set x [ota1_mos MSN nfet_01v8 2 4 2 [expr {$x + 0.6}] $y NBIAS {VSS SN VSS} c3 c4]
@@ -278,7 +278,7 @@ set x [ota1_mos MBT nfet_01v8 2 4 1 [expr {$x + 0.6}] $y NBIAS {VSS CSB} c3 c4]
 set x [ota1_mos MNPC nfet_01v8 1 4 1 [expr {$x + 0.6}] $y NBIAS {VSS PCAS} c3 c4]
 set x [ota1_mos MCL6 nfet_01v8 0.42 0.5 1 [expr {$x + 0.6}] $y BIAS_ENB {VSS NCAS} c3 c4]
 set xright [expr {max($xright, $x)}]
-set ota1_y [expr {$y + 5.13 + 0.44}]
+set ota1_y [expr {$y + 2.63 + 0.44}]
 
 # Substrate tie, then the n-well
 ota1_channel c4 {BIAS_ENB NBIAS OUTP VCM NCAS OUTN} p {}
@@ -314,18 +314,18 @@ set y $ota1_y
 set x [expr {$x0 + 0.4}]
 set x [ota1_mos MCL1 pfet_01v8 0.42 0.5 1 $x $y BIAS_EN {VDD IBIAS} c7 c8]
 set x [ota1_mos MCL2 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD PCAS} c7 c8]
-set x [ota1_mos MCP pfet_01v8_lvt 5 1 6 [expr {$x + 0.4}] $y PCAS {FP OUTP FP OUTP FP OUTP FP} c7 c8 3]
+set x [ota1_mos MCP pfet_01v8_lvt 2.5 1 12 [expr {$x + 0.4}] $y PCAS {FP OUTP FP OUTP FP OUTP FP OUTP FP OUTP FP OUTP FP} c7 c8 6]
 set x [ota1_mos MPPC pfet_01v8_lvt 2.2 20 1 [expr {$x + 0.4}] $y PCAS {VDD PCAS} c7 c8]
-set x [ota1_mos MCN pfet_01v8_lvt 5 1 6 [expr {$x + 0.4}] $y PCAS {FN OUTN FN OUTN FN OUTN FN} c7 c8 3]
+set x [ota1_mos MCN pfet_01v8_lvt 2.5 1 12 [expr {$x + 0.4}] $y PCAS {FN OUTN FN OUTN FN OUTN FN OUTN FN OUTN FN OUTN FN} c7 c8 6]
 set x [ota1_mos MCL3 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD CMG} c7 c8]
 set x [ota1_mos MCL4 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD CMD} c7 c8]
 set xright [expr {max($xright, $x)}]
-set ota1_y [expr {$y + 5.31 + 0.44}]
+set ota1_y [expr {$y + 2.81 + 0.44}]
 ota1_channel c8 {BIAS_EN PCAS} n {}
 set ywell_top [expr {$ota1_y + 0.3}]
 
 # Trunk columns on the right, VDD innermost so the well ties reach it
-set right {VDD CMG CMD OUTP OUTN IBIAS BIAS_EN}
+set right {VDD CMG CMD OUTN IBIAS OUTP BIAS_EN}
 set i 0
 foreach net $right {
     set ota1_trunk($net) [expr {$xright + 0.6 + 0.6 * $i}]
@@ -367,16 +367,14 @@ foreach key [lsort [array names ota1_span]] {
     ota1_rect metal2 [expr {$a - 0.13}] [expr {$yt - 0.15}] [expr {$b + 0.13}] [expr {$yt + 0.15}]
 }
 
-# Pads on the top edge: each trunk turns onto its own metal2 row, then rises to its pad
+# Pads on the top edge. A pad sits on its own trunk where the trunks are
+# 3 um apart; each other trunk turns onto a metal2 row and rises to its pad.
 set ports {VDD VSS BIAS_EN BIAS_ENB IBIAS VCM INP INN OUTP OUTN}
-set padx {
-    VCM 1.0 BIAS_ENB 3.8 INN 6.6 INP 9.4 VSS 12.2
-    VDD -12.2 OUTP -9.4 OUTN -6.6 IBIAS -3.8 BIAS_EN -1.0
-}
-set padx [lmap {net offset} $padx {list $net [expr {$offset > 0 ? $x0 + $offset : $xright + $offset}]}]
-set padx [concat {*}$padx]
+set direct {VSS INP INN VDD OUTP}
+set padx [list VCM [expr {$x0 + 2.4}] BIAS_ENB [expr {$x0 + 5.2}] \
+    OUTN [expr {$xright - 2.2}] IBIAS [expr {$xright - 5.0}] BIAS_EN [expr {$xright - 7.8}]]
 set yrow [expr {$ywell_top + 0.45}]
-set ytop [expr {$yrow + 0.5 * [llength $ports] + 1.0}]
+set ytop [expr {$yrow + 0.5 * [llength $padx] / 2 + 1.0}]
 foreach {net xp} $padx {
     set xt $ota1_trunk($net)
     lappend ota1_reach($net) $yrow
@@ -386,8 +384,16 @@ foreach {net xp} $padx {
     ota1_riser $net $xp [expr {$yrow - 0.13}] [expr {$ytop - 0.27}]
     ota1_via1 $xp [expr {$ytop - 0.4}]
     set ota1_pin($net) [list [expr {$xp - 0.4}] [expr {$ytop - 0.8}] [expr {$xp + 0.4}] $ytop]
-    ota1_rect metal2 {*}$ota1_pin($net)
     set yrow [expr {$yrow + 0.5}]
+}
+foreach net $direct {
+    set xp $ota1_trunk($net)
+    lappend ota1_reach($net) [expr {$ytop - 0.27}]
+    ota1_via1 $xp [expr {$ytop - 0.4}]
+    set ota1_pin($net) [list [expr {$xp - 0.4}] [expr {$ytop - 0.8}] [expr {$xp + 0.4}] $ytop]
+}
+foreach net $ports {
+    ota1_rect metal2 {*}$ota1_pin($net)
 }
 set ota1_size [list $xcell $ytop]
 

@@ -105,24 +105,24 @@ C {devices/lab_pin.sym} 320 810 0 0 {name=l77 lab=FN}
 C {devices/lab_pin.sym} 280 780 0 0 {name=l78 lab=CMG}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l79 lab=VDD}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l80 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 780 0 0 {name=MCP W=30 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 780 0 0 {name=MCP W=30 L=1 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 810 0 0 {name=l81 lab=OUTP}
 C {devices/lab_pin.sym} 580 780 0 0 {name=l82 lab=PCAS}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l83 lab=FP}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l84 lab=VDD}
-T {PMOS cascode lvt for headroom at 1.62 V, six fingers of 5 um as drawn} 540 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 780 0 0 {name=MCN W=30 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {PMOS cascode lvt for headroom at 1.62 V, twelve fingers of 2.5 um as drawn} 540 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 780 0 0 {name=MCN W=30 L=1 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 810 0 0 {name=l85 lab=OUTN}
 C {devices/lab_pin.sym} 880 780 0 0 {name=l86 lab=PCAS}
 C {devices/lab_pin.sym} 920 750 0 0 {name=l87 lab=FN}
 C {devices/lab_pin.sym} 920 780 0 0 {name=l88 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=MNCP W=10 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=MNCP W=10 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 750 0 0 {name=l89 lab=OUTP}
 C {devices/lab_pin.sym} 1180 780 0 0 {name=l90 lab=NCAS}
 C {devices/lab_pin.sym} 1220 810 0 0 {name=l91 lab=SP}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=l92 lab=VSS}
-T {NMOS cascode, two fingers of 5 um as drawn} 1140 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 780 0 0 {name=MNCN W=10 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {NMOS cascode, four fingers of 2.5 um as drawn} 1140 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 780 0 0 {name=MNCN W=10 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 750 0 0 {name=l93 lab=OUTN}
 C {devices/lab_pin.sym} 1480 780 0 0 {name=l94 lab=NCAS}
 C {devices/lab_pin.sym} 1520 810 0 0 {name=l95 lab=SN}
