@@ -195,218 +195,227 @@ proc ota1_draw_tap {kind x1 x2 y} {
     ota1_rect metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
 }
 
-load ota1
-box 0 0 0 0
-set ota1_risers {}
-set ota1_links {}
-set ota1_taps {}
-array unset ota1_track
-array unset ota1_span
-array unset ota1_unit
-array unset ota1_tapped
+proc ota1_draw {} {
+    global ota1_y ota1_risers ota1_links ota1_taps ota1_track ota1_span ota1_unit
+    global ota1_tapped ota1_trunk ota1_reach ota1_pin ota1_size
+    load ota1
+    box 0 0 0 0
+    set ota1_risers {}
+    set ota1_links {}
+    set ota1_taps {}
+    array unset ota1_track
+    array unset ota1_span
+    array unset ota1_unit
+    array unset ota1_tapped
+    array unset ota1_trunk
+    array unset ota1_reach
+    array unset ota1_pin
 
-# Trunk columns on the left, VSS innermost so the substrate ties reach it
-set left {VSS TAIL FN FP NBIAS INP NCAS PCAS VCM BIAS_ENB INN}
-set x0 [expr {0.6 + 0.6 * [llength $left]}]
-set i 0
-foreach net $left {
-    incr i
-    set ota1_trunk($net) [expr {$x0 - 0.6 * $i}]
-}
-
-# Input pair in two rows, A on INP and B on INN
-set ota1_y 0.0
-ota1_channel c0 {} p {TAIL FN FP}
-set xpair [expr {$x0 + 0.3}]
-set y1 $ota1_y
-set xright [ota1_pair_row PAIR1 $xpair $y1 {A B B A A B B A A B} c0 c1]
-set ota1_y [expr {$y1 + 0.13 + 12.5 + 0.44}]
-ota1_channel c1 {INP INN} p {TAIL FN FP}
-set y2 $ota1_y
-ota1_pair_row PAIR2 $xpair $y2 {B A A B B A A B B A} c1 c2
-set ota1_y [expr {$y2 + 0.13 + 12.5 + 0.44}]
-
-# Gate contacts of the input pair, unit by unit
-ota1_unit_contact PAIR1 0
-ota1_unit_contact PAIR1 1
-ota1_unit_contact PAIR1 2
-ota1_unit_contact PAIR1 3
-ota1_unit_contact PAIR1 4
-ota1_unit_contact PAIR1 5
-ota1_unit_contact PAIR1 6
-ota1_unit_contact PAIR1 7
-ota1_unit_contact PAIR1 8
-ota1_unit_contact PAIR1 9
-ota1_unit_contact PAIR2 0
-ota1_unit_contact PAIR2 1
-ota1_unit_contact PAIR2 2
-ota1_unit_contact PAIR2 3
-ota1_unit_contact PAIR2 4
-ota1_unit_contact PAIR2 5
-ota1_unit_contact PAIR2 6
-ota1_unit_contact PAIR2 7
-ota1_unit_contact PAIR2 8
-ota1_unit_contact PAIR2 9
-
-# Tail, one row of 19 fingers
-ota1_channel c2 {INP INN} p {TAIL}
-set y $ota1_y
-set nets {}
-for {set i 0} {$i <= 19} {incr i} {
-    lappend nets [expr {$i % 2 ? "TAIL" : "VSS"}]
-}
-ota1_mos MT nfet_01v8 2 4 19 [expr {$x0 + 7.0}] $y NBIAS $nets c2 c3 9
-set ota1_y [expr {$y + 2.13 + 0.44}]
-
-# NMOS mirrors, cascodes and the common-mode sense pairs
-ota1_channel c3 {NBIAS} p {CSA CSB SP SN CMD CMG OUTP OUTN NCAS NBIAS PCAS}
-set y $ota1_y
-set x [expr {$x0 + 2.0}]
-set x [ota1_mos MCL5 nfet_01v8 0.42 0.5 1 $x $y BIAS_ENB {NBIAS VSS} c3 c4]
-set x [ota1_mos MNB nfet_01v8 2 4 1 [expr {$x + 0.6}] $y NBIAS {NBIAS VSS} c3 c4]
-set x [ota1_mos MAT nfet_01v8 2 4 1 [expr {$x + 0.6}] $y NBIAS {CSA VSS} c3 c4]
-set x [ota1_mos MSP nfet_01v8 2 4 2 [expr {$x + 0.6}] $y NBIAS {VSS SP VSS} c3 c4]
-set x [ota1_mos MAO nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y OUTP {CMD CSA} c3 c4]
-set x [ota1_mos MAR nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y VCM {CSA CMG} c3 c4]
-set x [ota1_mos MNCP nfet_01v8 2.5 1 4 [expr {$x + 0.6}] $y NCAS {SP OUTP SP OUTP SP} c3 c4 1]
-set x [ota1_mos MNNC nfet_01v8 0.5 15 1 [expr {$x + 0.6}] $y NCAS {NCAS VSS} c3 c4]
-set x [ota1_mos MNCN nfet_01v8 2.5 1 4 [expr {$x + 0.6}] $y NCAS {SN OUTN SN OUTN SN} c3 c4 1]
-set x [ota1_mos MBR nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y VCM {CMG CSB} c3 c4]
-set x [ota1_mos MBO nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y OUTN {CSB CMD} c3 c4]
-set x [ota1_mos MSN nfet_01v8 2 4 2 [expr {$x + 0.6}] $y NBIAS {VSS SN VSS} c3 c4]
-set x [ota1_mos MBT nfet_01v8 2 4 1 [expr {$x + 0.6}] $y NBIAS {VSS CSB} c3 c4]
-set x [ota1_mos MNPC nfet_01v8 1 4 1 [expr {$x + 0.6}] $y NBIAS {VSS PCAS} c3 c4]
-set x [ota1_mos MCL6 nfet_01v8 0.42 0.5 1 [expr {$x + 0.6}] $y BIAS_ENB {VSS NCAS} c3 c4]
-set xright [expr {max($xright, $x)}]
-set ota1_y [expr {$y + 2.63 + 0.44}]
-
-# Substrate tie, then the n-well
-ota1_channel c4 {BIAS_ENB NBIAS OUTP VCM NCAS OUTN} p {}
-set ywell [expr {$ota1_y + 0.3}]
-set ota1_y [expr {$ywell + 0.2}]
-
-# Folding sources
-ota1_channel c5 {} n {FP FN}
-set y $ota1_y
-set x [expr {$x0 + 0.4}]
-set x [ota1_mos MTP pfet_01v8 2 6 7 $x $y IBIAS {VDD FP VDD FP VDD FP VDD FP} c5 c6 3]
-set x [ota1_mos MTN pfet_01v8 2 6 7 [expr {$x + 0.4}] $y IBIAS {FN VDD FN VDD FN VDD FN VDD} c5 c6 3]
-set xright [expr {max($xright, $x)}]
-set ota1_y [expr {$y + 2.31 + 0.44}]
-
-# Bias diodes, trim sources and the CMFB diodes
-ota1_channel c6 {IBIAS} n {IBIAS NCAS FP CMG CMD FN NBIAS}
-set y $ota1_y
-set x [expr {$x0 + 0.4}]
-set x [ota1_mos MPB pfet_01v8 2 6 1 $x $y IBIAS {VDD IBIAS} c6 c7]
-set x [ota1_mos MPNC pfet_01v8 1 6 1 [expr {$x + 0.4}] $y IBIAS {VDD NCAS} c6 c7]
-set x [ota1_mos MXP pfet_01v8_lvt 2 4 5 [expr {$x + 0.4}] $y CMG {VDD FP VDD FP VDD FP} c6 c7 2]
-set x [ota1_mos MDG pfet_01v8_lvt 2 4 1 [expr {$x + 0.4}] $y CMG {VDD CMG} c6 c7]
-set x [ota1_mos MDD pfet_01v8_lvt 2 4 1 [expr {$x + 0.4}] $y CMD {CMD VDD} c6 c7]
-set x [ota1_mos MXN pfet_01v8_lvt 2 4 5 [expr {$x + 0.4}] $y CMG {FN VDD FN VDD FN VDD} c6 c7 2]
-set x [ota1_mos MPN pfet_01v8 2 6 1 [expr {$x + 0.4}] $y IBIAS {NBIAS VDD} c6 c7]
-set xright [expr {max($xright, $x)}]
-set ota1_y [expr {$y + 2.31 + 0.44}]
-
-# Cascodes, cascode diode and the bias clamps
-ota1_channel c7 {IBIAS CMG CMD} n {IBIAS PCAS FP OUTP FN OUTN CMG CMD}
-set y $ota1_y
-set x [expr {$x0 + 0.4}]
-set x [ota1_mos MCL1 pfet_01v8 0.42 0.5 1 $x $y BIAS_EN {VDD IBIAS} c7 c8]
-set x [ota1_mos MCL2 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD PCAS} c7 c8]
-set x [ota1_mos MCP pfet_01v8_lvt 2.5 1 12 [expr {$x + 0.4}] $y PCAS {FP OUTP FP OUTP FP OUTP FP OUTP FP OUTP FP OUTP FP} c7 c8 6]
-set x [ota1_mos MPPC pfet_01v8_lvt 2.2 20 1 [expr {$x + 0.4}] $y PCAS {VDD PCAS} c7 c8]
-set x [ota1_mos MCN pfet_01v8_lvt 2.5 1 12 [expr {$x + 0.4}] $y PCAS {FN OUTN FN OUTN FN OUTN FN OUTN FN OUTN FN OUTN FN} c7 c8 6]
-set x [ota1_mos MCL3 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD CMG} c7 c8]
-set x [ota1_mos MCL4 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD CMD} c7 c8]
-set xright [expr {max($xright, $x)}]
-set ota1_y [expr {$y + 2.81 + 0.44}]
-ota1_channel c8 {BIAS_EN PCAS} n {}
-set ywell_top [expr {$ota1_y + 0.3}]
-
-# Trunk columns on the right, VDD innermost so the well ties reach it
-set right {VDD CMG CMD OUTN IBIAS OUTP BIAS_EN}
-set i 0
-foreach net $right {
-    set ota1_trunk($net) [expr {$xright + 0.6 + 0.6 * $i}]
-    incr i
-}
-set xcell [expr {$xright + 0.6 + 0.6 * [llength $right]}]
-
-# Ties and the n-well
-set xa [expr {$x0 + 0.4}]
-set xb [expr {$xright - 0.4}]
-foreach tap $ota1_taps {
-    lassign $tap kind y
-    ota1_draw_tap $kind $xa $xb $y
-    if {$kind eq "p"} {
-        ota1_rect metal1 [expr {$ota1_trunk(VSS) - 0.13}] [expr {$y - 0.115}] $xa [expr {$y + 0.115}]
-        lappend ota1_reach(VSS) $y
-    } else {
-        ota1_rect metal1 $xb [expr {$y - 0.115}] [expr {$ota1_trunk(VDD) + 0.13}] [expr {$y + 0.115}]
-        lappend ota1_reach(VDD) $y
+    # Trunk columns on the left, VSS innermost so the substrate ties reach it
+    set left {VSS TAIL FN FP NBIAS INP NCAS PCAS VCM BIAS_ENB INN}
+    set x0 [expr {0.6 + 0.6 * [llength $left]}]
+    set i 0
+    foreach net $left {
+        incr i
+        set ota1_trunk($net) [expr {$x0 - 0.6 * $i}]
     }
-}
-ota1_rect nwell [expr {$x0 - 0.1}] $ywell [expr {$xright + 0.1}] $ywell_top
 
-# Risers and tracks, joined to their trunks
-ota1_draw_links
-foreach key [lsort [array names ota1_span]] {
-    lassign [split $key ,] name net
-    lassign $ota1_span($key) a b
-    set yt $ota1_track($name,$net)
-    lappend ota1_reach($net) $yt
-    if {[info exists ota1_trunk($net)]} {
+    # Input pair in two rows, A on INP and B on INN
+    set ota1_y 0.0
+    ota1_channel c0 {} p {TAIL FN FP}
+    set xpair [expr {$x0 + 0.3}]
+    set y1 $ota1_y
+    set xright [ota1_pair_row PAIR1 $xpair $y1 {A B B A A B B A A B} c0 c1]
+    set ota1_y [expr {$y1 + 0.13 + 12.5 + 0.44}]
+    ota1_channel c1 {INP INN} p {TAIL FN FP}
+    set y2 $ota1_y
+    ota1_pair_row PAIR2 $xpair $y2 {B A A B B A A B B A} c1 c2
+    set ota1_y [expr {$y2 + 0.13 + 12.5 + 0.44}]
+
+    # Gate contacts of the input pair, unit by unit
+    ota1_unit_contact PAIR1 0
+    ota1_unit_contact PAIR1 1
+    ota1_unit_contact PAIR1 2
+    ota1_unit_contact PAIR1 3
+    ota1_unit_contact PAIR1 4
+    ota1_unit_contact PAIR1 5
+    ota1_unit_contact PAIR1 6
+    ota1_unit_contact PAIR1 7
+    ota1_unit_contact PAIR1 8
+    ota1_unit_contact PAIR1 9
+    ota1_unit_contact PAIR2 0
+    ota1_unit_contact PAIR2 1
+    ota1_unit_contact PAIR2 2
+    ota1_unit_contact PAIR2 3
+    ota1_unit_contact PAIR2 4
+    ota1_unit_contact PAIR2 5
+    ota1_unit_contact PAIR2 6
+    ota1_unit_contact PAIR2 7
+    ota1_unit_contact PAIR2 8
+    ota1_unit_contact PAIR2 9
+
+    # Tail, one row of 19 fingers
+    ota1_channel c2 {INP INN} p {TAIL}
+    set y $ota1_y
+    set nets {}
+    for {set i 0} {$i <= 19} {incr i} {
+        lappend nets [expr {$i % 2 ? "TAIL" : "VSS"}]
+    }
+    ota1_mos MT nfet_01v8 2 4 19 [expr {$x0 + 7.0}] $y NBIAS $nets c2 c3 9
+    set ota1_y [expr {$y + 2.13 + 0.44}]
+
+    # NMOS mirrors, cascodes and the common-mode sense pairs
+    ota1_channel c3 {NBIAS} p {CSA CSB SP SN CMD CMG OUTP OUTN NCAS NBIAS PCAS}
+    set y $ota1_y
+    set x [expr {$x0 + 2.0}]
+    set x [ota1_mos MCL5 nfet_01v8 0.42 0.5 1 $x $y BIAS_ENB {NBIAS VSS} c3 c4]
+    set x [ota1_mos MNB nfet_01v8 2 4 1 [expr {$x + 0.6}] $y NBIAS {NBIAS VSS} c3 c4]
+    set x [ota1_mos MAT nfet_01v8 2 4 1 [expr {$x + 0.6}] $y NBIAS {CSA VSS} c3 c4]
+    set x [ota1_mos MSP nfet_01v8 2 4 2 [expr {$x + 0.6}] $y NBIAS {VSS SP VSS} c3 c4]
+    set x [ota1_mos MAO nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y OUTP {CMD CSA} c3 c4]
+    set x [ota1_mos MAR nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y VCM {CSA CMG} c3 c4]
+    set x [ota1_mos MNCP nfet_01v8 2.5 1 4 [expr {$x + 0.6}] $y NCAS {SP OUTP SP OUTP SP} c3 c4 1]
+    set x [ota1_mos MNNC nfet_01v8 0.5 15 1 [expr {$x + 0.6}] $y NCAS {NCAS VSS} c3 c4]
+    set x [ota1_mos MNCN nfet_01v8 2.5 1 4 [expr {$x + 0.6}] $y NCAS {SN OUTN SN OUTN SN} c3 c4 1]
+    set x [ota1_mos MBR nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y VCM {CMG CSB} c3 c4]
+    set x [ota1_mos MBO nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y OUTN {CSB CMD} c3 c4]
+    set x [ota1_mos MSN nfet_01v8 2 4 2 [expr {$x + 0.6}] $y NBIAS {VSS SN VSS} c3 c4]
+    set x [ota1_mos MBT nfet_01v8 2 4 1 [expr {$x + 0.6}] $y NBIAS {VSS CSB} c3 c4]
+    set x [ota1_mos MNPC nfet_01v8 1 4 1 [expr {$x + 0.6}] $y NBIAS {VSS PCAS} c3 c4]
+    set x [ota1_mos MCL6 nfet_01v8 0.42 0.5 1 [expr {$x + 0.6}] $y BIAS_ENB {VSS NCAS} c3 c4]
+    set xright [expr {max($xright, $x)}]
+    set ota1_y [expr {$y + 2.63 + 0.44}]
+
+    # Substrate tie, then the n-well
+    ota1_channel c4 {BIAS_ENB NBIAS OUTP VCM NCAS OUTN} p {}
+    set ywell [expr {$ota1_y + 0.3}]
+    set ota1_y [expr {$ywell + 0.2}]
+
+    # Folding sources
+    ota1_channel c5 {} n {FP FN}
+    set y $ota1_y
+    set x [expr {$x0 + 0.4}]
+    set x [ota1_mos MTP pfet_01v8 2 6 7 $x $y IBIAS {VDD FP VDD FP VDD FP VDD FP} c5 c6 3]
+    set x [ota1_mos MTN pfet_01v8 2 6 7 [expr {$x + 0.4}] $y IBIAS {FN VDD FN VDD FN VDD FN VDD} c5 c6 3]
+    set xright [expr {max($xright, $x)}]
+    set ota1_y [expr {$y + 2.31 + 0.44}]
+
+    # Bias diodes, trim sources and the CMFB diodes
+    ota1_channel c6 {IBIAS} n {IBIAS NCAS FP CMG CMD FN NBIAS}
+    set y $ota1_y
+    set x [expr {$x0 + 0.4}]
+    set x [ota1_mos MPB pfet_01v8 2 6 1 $x $y IBIAS {VDD IBIAS} c6 c7]
+    set x [ota1_mos MPNC pfet_01v8 1 6 1 [expr {$x + 0.4}] $y IBIAS {VDD NCAS} c6 c7]
+    set x [ota1_mos MXP pfet_01v8_lvt 2 4 5 [expr {$x + 0.4}] $y CMG {VDD FP VDD FP VDD FP} c6 c7 2]
+    set x [ota1_mos MDG pfet_01v8_lvt 2 4 1 [expr {$x + 0.4}] $y CMG {VDD CMG} c6 c7]
+    set x [ota1_mos MDD pfet_01v8_lvt 2 4 1 [expr {$x + 0.4}] $y CMD {CMD VDD} c6 c7]
+    set x [ota1_mos MXN pfet_01v8_lvt 2 4 5 [expr {$x + 0.4}] $y CMG {FN VDD FN VDD FN VDD} c6 c7 2]
+    set x [ota1_mos MPN pfet_01v8 2 6 1 [expr {$x + 0.4}] $y IBIAS {NBIAS VDD} c6 c7]
+    set xright [expr {max($xright, $x)}]
+    set ota1_y [expr {$y + 2.31 + 0.44}]
+
+    # Cascodes, cascode diode and the bias clamps
+    ota1_channel c7 {IBIAS CMG CMD} n {IBIAS PCAS FP OUTP FN OUTN CMG CMD}
+    set y $ota1_y
+    set x [expr {$x0 + 0.4}]
+    set x [ota1_mos MCL1 pfet_01v8 0.42 0.5 1 $x $y BIAS_EN {VDD IBIAS} c7 c8]
+    set x [ota1_mos MCL2 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD PCAS} c7 c8]
+    set x [ota1_mos MCP pfet_01v8_lvt 2.5 1 12 [expr {$x + 0.4}] $y PCAS {FP OUTP FP OUTP FP OUTP FP OUTP FP OUTP FP OUTP FP} c7 c8 6]
+    set x [ota1_mos MPPC pfet_01v8_lvt 2.2 20 1 [expr {$x + 0.4}] $y PCAS {VDD PCAS} c7 c8]
+    set x [ota1_mos MCN pfet_01v8_lvt 2.5 1 12 [expr {$x + 0.4}] $y PCAS {FN OUTN FN OUTN FN OUTN FN OUTN FN OUTN FN OUTN FN} c7 c8 6]
+    set x [ota1_mos MCL3 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD CMG} c7 c8]
+    set x [ota1_mos MCL4 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD CMD} c7 c8]
+    set xright [expr {max($xright, $x)}]
+    set ota1_y [expr {$y + 2.81 + 0.44}]
+    ota1_channel c8 {BIAS_EN PCAS} n {}
+    set ywell_top [expr {$ota1_y + 0.3}]
+
+    # Trunk columns on the right, VDD innermost so the well ties reach it
+    set right {VDD CMG CMD OUTN IBIAS OUTP BIAS_EN}
+    set i 0
+    foreach net $right {
+        set ota1_trunk($net) [expr {$xright + 0.6 + 0.6 * $i}]
+        incr i
+    }
+    set xcell [expr {$xright + 0.6 + 0.6 * [llength $right]}]
+
+    # Ties and the n-well
+    set xa [expr {$x0 + 0.4}]
+    set xb [expr {$xright - 0.4}]
+    foreach tap $ota1_taps {
+        lassign $tap kind y
+        ota1_draw_tap $kind $xa $xb $y
+        if {$kind eq "p"} {
+            ota1_rect metal1 [expr {$ota1_trunk(VSS) - 0.13}] [expr {$y - 0.115}] $xa [expr {$y + 0.115}]
+            lappend ota1_reach(VSS) $y
+        } else {
+            ota1_rect metal1 $xb [expr {$y - 0.115}] [expr {$ota1_trunk(VDD) + 0.13}] [expr {$y + 0.115}]
+            lappend ota1_reach(VDD) $y
+        }
+    }
+    ota1_rect nwell [expr {$x0 - 0.1}] $ywell [expr {$xright + 0.1}] $ywell_top
+
+    # Risers and tracks, joined to their trunks
+    ota1_draw_links
+    foreach key [lsort [array names ota1_span]] {
+        lassign [split $key ,] name net
+        lassign $ota1_span($key) a b
+        set yt $ota1_track($name,$net)
+        lappend ota1_reach($net) $yt
+        if {[info exists ota1_trunk($net)]} {
+            set xt $ota1_trunk($net)
+            set a [expr {min($a, $xt)}]
+            set b [expr {max($b, $xt)}]
+            ota1_via1 $xt $yt
+        } elseif {[llength $ota1_reach($net)] > 1} {
+            error "ota1: net $net spans channels without a trunk"
+        }
+        ota1_rect metal2 [expr {$a - 0.13}] [expr {$yt - 0.15}] [expr {$b + 0.13}] [expr {$yt + 0.15}]
+    }
+
+    # Pads on the top edge. A pad sits on its own trunk where the trunks are
+    # 3 um apart; each other trunk turns onto a metal2 row and rises to its pad.
+    set ports {VDD VSS BIAS_EN BIAS_ENB IBIAS VCM INP INN OUTP OUTN}
+    set direct {VSS INP INN VDD OUTP}
+    set padx [list VCM [expr {$x0 + 2.4}] BIAS_ENB [expr {$x0 + 5.2}] \
+        OUTN [expr {$xright - 2.2}] IBIAS [expr {$xright - 5.0}] BIAS_EN [expr {$xright - 7.8}]]
+    set yrow [expr {$ywell_top + 0.45}]
+    set ytop [expr {$yrow + 0.5 * [llength $padx] / 2 + 1.0}]
+    foreach {net xp} $padx {
         set xt $ota1_trunk($net)
-        set a [expr {min($a, $xt)}]
-        set b [expr {max($b, $xt)}]
-        ota1_via1 $xt $yt
-    } elseif {[llength $ota1_reach($net)] > 1} {
-        error "ota1: net $net spans channels without a trunk"
+        lappend ota1_reach($net) $yrow
+        ota1_via1 $xt $yrow
+        ota1_via1 $xp $yrow
+        ota1_rect metal2 [expr {min($xt, $xp) - 0.13}] [expr {$yrow - 0.15}] [expr {max($xt, $xp) + 0.13}] [expr {$yrow + 0.15}]
+        ota1_riser $net $xp [expr {$yrow - 0.13}] [expr {$ytop - 0.27}]
+        ota1_via1 $xp [expr {$ytop - 0.4}]
+        set ota1_pin($net) [list [expr {$xp - 0.4}] [expr {$ytop - 0.8}] [expr {$xp + 0.4}] $ytop]
+        set yrow [expr {$yrow + 0.5}]
     }
-    ota1_rect metal2 [expr {$a - 0.13}] [expr {$yt - 0.15}] [expr {$b + 0.13}] [expr {$yt + 0.15}]
+    foreach net $direct {
+        set xp $ota1_trunk($net)
+        lappend ota1_reach($net) [expr {$ytop - 0.27}]
+        ota1_via1 $xp [expr {$ytop - 0.4}]
+        set ota1_pin($net) [list [expr {$xp - 0.4}] [expr {$ytop - 0.8}] [expr {$xp + 0.4}] $ytop]
+    }
+    foreach net $ports {
+        ota1_rect metal2 {*}$ota1_pin($net)
+    }
+    set ota1_size [list $xcell $ytop]
+
+    # Trunks
+    foreach net [array names ota1_trunk] {
+        set ys [lsort -real $ota1_reach($net)]
+        ota1_riser $net $ota1_trunk($net) [expr {[lindex $ys 0] - 0.13}] [expr {[lindex $ys end] + 0.13}]
+    }
+
+    # Port labels on the pads, in the order of the subcircuit
+    foreach net $ports {
+        lassign $ota1_pin($net) x1 y1 x2 y2
+        box ${x1}um ${y1}um ${x2}um ${y2}um
+        label $net c metal2
+        port make
+    }
 }
 
-# Pads on the top edge. A pad sits on its own trunk where the trunks are
-# 3 um apart; each other trunk turns onto a metal2 row and rises to its pad.
-set ports {VDD VSS BIAS_EN BIAS_ENB IBIAS VCM INP INN OUTP OUTN}
-set direct {VSS INP INN VDD OUTP}
-set padx [list VCM [expr {$x0 + 2.4}] BIAS_ENB [expr {$x0 + 5.2}] \
-    OUTN [expr {$xright - 2.2}] IBIAS [expr {$xright - 5.0}] BIAS_EN [expr {$xright - 7.8}]]
-set yrow [expr {$ywell_top + 0.45}]
-set ytop [expr {$yrow + 0.5 * [llength $padx] / 2 + 1.0}]
-foreach {net xp} $padx {
-    set xt $ota1_trunk($net)
-    lappend ota1_reach($net) $yrow
-    ota1_via1 $xt $yrow
-    ota1_via1 $xp $yrow
-    ota1_rect metal2 [expr {min($xt, $xp) - 0.13}] [expr {$yrow - 0.15}] [expr {max($xt, $xp) + 0.13}] [expr {$yrow + 0.15}]
-    ota1_riser $net $xp [expr {$yrow - 0.13}] [expr {$ytop - 0.27}]
-    ota1_via1 $xp [expr {$ytop - 0.4}]
-    set ota1_pin($net) [list [expr {$xp - 0.4}] [expr {$ytop - 0.8}] [expr {$xp + 0.4}] $ytop]
-    set yrow [expr {$yrow + 0.5}]
-}
-foreach net $direct {
-    set xp $ota1_trunk($net)
-    lappend ota1_reach($net) [expr {$ytop - 0.27}]
-    ota1_via1 $xp [expr {$ytop - 0.4}]
-    set ota1_pin($net) [list [expr {$xp - 0.4}] [expr {$ytop - 0.8}] [expr {$xp + 0.4}] $ytop]
-}
-foreach net $ports {
-    ota1_rect metal2 {*}$ota1_pin($net)
-}
-set ota1_size [list $xcell $ytop]
-
-# Trunks
-foreach net [array names ota1_trunk] {
-    set ys [lsort -real $ota1_reach($net)]
-    ota1_riser $net $ota1_trunk($net) [expr {[lindex $ys 0] - 0.13}] [expr {[lindex $ys end] + 0.13}]
-}
-
-# Port labels on the pads, in the order of the subcircuit
-foreach net $ports {
-    lassign $ota1_pin($net) x1 y1 x2 y2
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $net c metal2
-    port make
-}
+ota1_draw

@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 920 490 0 0 {name=l61 lab=TAIL}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l62 lab=NBIAS}
 C {devices/lab_pin.sym} 920 550 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 920 520 0 0 {name=l64 lab=VSS}
-T {tail 19 units: 19 uA, 9.5 uA per input side} 840 570 0 0 0.2 0.2 {}
+T {tail 19 units, 19 uA: 9.5 uA per input side, 27.7 uA for the OTA against its 28 uA budget. One mismatch draw for all 19 is harmless in the common-mode tail} 840 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 520 0 0 {name=MTP W=14 L=6 nf=7 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 550 0 0 {name=l65 lab=FP}
 C {devices/lab_pin.sym} 1180 520 0 0 {name=l66 lab=IBIAS}
