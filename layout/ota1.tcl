@@ -221,7 +221,7 @@ proc ota1_draw {} {
     }
 
     # Input pair in two rows, A on INP and B on INN
-    set ota1_y 0.0
+    set ota1_y -0.4
     ota1_channel c0 {} p {TAIL FN FP}
     set xpair [expr {$x0 + 0.3}]
     set y1 $ota1_y
@@ -286,8 +286,8 @@ proc ota1_draw {} {
     set xright [expr {max($xright, $x)}]
     set ota1_y [expr {$y + 2.63 + 0.44}]
 
-    # Substrate tie, then the n-well
-    ota1_channel c4 {BIAS_ENB NBIAS OUTP VCM NCAS OUTN} p {}
+    # Gate tracks of the NMOS rows, then the n-well
+    ota1_channel c4 {BIAS_ENB NBIAS OUTP VCM NCAS OUTN} {} {}
     set ywell [expr {$ota1_y + 0.3}]
     set ota1_y [expr {$ywell + 0.2}]
 
@@ -327,7 +327,7 @@ proc ota1_draw {} {
     set x [ota1_mos MCL4 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD CMD} c7 c8]
     set xright [expr {max($xright, $x)}]
     set ota1_y [expr {$y + 2.81 + 0.44}]
-    ota1_channel c8 {BIAS_EN PCAS} n {}
+    ota1_channel c8 {BIAS_EN PCAS} {} {}
     set ywell_top [expr {$ota1_y + 0.3}]
 
     # Trunk columns on the right, VDD innermost so the well ties reach it
@@ -337,7 +337,7 @@ proc ota1_draw {} {
         set ota1_trunk($net) [expr {$xright + 0.6 + 0.6 * $i}]
         incr i
     }
-    set xcell [expr {$xright + 0.6 + 0.6 * [llength $right]}]
+    set xcell [expr {$xright + 0.4 + 0.6 * [llength $right]}]
 
     # Ties and the n-well
     set xa [expr {$x0 + 0.4}]
@@ -380,7 +380,7 @@ proc ota1_draw {} {
     set padx [list VCM [expr {$x0 + 2.4}] BIAS_ENB [expr {$x0 + 5.2}] \
         OUTN [expr {$xright - 2.2}] IBIAS [expr {$xright - 5.0}] BIAS_EN [expr {$xright - 7.8}]]
     set yrow [expr {$ywell_top + 0.45}]
-    set ytop [expr {$yrow + 0.5 * [llength $padx] / 2 + 1.0}]
+    set ytop [expr {$yrow + 0.5 * [llength $padx] / 2 + 0.65}]
     foreach {net xp} $padx {
         set xt $ota1_trunk($net)
         lappend ota1_reach($net) $yrow
