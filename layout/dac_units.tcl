@@ -12,7 +12,7 @@ proc du_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc du_hwire {layer y x1 x2 {width 0.3}} {
+proc du_hwire {layer y x1 x2 {width 0.26}} {
     set half [expr {$width / 2.0}]
     du_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
@@ -117,13 +117,13 @@ box 0 0 0 0
 set channel {IN VCN BIAS_ENB GN RSR PSR P2SR VGP VCP REFD IP RDS PDS P2DS}
 set index 0
 foreach net $channel {
-    set chx($net) [expr {0.5 + 0.7 * $index}]
+    set chx($net) [expr {0.4 + 0.5 * $index}]
     incr index
 }
 
 # Right side: VDD on metal1, VSS on metal2
-set vddx 77.0
-set vssx 80.0
+set vddx 75.6
+set vssx 75.6
 
 # NMOS mains, rows top to bottom: MDN1, MNREF MN, MN MNREF, MDN2
 # The lower rows are shifted right by 0.7 um so their strips pass the upper
@@ -131,17 +131,17 @@ set vssx 80.0
 set yrail_bottom 0.6
 set yd2 6.4
 set yr2 [expr {$yd2 + 11.06}]
-set yr1 [expr {$yr2 + 13.2}]
+set yr1 [expr {$yr2 + 12.85}]
 set yd1 [expr {$yr1 + 11.06}]
 set yrail_top [expr {$yd1 + 5.9}]
-set xn 19.0
+set xn 18.2
 set shift 0.7
 set pitchn 21.2
 
-set track(NRSR) [expr {$yr1 - 5.75}]
-set track(NSR)  [expr {$yr1 - 6.35}]
-set track(NRDS) [expr {$yr1 - 6.95}]
-set track(NDS)  [expr {$yr1 - 7.55}]
+set track(NRSR) [expr {$yr1 - 5.7}]
+set track(NSR)  [expr {$yr1 - 6.2}]
+set track(NRDS) [expr {$yr1 - 6.7}]
+set track(NDS)  [expr {$yr1 - 7.2}]
 set gn_upper [expr {$yr1 + 5.45}]
 set gn_lower [expr {$yr2 - 5.45}]
 
@@ -177,10 +177,10 @@ du_rect metal1 [expr {$xn + $shift - 10.26}] $yrail_bottom [expr {$xn + $shift +
 set nleft [expr {$xn - 10.4}]
 set nright [expr {$xn + $shift + $pitchn + 10.4}]
 du_tap psc [expr {$nleft + 0.3}] [expr {$nright - 0.3}] $yrail_bottom
-du_tap psc [expr {$nleft + 0.3}] 66.0 $yrail_top
+du_tap psc [expr {$nleft + 0.3}] 64.6 $yrail_top
 
 # Ties beside the NMOS mains and between their rows, within latch-up reach
-set tapx_left 8.2
+set tapx_left 7.4
 set tapx_right [expr {$nright + 1.0}]
 du_vtap psc $tapx_left [expr {$yrail_bottom + 0.5}] [expr {$yrail_top - 0.5}]
 du_vtap psc $tapx_right [expr {$yr2 - 6.0}] [expr {$yrail_top - 1.0}]
@@ -205,7 +205,7 @@ set track(IN) [expr {$yr1 - 8.75}]
 set vcn_y [expr {$ycn + 2.45}]
 set index 0
 foreach {name source drain} {MNREFC_1 NRDS GN MNC_1 NDS IN MNC_2 NDS IN MNREFC_2 NRDS GN} {
-    set cx [expr {57.5 + 2.0 * $index}]
+    set cx [expr {56.1 + 2.0 * $index}]
     du_ncasc $name $cx $ycn
     du_rect metal1 [expr {$cx - 0.2}] [expr {$ycn + 2.005}] [expr {$cx + 0.2}] [expr {$ycn + 2.6}]
     du_via1 $cx $vcn_y
@@ -213,10 +213,9 @@ foreach {name source drain} {MNREFC_1 NRDS GN MNC_1 NDS IN MNC_2 NDS IN MNREFC_2
     du_drop [expr {$cx + 0.645}] [expr {$ycn - 2.1}] $track($drain)
     incr index
 }
-set casc_right [expr {57.5 + 2.0 * 3 + 0.9}]
 
 # Power-down clamp on GN
-set xclamp 69.5
+set xclamp 68.1
 set yclamp $ycn
 set enb_y [expr {$yclamp + 1.1}]
 set track(VSSCLAMP) [expr {$yr1 - 9.35}]
@@ -233,11 +232,11 @@ du_rect metal1 $tapx_clamp [expr {$yclamp - 1.65}] [expr {$xclamp - 0.28}] [expr
 # NMOS tracks
 du_hwire metal2 $gn_upper $chx(GN) [expr {$xn + $pitchn + 0.2}]
 du_hwire metal2 $gn_lower $chx(GN) [expr {$xn + $shift + $pitchn + 0.2}]
-du_hwire metal2 $track(NRDS) [expr {$xn - 10.3}] [expr {57.5 + 6.0 - 0.5}]
-du_hwire metal2 $track(NDS) [expr {$xn - 10.3}] [expr {57.5 + 4.0 - 0.5}]
+du_hwire metal2 $track(NRDS) [expr {$xn - 10.3}] [expr {56.1 + 6.0 - 0.5}]
+du_hwire metal2 $track(NDS) [expr {$xn - 10.3}] [expr {56.1 + 4.0 - 0.5}]
 du_hwire metal2 $track(GN) $chx(GN) [expr {$xclamp + 0.6}]
-du_hwire metal2 $track(IN) $chx(IN) [expr {57.5 + 4.0 + 0.8}]
-du_hwire metal2 $vcn_y $chx(VCN) [expr {57.5 + 6.0 + 0.2}]
+du_hwire metal2 $track(IN) $chx(IN) [expr {56.1 + 4.0 + 0.8}]
+du_hwire metal2 $vcn_y $chx(VCN) [expr {56.1 + 6.0 + 0.2}]
 du_hwire metal2 $enb_y $chx(BIAS_ENB) [expr {$xclamp + 0.2}]
 foreach net {GN IN VCN BIAS_ENB} y [list $gn_lower $track(IN) $vcn_y $enb_y] {
     du_via1 $chx($net) $y
@@ -250,7 +249,7 @@ set quarter {P Q M N P Q M N P Q M N}
 set half [concat $quarter R $quarter R $quarter]
 set order [concat D $half R [lreverse $half] D]
 set nstrips [llength $order]
-set xr 10.0
+set xr 8.6
 set pitchr 0.83
 
 # Strings: strips in order, first end, first and last nets
@@ -310,18 +309,18 @@ foreach end {top bottom} {
 }
 
 # Vertical positions of the array and its channels
-set yjb [expr {$yrail_top + 0.85}]
+set yjb [expr {$yrail_top + 0.5}]
 for {set k 0} {$k < $ntracks(bottom)} {incr k} {
-    set btrack($k) [expr {$yjb + 0.6 * ($k + 1)}]
+    set btrack($k) [expr {$yjb + 0.5 * ($k + 1)}]
 }
 set yr [expr {$btrack([expr {$ntracks(bottom) - 1}]) + 0.55 + 15.1}]
 for {set k 0} {$k < $ntracks(top)} {incr k} {
-    set ttrack($k) [expr {$yr + 15.1 + 0.55 + 0.6 * $k}]
+    set ttrack($k) [expr {$yr + 15.1 + 0.55 + 0.5 * $k}]
 }
 set ytop_last $ttrack([expr {$ntracks(top) - 1}])
-set junction(RSR) [expr {$ytop_last + 0.6}]
-set junction(PSR) [expr {$ytop_last + 1.2}]
-set junction(P2SR) [expr {$ytop_last + 1.8}]
+set junction(RSR) [expr {$ytop_last + 0.5}]
+set junction(PSR) [expr {$ytop_last + 1.0}]
+set junction(P2SR) [expr {$ytop_last + 1.5}]
 
 # Strips
 for {set s 0} {$s < $nstrips} {incr s} {
@@ -369,10 +368,11 @@ set pattern {
     {D R Q D R R R P R D R}
     {R Q P R R R D R R Q P}
 }
-set xp 12.9
+set xp 10.0
 set pitchp 5.0
-set band 14.7
-set y0(2) [expr {$junction(P2SR) + 0.65 + $band - 3.2}]
+set band 13.4
+set rail 3.0
+set y0(2) [expr {$junction(P2SR) + 0.5 + $band - $rail}]
 set y0(1) [expr {$y0(2) + $band}]
 set y0(0) [expr {$y0(1) + $band}]
 set role_nets {
@@ -387,18 +387,17 @@ set ucount(D) 0
 set xlast [expr {$xp + $pitchp * 12}]
 for {set b 0} {$b < 3} {incr b} {
     set y $y0($b)
-    set yc [expr {$y - 9.3}]
-    set ptrack(RSR) [expr {$y - 2.9}]
-    set ptrack(PSR) [expr {$y - 3.5}]
-    set ptrack(P2SR) [expr {$y - 4.1}]
-    set ptrack(REFD) [expr {$y - 4.7}]
-    set ptrack(IP) [expr {$y - 5.3}]
-    set ptrack(GN) [expr {$y - 5.9}]
-    set ptrack(RDS) [expr {$y - 6.5}]
-    set ptrack(PDS) [expr {$y - 7.1}]
-    set ptrack(P2DS) [expr {$y - 7.7}]
+    set yc [expr {$y - 8.4}]
+    set offset -2.9
+    foreach net {RSR PSR P2SR REFD IP GN RDS PDS P2DS} {
+        set ptrack($net) [expr {$y + $offset}]
+        set offset [expr {$offset - 0.5}]
+    }
     set ptrack(VGP) [expr {$y + 2.45}]
     set ptrack(VCP) [expr {$yc - 1.45}]
+    foreach net [array names ptrack] {
+        set bandtrack($b,$net) $ptrack($net)
+    }
     set row [concat D [lindex $pattern $b] D]
     for {set c 0} {$c < 13} {incr c} {
         set role [lindex $row $c]
@@ -407,8 +406,8 @@ for {set b 0} {$b < 3} {incr b} {
         if {$role eq "D"} {
             du_pmain MDP_$ucount(D) $cx $y
             du_pcasc MDPC_$ucount(D) $cx $yc
-            du_rect metal1 [expr {$cx - 2.26}] [expr {$y + 1.0}] [expr {$cx + 2.26}] [expr {$y + 3.2}]
-            du_rect metal1 [expr {$cx - 0.76}] [expr {$y - $band + 3.2}] [expr {$cx + 0.76}] [expr {$yc + 1.18}]
+            du_rect metal1 [expr {$cx - 2.26}] [expr {$y + 1.0}] [expr {$cx + 2.26}] [expr {$y + $rail}]
+            du_rect metal1 [expr {$cx - 0.76}] [expr {$y - $band + $rail}] [expr {$cx + 0.76}] [expr {$yc + 1.18}]
             continue
         }
         lassign [dict get $role_nets $role] source middle output main casc
@@ -431,11 +430,11 @@ for {set b 0} {$b < 3} {incr b} {
         du_via1 $chx($net) $ptrack($net)
     }
     # VDD rail and n-well ties
-    set yrail [expr {$y + 3.2}]
+    set yrail [expr {$y + $rail}]
     du_tap nsc [expr {$xp - 2.3}] [expr {$xlast + 2.3}] $yrail
     du_rect metal1 [expr {$xp - 2.6}] [expr {$yrail - 0.2}] [expr {$vddx + 0.2}] [expr {$yrail + 0.2}]
 }
-set yrail_p [expr {$y0(2) - $band + 3.2}]
+set yrail_p [expr {$y0(2) - $band + $rail}]
 du_tap nsc [expr {$xp - 2.3}] [expr {$xlast + 2.3}] $yrail_p
 du_rect metal1 [expr {$xp - 2.6}] [expr {$yrail_p - 0.2}] [expr {$vddx + 0.2}] [expr {$yrail_p + 0.2}]
 du_rect nwell [expr {$xp - 3.0}] [expr {$yrail_p - 0.6}] [expr {$xlast + 3.0}] [expr {$y0(0) + 3.8}]
@@ -450,8 +449,9 @@ foreach end {top bottom} {
                     du_vwire metal1 $x [expr {$head_top - 0.3}] $yrail_p 0.26
                 } else {
                     du_drop $x [expr {$head_bottom + 0.3}] $yjb
-                    du_hwire metal2 $yjb $x [expr {$vddx + 0.2}]
-                    du_via1 $vddx $yjb
+                    du_hwire metal2 $yjb $x [expr {$vddx - 0.5}]
+                    du_via1 [expr {$vddx - 0.7}] $yjb
+                    du_hwire metal1 $yjb [expr {$vddx - 0.85}] $vddx 0.3
                 }
             }
             VSS {
@@ -472,17 +472,17 @@ foreach end {top bottom} {
 
 # Top zone: one metal2 line a port, out to its pad
 set ports_left {IN VCN BIAS_ENB VGP VCP REFD IP}
-set yzone [expr {$y0(0) + 4.1}]
+set yzone [expr {$y0(0) + 3.6}]
 set index 0
 foreach net $ports_left {
-    set line($net) [expr {$yzone + 0.6 * $index}]
+    set line($net) [expr {$yzone + 0.5 * $index}]
     set padx($net) [expr {12.0 + 3.0 * $index}]
     incr index
 }
 set padx(BIAS_EN) [expr {12.0 + 3.0 * $index}]
-set padx(VDD) $vddx
+set padx(VDD) [expr {$vssx - 3.0}]
 set padx(VSS) $vssx
-set height [du_snap [expr {$line(IP) + 1.6}]]
+set height [du_snap [expr {$line(IP) + 1.3}]]
 set pady1 [expr {$height - 0.8}]
 foreach net $ports_left {
     du_via1 $chx($net) $line($net)
@@ -504,22 +504,18 @@ foreach net $channel {
     }
     if {[lsearch {RSR PSR P2SR REFD IP GN RDS PDS P2DS VGP VCP} $net] >= 0} {
         for {set b 0} {$b < 3} {incr b} {
-            set y $y0($b)
-            set yc [expr {$y - 9.3}]
-            lappend ys [dict get [list RSR [expr {$y - 2.9}] PSR [expr {$y - 3.5}] \
-                P2SR [expr {$y - 4.1}] REFD [expr {$y - 4.7}] IP [expr {$y - 5.3}] \
-                GN [expr {$y - 5.9}] RDS [expr {$y - 6.5}] PDS [expr {$y - 7.1}] \
-                P2DS [expr {$y - 7.7}] VGP [expr {$y + 2.45}] VCP [expr {$yc - 1.45}]] $net]
+            lappend ys $bandtrack($b,$net)
         }
     }
     set ys [lsort -real $ys]
-    du_vwire metal1 $chx($net) [expr {[lindex $ys 0] - 0.13}] [expr {[lindex $ys end] + 0.13}]
+    du_vwire metal1 $chx($net) [expr {[lindex $ys 0] - 0.13}] [expr {[lindex $ys end] + 0.13}] 0.26
 }
 
 # Supplies on the right
-du_vwire metal1 $vddx [expr {$yjb - 0.2}] $height 0.4
+du_vwire metal1 $vddx [expr {$yjb - 0.15}] [expr {$pady1 - 0.3}] 0.4
+du_rect metal1 [expr {$padx(VDD) - 0.2}] [expr {$pady1 - 0.7}] [expr {$vddx + 0.2}] [expr {$pady1 - 0.3}]
+du_drop $padx(VDD) [expr {$pady1 - 0.5}] [expr {$pady1 + 0.4}]
 du_vwire metal2 $vssx $yrail_bottom $height 0.6
-du_via1 $vddx [expr {$pady1 + 0.4}]
 
 # Pads and ports, in the order of the schematic
 set width [expr {$vssx + 0.4}]
