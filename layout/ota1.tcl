@@ -11,6 +11,11 @@ proc ota1_via1 {x y} {
     sky130::via1_draw
 }
 
+# Coordinates on the 5 nm grid, for the pad table
+proc ota1_round {args} {
+    lmap v $args {format %.3f [expr {round($v * 200) / 200.0}]}
+}
+
 # Paint a vertical metal1 run and keep it for the clash check
 proc ota1_riser {net x y1 y2} {
     global ota1_risers
@@ -389,19 +394,19 @@ proc ota1_draw {} {
         ota1_rect metal2 [expr {min($xt, $xp) - 0.13}] [expr {$yrow - 0.15}] [expr {max($xt, $xp) + 0.13}] [expr {$yrow + 0.15}]
         ota1_riser $net $xp [expr {$yrow - 0.13}] [expr {$ytop - 0.27}]
         ota1_via1 $xp [expr {$ytop - 0.4}]
-        set ota1_pin($net) [list [expr {$xp - 0.4}] [expr {$ytop - 0.8}] [expr {$xp + 0.4}] $ytop]
+        set ota1_pin($net) [ota1_round [expr {$xp - 0.4}] [expr {$ytop - 0.8}] [expr {$xp + 0.4}] $ytop]
         set yrow [expr {$yrow + 0.5}]
     }
     foreach net $direct {
         set xp $ota1_trunk($net)
         lappend ota1_reach($net) [expr {$ytop - 0.27}]
         ota1_via1 $xp [expr {$ytop - 0.4}]
-        set ota1_pin($net) [list [expr {$xp - 0.4}] [expr {$ytop - 0.8}] [expr {$xp + 0.4}] $ytop]
+        set ota1_pin($net) [ota1_round [expr {$xp - 0.4}] [expr {$ytop - 0.8}] [expr {$xp + 0.4}] $ytop]
     }
     foreach net $ports {
         ota1_rect metal2 {*}$ota1_pin($net)
     }
-    set ota1_size [list $xcell $ytop]
+    set ota1_size [ota1_round $xcell $ytop]
 
     # Trunks
     foreach net [array names ota1_trunk] {
