@@ -1,0 +1,128 @@
+Core layout
+===========
+
+OTA1 half
+---------
+
+``layout/ota1.tcl`` draws the cell ``ota1`` when the core script sources it.
+Every device is a kit ``magic::gencell`` placed at explicit coordinates, and
+the devices sit in rows. From the bottom up there are the two input pair rows,
+the tail row, one NMOS row with the bias mirrors, the cascodes and the
+common-mode sense pairs, and then three PMOS rows in one n-well: the folding
+sources, the trim sources with the bias and CMFB diodes, and the cascodes with
+the cascode diode and the bias clamps. Matched pairs are placed symmetrically
+in their row: MSP/MSN, MNCP/MNCN, the CMFB pairs and their tails about the NMOS
+cascode diode, MXP/MXN about the CMFB diodes MDG/MDD, and MCP/MCN about the
+PMOS cascode diode. MTP and MTN sit side by side.
+
+Between two rows runs a channel. Its lower half holds one metal2 track for each
+gate net of the row below, its upper half one track for each source and drain
+net of the row above, and a tie strip separates the halves. Every strip and
+gate rises or drops on metal1 to its track, and sources on VSS or VDD land on
+the tie strip instead. Nets that appear in more than one channel run on metal1
+trunks in the columns at both sides of the cell, 0.6 um apart. No metal3 or
+higher is used. P-type ties sit in the NMOS channels and n-type ties in the
+well, so every diffusion lies within 15 um of a tie.
+
+The input pair has ten units per side, each of four fingers of 12.5 um by
+2 um (W = 50 um), in two rows of 42 fingers on one diffusion each:
+
+=====  ===================  ======================================
+Row    Units, left to right  Net of each unit
+=====  ===================  ======================================
+1      A B B A A B B A A B  A is M1 (INP, drain FN)
+2      B A A B B A A B B A  B is M2 (INN, drain FP)
+=====  ===================  ======================================
+
+The tail lies on every other strip and each unit's drain between its finger
+pairs. Both halves have the same centroid over the two rows. A dummy finger
+with its gate on VSS ends each row. The four fingers of a unit share one poly
+bar with exactly one contact, and no poly joins two units, so a missing contact
+leaves that unit's gate open.
+
+The tail MT is one row of 19 fingers of 2 um by 4 um. It keeps the 19 units
+that the integrator figures were made with: 9.5 uA per input side, and 27.7 uA
+for the whole OTA against its 28 uA budget.
+
+Pads
+~~~~
+
+Each port is a metal2 pad of 0.8 um by 0.8 um on the top edge. The core script
+reads them from ``ota1_pin`` and the cell size (108.57 um by 80.43 um) from
+``ota1_size``.
+
+==========  ================  ==========  ================
+Port        Pad x (um)        Port        Pad x (um)
+==========  ================  ==========  ================
+INN         0.20 to 1.00      BIAS_EN     95.77 to 96.57
+INP         3.20 to 4.00      IBIAS       98.57 to 99.37
+VSS         6.20 to 7.00      OUTN        101.37 to 102.17
+VCM         9.20 to 10.00     VDD         104.17 to 104.97
+BIAS_ENB    12.00 to 12.80    OUTP        107.17 to 107.97
+==========  ================  ==========  ================
+
+Every pad spans y = 79.63 um to 80.43 um.
+
+Schematic changes for the drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+==============  ===========================  ==================================
+Device          Was                          Now
+==============  ===========================  ==================================
+M1, M2          W = 500, L = 2, nf = 10      M1A to M1J, M2A to M2J, each
+                                             W = 50, L = 2, nf = 4
+MD1 to MD4      (none)                       W = 12.5, L = 2, TAIL, VSS, TAIL
+MCP, MCN        nf = 1                       nf = 12 (W = 30, L = 1)
+MNCP, MNCN      nf = 1                       nf = 4 (W = 10, L = 1)
+MT              comment "tail 18 units"      comment states 19 units, 19 uA
+==============  ===========================  ==================================
+
+On the schematic after these changes, ``int1_loop`` at tt gave pm_deg = 66.5
+and cm_pm_deg = 51.2, and ``noise`` at tt gave 11.77 uVrms.
+
+Results
+~~~~~~~
+
+A scratch configuration of kind analog with the five corners of the core's
+limits signed the cell off (SIGNOFF PASS):
+
+=========================  ======================================
+Check                      Result
+=========================  ======================================
+DRC, KLayout and Magic     clean
+LVS                        matched
+Area                       8,708 um2
+Supply current, extracted  27.5 uA (ss_cold) to 27.9 uA (ff_hot)
+=========================  ======================================
+
+The supply current comes from an operating point of the extracted cell with
+1 uA drawn from IBIAS. The loop and noise benches have not been run on the
+extracted cell.
+
+The planted fault ``tests/faults/core_gate_contact.patch`` leaves out the gate
+contact of one INP unit in row 1. Applied to a copy of the tree, it fails LVS
+(eight groups of nfet_01v8_lvt in the layout against seven in the schematic,
+one of them on a floating gate net), and the same copy without it matches.
+
+The half takes 8,708 um2, most of the 10,000 um2 that breve-loop architecture
+(Blocks) allows the whole core. The input pair with its dummies, ties and
+channels takes about 3,500 um2, and the channels with their tie strips take
+nearly half the height, because every net stays on metal1 and metal2.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+Finger width off the grid
+  The first pair had eight units per side of four 15.625 um fingers. The
+  generator drew 15.63 um, so each side was 500.16 um wide and the gate
+  contacts broke licon.14 and li.3. Fingers of 12.5 um in units of 50 um fixed
+  it.
+
+Latch-up distance
+  With ties only under the pair and below the well, Magic reported 90 LU.2 and
+  38 LU.3 errors. A tie strip now runs in the channels.
+
+Gate and drain track of one net
+  A net with a gate track and a drain track in the same channel got a single
+  track, and its gate risers crossed the tie strip. The two halves of a channel
+  now keep their own tracks.
