@@ -1,6 +1,6 @@
 # DAC unit sources
 
-# Drawing helpers
+# Paint helpers
 
 # Snap to the 5 nm grid
 proc du_snap {value} {
@@ -23,13 +23,13 @@ proc du_vwire {layer x y1 y2 {width 0.3}} {
     du_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-# The kit's via1 needs a 0.26 um box and adds both metal enclosures.
+# Place the kit's via1, which needs a 0.26 um box
 proc du_via1 {x y} {
     box [expr {$x - 0.13}]um [expr {$y - 0.13}]um [expr {$x + 0.13}]um [expr {$y + 0.13}]um
     sky130::via1_draw
 }
 
-# Metal1 strip from a device terminal to a metal2 track, with the via on the track
+# Drop a terminal to its track
 proc du_drop {x yfrom ytrack} {
     if {$ytrack < $yfrom} {
         du_rect metal1 [expr {$x - 0.115}] [expr {$ytrack - 0.13}] [expr {$x + 0.115}] $yfrom
@@ -39,7 +39,7 @@ proc du_drop {x yfrom ytrack} {
     du_via1 $x $ytrack
 }
 
-# Horizontal tap strip with li, mcon and metal1 over it; kind is psc or nsc
+# Draw a horizontal tap strip
 proc du_tap {kind x1 x2 y} {
     set diff [expr {$kind eq "psc" ? "psd" : "nsd"}]
     du_rect $kind $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
@@ -49,7 +49,7 @@ proc du_tap {kind x1 x2 y} {
     du_rect metal1 [expr {$x1 - 0.1}] [expr {$y - 0.2}] [expr {$x2 + 0.1}] [expr {$y + 0.2}]
 }
 
-# Vertical tap strip, same build turned
+# Draw a vertical tap strip
 proc du_vtap {kind x y1 y2} {
     set diff [expr {$kind eq "psc" ? "psd" : "nsd"}]
     du_rect $kind [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
@@ -59,7 +59,7 @@ proc du_vtap {kind x y1 y2} {
     du_rect metal1 [expr {$x - 0.15}] [expr {$y1 - 0.1}] [expr {$x + 0.15}] [expr {$y2 + 0.1}]
 }
 
-# Kit device with its origin at (cx, cy); offset is the origin's distance from the lower left
+# Place a kit device by its origin
 proc du_device {name cx cy offset gencell} {
     box position [du_snap [expr {$cx - [lindex $offset 0]}]]um [du_snap [expr {$cy - [lindex $offset 1]}]]um
     magic::gencell sky130::[lindex $gencell 0] $name {*}[lrange $gencell 1 end]
@@ -113,7 +113,7 @@ load dac_units
 # Without a box, gencell places nothing in batch mode.
 box 0 0 0 0
 
-# Left channel: one metal1 vertical a net
+# Assign the left channel
 set channel {IN VCN BIAS_ENB GN RSR PSR P2SR VGP VCP REFD IP RDS PDS P2DS}
 set index 0
 foreach net $channel {
@@ -121,13 +121,14 @@ foreach net $channel {
     incr index
 }
 
-# Right side: VDD on metal1, VSS on metal2
+# Stack VDD (metal1) under VSS (metal2) on the right
 set vddx 75.6
 set vssx 75.6
 
-# NMOS mains, rows top to bottom: MDN1, MNREF MN, MN MNREF, MDN2
-# The lower rows are shifted right by 0.7 um so their strips pass the upper
-# row's strips in the shared track band; both devices keep one centroid.
+# Lay out the NMOS rows
+# The rows are MDN1, MNREF MN, MN MNREF, MDN2. The lower two are shifted right
+# by 0.7 um so their strips pass the upper row's strips in the shared track
+# band. The shift moves both devices alike, so they keep one centroid.
 set yrail_bottom 0.6
 set yd2 6.4
 set yr2 [expr {$yd2 + 11.06}]
@@ -145,7 +146,7 @@ set track(NDS)  [expr {$yr1 - 7.2}]
 set gn_upper [expr {$yr1 + 5.45}]
 set gn_lower [expr {$yr2 - 5.45}]
 
-# Upper active row, gates on top
+# Draw the upper active row
 foreach {column name source drain} {0 MNREF_1 NRSR NRDS 1 MN_1 NSR NDS} {
     set cx [expr {$xn + $pitchn * $column}]
     du_nmain $name $cx $yr1 1
@@ -155,7 +156,7 @@ foreach {column name source drain} {0 MNREF_1 NRSR NRDS 1 MN_1 NSR NDS} {
     du_drop [expr {$cx + 10.145}] [expr {$yr1 - 5.1}] $track($drain)
 }
 
-# Lower active row, gates below
+# Draw the lower active row
 foreach {column name source drain} {0 MN_2 NSR NDS 1 MNREF_2 NRSR NRDS} {
     set cx [expr {$xn + $shift + $pitchn * $column}]
     du_nmain $name $cx $yr2 0
@@ -165,7 +166,7 @@ foreach {column name source drain} {0 MN_2 NSR NDS 1 MNREF_2 NRSR NRDS} {
     du_drop [expr {$cx + 10.145}] [expr {$yr2 + 5.1}] $track($drain)
 }
 
-# Dummy rows, every terminal on the VSS rail beside them
+# Tie the dummy rows to VSS
 foreach column {0 1} {
     du_nmain MDN1_[expr {$column + 1}] [expr {$xn + $pitchn * $column}] $yd1 1
     du_nmain MDN2_[expr {$column + 1}] [expr {$xn + $shift + $pitchn * $column}] $yd2 0
@@ -173,13 +174,13 @@ foreach column {0 1} {
 du_rect metal1 [expr {$xn - 10.26}] [expr {$yd1 - 5.155}] [expr {$xn + $pitchn + 10.26}] $yrail_top
 du_rect metal1 [expr {$xn + $shift - 10.26}] $yrail_bottom [expr {$xn + $shift + $pitchn + 10.26}] [expr {$yd2 + 5.155}]
 
-# NMOS rails with their substrate ties
+# Draw the NMOS rails
 set nleft [expr {$xn - 10.4}]
 set nright [expr {$xn + $shift + $pitchn + 10.4}]
 du_tap psc [expr {$nleft + 0.3}] [expr {$nright - 0.3}] $yrail_bottom
 du_tap psc [expr {$nleft + 0.3}] 64.6 $yrail_top
 
-# Ties beside the NMOS mains and between their rows, within latch-up reach
+# Add ties within latch-up reach
 set tapx_left 7.4
 set tapx_right [expr {$nright + 1.0}]
 du_vtap psc $tapx_left [expr {$yrail_bottom + 0.5}] [expr {$yrail_top - 0.5}]
@@ -198,7 +199,7 @@ foreach y [list $yrail_bottom $yrail_top] {
     du_hwire metal2 $y [expr {$nright + 0.4}] [expr {$vssx + 0.3}]
 }
 
-# NMOS cascodes MNREFC MNC MNC MNREFC, gates on VCN
+# Draw the NMOS cascodes
 set ycn [expr {$yr1 - 3.05}]
 set track(GN) [expr {$yr1 - 8.15}]
 set track(IN) [expr {$yr1 - 8.75}]
@@ -214,7 +215,7 @@ foreach {name source drain} {MNREFC_1 NRDS GN MNC_1 NDS IN MNC_2 NDS IN MNREFC_2
     incr index
 }
 
-# Power-down clamp on GN
+# Draw the power-down clamp
 set xclamp 68.1
 set yclamp $ycn
 set enb_y [expr {$yclamp + 1.1}]
@@ -229,7 +230,7 @@ set tapx_clamp [expr {$xclamp - 1.2}]
 du_vtap psc $tapx_clamp [expr {$yclamp - 2.0}] [expr {$yclamp + 0.5}]
 du_rect metal1 $tapx_clamp [expr {$yclamp - 1.65}] [expr {$xclamp - 0.28}] [expr {$yclamp - 1.35}]
 
-# NMOS tracks
+# Run the NMOS tracks
 du_hwire metal2 $gn_upper $chx(GN) [expr {$xn + $pitchn + 0.2}]
 du_hwire metal2 $gn_lower $chx(GN) [expr {$xn + $shift + $pitchn + 0.2}]
 du_hwire metal2 $track(NRDS) [expr {$xn - 10.3}] [expr {56.1 + 6.0 - 0.5}]
@@ -244,7 +245,7 @@ foreach net {GN IN VCN BIAS_ENB} y [list $gn_lower $track(IN) $vcn_y $enb_y] {
 du_via1 $chx(GN) $gn_upper
 du_via1 $chx(GN) $track(GN)
 
-# Degeneration array: 77 strips interleaved, mirrored about the middle strip
+# Order the degeneration strips
 set quarter {P Q M N P Q M N P Q M N}
 set half [concat $quarter R $quarter R $quarter]
 set order [concat D $half R [lreverse $half] D]
@@ -252,7 +253,7 @@ set nstrips [llength $order]
 set xr 8.6
 set pitchr 0.83
 
-# Strings: strips in order, first end, first and last nets
+# List each string's strips
 foreach group {P Q M N R} { set strips($group) {} }
 for {set s 0} {$s < $nstrips} {incr s} {
     set group [lindex $order $s]
@@ -268,7 +269,7 @@ set string_def {
     R RDR top RSR VDD
 }
 
-# Links and terminals at each end of the array
+# Collect links and terminals
 set links(top) {}
 set links(bottom) {}
 set terminals(top) {}
@@ -292,7 +293,7 @@ foreach {group prefix first_end first_net last_net} $string_def {
     }
 }
 
-# Give each link a track, lowest free first
+# Assign link tracks
 foreach end {top bottom} {
     set sorted [lsort -integer -index 0 $links($end)]
     set free {}
@@ -308,7 +309,7 @@ foreach end {top bottom} {
     set ntracks($end) [llength $free]
 }
 
-# Vertical positions of the array and its channels
+# Place the array and its channels
 set yjb [expr {$yrail_top + 0.5}]
 for {set k 0} {$k < $ntracks(bottom)} {incr k} {
     set btrack($k) [expr {$yjb + 0.5 * ($k + 1)}]
@@ -322,7 +323,7 @@ set junction(RSR) [expr {$ytop_last + 0.5}]
 set junction(PSR) [expr {$ytop_last + 1.0}]
 set junction(P2SR) [expr {$ytop_last + 1.5}]
 
-# Strips
+# Draw the strips
 for {set s 0} {$s < $nstrips} {incr s} {
     set xs($s) [expr {$xr + $pitchr * $s}]
     set group [lindex $order $s]
@@ -331,7 +332,7 @@ for {set s 0} {$s < $nstrips} {incr s} {
 set head_top [expr {$yr + 15.1}]
 set head_bottom [expr {$yr - 15.1}]
 
-# Links
+# Draw the links
 foreach end {top bottom} {
     foreach link $assigned($end) {
         lassign $link a b t
@@ -350,7 +351,7 @@ foreach end {top bottom} {
     }
 }
 
-# Substrate ties beside the array, joined to the end dummies
+# Tie the array and its end dummies
 set tapl [expr {$xs(0) - 1.2}]
 set tapr [expr {$xs([expr {$nstrips - 1}]) + 1.2}]
 foreach {x s} [list $tapl 0 $tapr [expr {$nstrips - 1}]] {
@@ -362,7 +363,11 @@ du_vwire metal1 $tapl $yrail_top [expr {$head_bottom + 0.5}]
 du_via1 $tapr [expr {$yr}]
 du_hwire metal2 $yr $tapr [expr {$vssx + 0.3}]
 
-# PMOS bands, three rows of 13 columns with a dummy at each end
+# Lay out the PMOS bands
+# Each column stacks a 4 um finger over its 2 um cascode. The pattern puts the
+# centroids of MREF (R), MP (P) and MP2 (Q) on the middle cell. Five fingers
+# can only balance on an odd grid, so the middle cell and four others are
+# dummies (D).
 set pattern {
     {R R P R P Q R D Q R R}
     {D R Q D R R R P R D R}
@@ -413,12 +418,14 @@ for {set b 0} {$b < 3} {incr b} {
         lassign [dict get $role_nets $role] source middle output main casc
         du_pmain ${main}_$ucount($role) $cx $y
         du_pcasc ${casc}_$ucount($role) $cx $yc
-        # Gates
+        # Contact the gates
         du_rect metal1 [expr {$cx - 0.2}] [expr {$y + 2.025}] [expr {$cx + 0.2}] [expr {$y + 2.6}]
         du_via1 $cx $ptrack(VGP)
         du_rect metal1 [expr {$cx - 0.2}] [expr {$yc - 1.6}] [expr {$cx + 0.2}] [expr {$yc - 1.025}]
         du_via1 $cx $ptrack(VCP)
-        # Source to its string, drain down to the cascode, cascode drain to the output
+        # Wire source, middle node and output
+        # Every middle node goes to a track, so the fingers are in parallel as
+        # in the schematic and LVS can merge them.
         du_drop [expr {$cx - 2.145}] [expr {$y - 2.1}] $ptrack($source)
         du_rect metal1 [expr {$cx + 2.03}] [expr {$yc - 0.1}] [expr {$cx + 2.26}] [expr {$y - 2.1}]
         du_via1 [expr {$cx + 2.145}] $ptrack($middle)
@@ -429,7 +436,7 @@ for {set b 0} {$b < 3} {incr b} {
         du_hwire metal2 $ptrack($net) $chx($net) [expr {$xlast - $pitchp + 2.3}]
         du_via1 $chx($net) $ptrack($net)
     }
-    # VDD rail and n-well ties
+    # Draw the VDD rail
     set yrail [expr {$y + $rail}]
     du_tap nsc [expr {$xp - 2.3}] [expr {$xlast + 2.3}] $yrail
     du_rect metal1 [expr {$xp - 2.6}] [expr {$yrail - 0.2}] [expr {$vddx + 0.2}] [expr {$yrail + 0.2}]
@@ -439,7 +446,7 @@ du_tap nsc [expr {$xp - 2.3}] [expr {$xlast + 2.3}] $yrail_p
 du_rect metal1 [expr {$xp - 2.6}] [expr {$yrail_p - 0.2}] [expr {$vddx + 0.2}] [expr {$yrail_p + 0.2}]
 du_rect nwell [expr {$xp - 3.0}] [expr {$yrail_p - 0.6}] [expr {$xlast + 3.0}] [expr {$y0(0) + 3.8}]
 
-# Terminals of the strings
+# Wire the string terminals
 foreach end {top bottom} {
     foreach {s net} $terminals($end) {
         set x $xs($s)
@@ -470,7 +477,7 @@ foreach end {top bottom} {
     }
 }
 
-# Top zone: one metal2 line a port, out to its pad
+# Route the ports to their pads
 set ports_left {IN VCN BIAS_ENB VGP VCP REFD IP}
 set yzone [expr {$y0(0) + 3.6}]
 set index 0
@@ -491,7 +498,7 @@ foreach net $ports_left {
     du_drop $padx($net) $line($net) [expr {$pady1 + 0.4}]
 }
 
-# Channel verticals, each spanning its own lines
+# Draw the channel verticals
 foreach net $channel {
     set ys {}
     foreach {name y} [array get line] { if {$name eq $net} { lappend ys $y } }
@@ -511,13 +518,13 @@ foreach net $channel {
     du_vwire metal1 $chx($net) [expr {[lindex $ys 0] - 0.13}] [expr {[lindex $ys end] + 0.13}] 0.26
 }
 
-# Supplies on the right
+# Draw the supply columns
 du_vwire metal1 $vddx [expr {$yjb - 0.15}] [expr {$pady1 - 0.3}] 0.4
 du_rect metal1 [expr {$padx(VDD) - 0.2}] [expr {$pady1 - 0.7}] [expr {$vddx + 0.2}] [expr {$pady1 - 0.3}]
 du_drop $padx(VDD) [expr {$pady1 - 0.5}] [expr {$pady1 + 0.4}]
 du_vwire metal2 $vssx $yrail_bottom $height 0.6
 
-# Pads and ports, in the order of the schematic
+# Label the pads
 set width [expr {$vssx + 0.4}]
 foreach net {VDD VSS BIAS_EN BIAS_ENB VGP VCP VCN REFD IP IN} {
     set x1 [expr {$padx($net) - 0.4}]
