@@ -85,7 +85,8 @@ proc ota1_draw_links {} {
 
 # Kit transistor at (x, y) with gate pads on top, each finger's pad joined in metal1.
 # Source and drain strips drop to channel "below", the gate rises to channel "above".
-proc ota1_mos {name model w l nf x y gate nets below above {gatefinger 0}} {
+# A diode's drain strip, given by its index, joins the gate pads directly.
+proc ota1_mos {name model w l nf x y gate nets below above {gatefinger 0} {diode -1}} {
     box position ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 0 topc 1 botc 0
     if {[string match pfet* $model]} {
@@ -104,14 +105,22 @@ proc ota1_mos {name model w l nf x y gate nets below above {gatefinger 0}} {
 
     # Sources and drains
     for {set i 0} {$i <= $nf} {incr i} {
+        if {$i == $diode} continue
         set net [lindex $nets $i]
         ota1_link $below:s $net [expr {$dx + 0.145 + $i * $pitch}] [expr {$dy + 0.1}]
     }
 
-    # Gate pads and the gate riser
+    # Gate pads, the diode strap and the gate riser
     lassign $pad p1 p2
-    ota1_rect metal1 [expr {$dx + 0.31}] [expr {$top + $p1}] \
-        [expr {$dx + $nf * $pitch - 0.02}] [expr {$top + $p2}]
+    set x1 [expr {$dx + 0.31}]
+    set x2 [expr {$dx + $nf * $pitch - 0.02}]
+    if {$diode >= 0} {
+        set xd [expr {$dx + 0.145 + $diode * $pitch}]
+        ota1_rect metal1 [expr {$xd - 0.115}] [expr {$top - 0.2}] [expr {$xd + 0.115}] [expr {$top + $p2}]
+        set x1 [expr {min($x1, $xd)}]
+        set x2 [expr {max($x2, $xd)}]
+    }
+    ota1_rect metal1 $x1 [expr {$top + $p1}] $x2 [expr {$top + $p2}]
     set xg [expr {$dx + 0.29 + $gatefinger * $pitch + $l / 2.0}]
     ota1_link $above:g $gate $xg [expr {$top + $p1 + 0.05}]
     return [expr {$x + $nf * $pitch + 0.29 + $edge}]
@@ -293,8 +302,8 @@ proc ota1_draw {} {
 
     # Gate tracks of the NMOS rows, then the n-well
     ota1_channel c4 {BIAS_ENB NBIAS OUTP VCM NCAS OUTN} {} {}
-    set ywell [expr {$ota1_y + 0.3}]
-    set ota1_y [expr {$ywell + 0.2}]
+    set ywell [expr {$ota1_y - 0.15}]
+    set ota1_y [expr {$ota1_y - 0.3}]
 
     # Folding sources
     ota1_channel c5 {} n {FP FN}
@@ -306,14 +315,14 @@ proc ota1_draw {} {
     set ota1_y [expr {$y + 2.31 + 0.44}]
 
     # Bias diodes, trim sources and the CMFB diodes
-    ota1_channel c6 {IBIAS} n {IBIAS NCAS FP CMG CMD FN NBIAS}
+    ota1_channel c6 {IBIAS} n {NCAS FP FN NBIAS}
     set y $ota1_y
     set x [expr {$x0 + 0.4}]
-    set x [ota1_mos MPB pfet_01v8 2 6 1 $x $y IBIAS {VDD IBIAS} c6 c7]
+    set x [ota1_mos MPB pfet_01v8 2 6 1 $x $y IBIAS {VDD IBIAS} c6 c7 0 1]
     set x [ota1_mos MPNC pfet_01v8 1 6 1 [expr {$x + 0.4}] $y IBIAS {VDD NCAS} c6 c7]
     set x [ota1_mos MXP pfet_01v8_lvt 2 4 5 [expr {$x + 0.4}] $y CMG {VDD FP VDD FP VDD FP} c6 c7 2]
-    set x [ota1_mos MDG pfet_01v8_lvt 2 4 1 [expr {$x + 0.4}] $y CMG {VDD CMG} c6 c7]
-    set x [ota1_mos MDD pfet_01v8_lvt 2 4 1 [expr {$x + 0.4}] $y CMD {CMD VDD} c6 c7]
+    set x [ota1_mos MDG pfet_01v8_lvt 2 4 1 [expr {$x + 0.4}] $y CMG {VDD CMG} c6 c7 0 1]
+    set x [ota1_mos MDD pfet_01v8_lvt 2 4 1 [expr {$x + 0.4}] $y CMD {CMD VDD} c6 c7 0 0]
     set x [ota1_mos MXN pfet_01v8_lvt 2 4 5 [expr {$x + 0.4}] $y CMG {FN VDD FN VDD FN VDD} c6 c7 2]
     set x [ota1_mos MPN pfet_01v8 2 6 1 [expr {$x + 0.4}] $y IBIAS {NBIAS VDD} c6 c7]
     set xright [expr {max($xright, $x)}]
@@ -332,8 +341,8 @@ proc ota1_draw {} {
     set x [ota1_mos MCL4 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD CMD} c7 c8]
     set xright [expr {max($xright, $x)}]
     set ota1_y [expr {$y + 2.81 + 0.44}]
+    set ywell_top [expr {$ota1_y + 0.1}]
     ota1_channel c8 {BIAS_EN PCAS} {} {}
-    set ywell_top [expr {$ota1_y + 0.3}]
 
     # Trunk columns on the right, VDD innermost so the well ties reach it
     set right {VDD CMG CMD OUTN IBIAS OUTP BIAS_EN}
@@ -384,7 +393,7 @@ proc ota1_draw {} {
     set direct {VSS INP INN VDD OUTP}
     set padx [list VCM [expr {$x0 + 2.4}] BIAS_ENB [expr {$x0 + 5.2}] \
         OUTN [expr {$xright - 2.2}] IBIAS [expr {$xright - 5.0}] BIAS_EN [expr {$xright - 7.8}]]
-    set yrow [expr {$ywell_top + 0.45}]
+    set yrow [expr {$ota1_y + 0.05}]
     set ytop [expr {$yrow + 0.5 * [llength $padx] / 2 + 0.65}]
     foreach {net xp} $padx {
         set xt $ota1_trunk($net)
