@@ -28,12 +28,15 @@ proc ota1_riser {net x y1 y2} {
 
 # Open a channel: gate tracks of the row below, a tie strip, then the
 # source and drain tracks of the row above, a metal2 track per net.
+# Nets grouped in braces share one track height side by side.
 # VSS and VDD land on the channel's tie strip instead of a track.
 proc ota1_channel {name gates tap drains} {
     global ota1_y ota1_track ota1_tapped
     set y [expr {$ota1_y + 0.45}]
-    foreach net $gates {
-        set ota1_track($name:g,$net) $y
+    foreach group $gates {
+        foreach net $group {
+            set ota1_track($name:g,$net) $y
+        }
         set y [expr {$y + 0.5}]
     }
     if {$tap ne ""} {
@@ -46,8 +49,10 @@ proc ota1_channel {name gates tap drains} {
         }
         set y [expr {$y + 0.7}]
     }
-    foreach net $drains {
-        set ota1_track($name:s,$net) $y
+    foreach group $drains {
+        foreach net $group {
+            set ota1_track($name:s,$net) $y
+        }
         set y [expr {$y + 0.5}]
     }
     set ota1_y [expr {$y - 0.05}]
@@ -279,7 +284,7 @@ proc ota1_draw {} {
     set ota1_y [expr {$y + 2.13 + 0.44}]
 
     # NMOS mirrors, cascodes and the common-mode sense pairs
-    ota1_channel c3 {NBIAS} p {CSA CSB SP SN CMD CMG OUTP OUTN NCAS NBIAS PCAS}
+    ota1_channel c3 {NBIAS} p {{NBIAS CSA CSB} {SP SN} CMD CMG OUTP OUTN NCAS PCAS}
     set y $ota1_y
     set x [expr {$x0 + 2.0}]
     set x [ota1_mos MCL5 nfet_01v8 0.42 0.5 1 $x $y BIAS_ENB {NBIAS VSS} c3 c4]
@@ -329,7 +334,7 @@ proc ota1_draw {} {
     set ota1_y [expr {$y + 2.31 + 0.44}]
 
     # Cascodes, cascode diode and the bias clamps
-    ota1_channel c7 {IBIAS CMG CMD} n {IBIAS PCAS FP OUTP FN OUTN CMG CMD}
+    ota1_channel c7 {IBIAS CMG CMD} n {IBIAS {PCAS CMD} {FP CMG} OUTP FN OUTN}
     set y $ota1_y
     set x [expr {$x0 + 0.4}]
     set x [ota1_mos MCL1 pfet_01v8 0.42 0.5 1 $x $y BIAS_EN {VDD IBIAS} c7 c8]
@@ -384,6 +389,13 @@ proc ota1_draw {} {
         } elseif {[llength $ota1_reach($net)] > 1} {
             error "ota1: net $net spans channels without a trunk"
         }
+        foreach used [array names shared $name,$yt,*] {
+            lassign $shared($used) c d
+            if {$a < $d + 0.4 && $c < $b + 0.4} {
+                error "ota1: tracks of $net and [lindex [split $used ,] end] overlap in $name"
+            }
+        }
+        set shared($name,$yt,$net) [list $a $b]
         ota1_rect metal2 [expr {$a - 0.13}] [expr {$yt - 0.15}] [expr {$b + 0.13}] [expr {$yt + 0.15}]
     }
 
