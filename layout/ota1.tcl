@@ -400,22 +400,27 @@ proc ota1_draw {} {
     }
 
     # Pads on the top edge. A pad sits on its own trunk where the trunks are
-    # 3 um apart; each other trunk turns onto a metal2 row and rises to its pad.
+    # 3 um apart; each other trunk turns onto a metal2 row and rises to its pad,
+    # a left and a right row sharing one height.
     set ports {VDD VSS BIAS_EN BIAS_ENB IBIAS VCM INP INN OUTP OUTN}
     set direct {VSS INP INN VDD OUTP}
     set padx [list VCM [expr {$x0 + 2.4}] BIAS_ENB [expr {$x0 + 5.2}] \
         OUTN [expr {$xright - 2.2}] IBIAS [expr {$xright - 5.0}] BIAS_EN [expr {$xright - 7.8}]]
+    set padrows {{VCM OUTN} {BIAS_ENB IBIAS} BIAS_EN}
     set yrow [expr {$ota1_y + 0.05}]
-    set ytop [expr {$yrow + 0.5 * [llength $padx] / 2 + 0.65}]
-    foreach {net xp} $padx {
-        set xt $ota1_trunk($net)
-        lappend ota1_reach($net) $yrow
-        ota1_via1 $xt $yrow
-        ota1_via1 $xp $yrow
-        ota1_rect metal2 [expr {min($xt, $xp) - 0.13}] [expr {$yrow - 0.15}] [expr {max($xt, $xp) + 0.13}] [expr {$yrow + 0.15}]
-        ota1_riser $net $xp [expr {$yrow - 0.13}] [expr {$ytop - 0.27}]
-        ota1_via1 $xp [expr {$ytop - 0.4}]
-        set ota1_pin($net) [ota1_round [expr {$xp - 0.4}] [expr {$ytop - 0.8}] [expr {$xp + 0.4}] $ytop]
+    set ytop [expr {$yrow + 0.5 * [llength $padrows] + 0.65}]
+    foreach group $padrows {
+        foreach net $group {
+            set xp [dict get $padx $net]
+            set xt $ota1_trunk($net)
+            lappend ota1_reach($net) $yrow
+            ota1_via1 $xt $yrow
+            ota1_via1 $xp $yrow
+            ota1_rect metal2 [expr {min($xt, $xp) - 0.13}] [expr {$yrow - 0.15}] [expr {max($xt, $xp) + 0.13}] [expr {$yrow + 0.15}]
+            ota1_riser $net $xp [expr {$yrow - 0.13}] [expr {$ytop - 0.27}]
+            ota1_via1 $xp [expr {$ytop - 0.4}]
+            set ota1_pin($net) [ota1_round [expr {$xp - 0.4}] [expr {$ytop - 0.8}] [expr {$xp + 0.4}] $ytop]
+        }
         set yrow [expr {$yrow + 0.5}]
     }
     foreach net $direct {
