@@ -306,7 +306,7 @@ proc ota1_draw {} {
     set ota1_y [expr {$y + 2.63 + 0.44}]
 
     # Gate tracks of the NMOS rows, then the n-well
-    ota1_channel c4 {BIAS_ENB NBIAS OUTP VCM NCAS OUTN} {} {}
+    ota1_channel c4 {BIAS_ENB NBIAS OUTP {VCM OUTN} NCAS} {} {}
     set ywell [expr {$ota1_y - 0.15}]
     set ota1_y [expr {$ota1_y - 0.3}]
 
