@@ -115,7 +115,14 @@ PASS: no violation in KLayout's deck or in Magic's full rules, 96 devices and
 cell the dac_ref loop's phase margin is 60.8 degrees at tt (60.8 on the
 schematic) and 59.6 to 62.7 over the five corners. An operating point of
 ``dac_ref`` with the extracted cell at tt gives Ip = In = 0.6244 uA, equal to
-the schematic's within 0.01%.
+the schematic's within 0.01%. The ``dac_switch`` bench on the extracted cell
+at tt gives charge errors of -0.055 ns (Ip) and -0.013 ns (In) per +1 pulse,
+against -0.051 ns and -0.011 ns on the schematic.
+
+The extracted wiring is heavier than the schematic's estimates: GN 117 fF,
+VGP 95 fF, REFD 68 fF, VCP 57 fF, IP 55 fF, VCN 32 fF and IN 29 fF, against
+10 fF to 20 fF estimated. IP, REFD and the cascode gates run the full height
+of the left channel.
 
 With the devices split into fingers (nf in the schematic), the schematic
 runs at tt give 66.5 and 51.2 degrees of differential and common-mode phase
