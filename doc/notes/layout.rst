@@ -19,8 +19,11 @@ Between two rows runs a channel. Its lower half holds one metal2 track for each
 gate net of the row below, its upper half one track for each source and drain
 net of the row above, and a tie strip separates the halves. Every strip and
 gate rises or drops on metal1 to its track, and sources on VSS or VDD land on
-the tie strip instead. Nets that appear in more than one channel run on metal1
-trunks in the columns at both sides of the cell, 0.6 um apart. No metal3 or
+the tie strip instead. Two nets whose spans do not overlap can share one track
+height, and the script stops with an error if they come closer than 0.4 um.
+Nets that appear in more than one channel run on metal1 trunks in the columns
+at both sides of the cell, 0.6 um apart. A diode-connected PMOS has its drain
+strapped to its gate pads, so its drain needs no track. No metal3 or
 higher is used. P-type ties sit in the NMOS channels and n-type ties in the
 well, so every diffusion lies within 15 um of a tie.
 
@@ -48,7 +51,7 @@ Pads
 ~~~~
 
 Each port is a metal2 pad of 0.8 um by 0.8 um on the top edge. The core script
-reads them from ``ota1_pin`` and the cell size (108.57 um by 80.43 um) from
+reads them from ``ota1_pin`` and the cell size (108.57 um by 73.43 um) from
 ``ota1_size``.
 
 ==========  ================  ==========  ================
@@ -61,7 +64,7 @@ VCM         9.20 to 10.00     VDD         104.17 to 104.97
 BIAS_ENB    12.00 to 12.80    OUTP        107.17 to 107.97
 ==========  ================  ==========  ================
 
-Every pad spans y = 79.63 um to 80.43 um.
+Every pad spans y = 72.63 um to 73.43 um.
 
 Schematic changes for the drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -91,7 +94,7 @@ Check                      Result
 =========================  ======================================
 DRC, KLayout and Magic     clean
 LVS                        matched
-Area                       8,708 um2
+Area                       7,951 um2
 Supply current, extracted  27.5 uA (ss_cold) to 27.9 uA (ff_hot)
 =========================  ======================================
 
@@ -104,7 +107,7 @@ contact of one INP unit in row 1. Applied to a copy of the tree, it fails LVS
 (eight groups of nfet_01v8_lvt in the layout against seven in the schematic,
 one of them on a floating gate net), and the same copy without it matches.
 
-The half takes 8,708 um2, most of the 10,000 um2 that breve-loop architecture
+The half takes 7,951 um2, most of the 10,000 um2 that breve-loop architecture
 (Blocks) allows the whole core. The input pair with its dummies, ties and
 channels takes about 3,500 um2, and the channels with their tie strips take
 nearly half the height, because every net stays on metal1 and metal2.
