@@ -50,11 +50,17 @@ cenable en_in 0 20f
 xdut vdd 0 inp inn vref clk_in en_in bias_en int_hold clkg high low breve_loop
 .include sequencer.inc
 
+* Solver and step
+* KLU with the step capped at 100 ns takes 40% off the run. Its figures match a run at
+* reltol=1e-4, where the default solver at 10 ns reads one code in 128 apart at ss_hot.
+* KLU suits transients only, because it breaks .noise.
+.options klu
+
 .control
 set num_threads=1
 save v(vdd) v(en_in) v(valid) v(code0) v(code1) v(int_hold) i(vsupply)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-tran 10n 340u
+tran 100n 340u
 
 * Wake-up time
 let period = 1/512e3

@@ -1,6 +1,6 @@
 #!/bin/sh
 # Run one cell bench at one corner
-# Usage: scripts/run_cell_bench.sh BENCH [tt|ss_cold|ff_hot]
+# Usage: scripts/run_cell_bench.sh BENCH [tt|ss_cold|ff_hot|ss_hot|ff_cold]
 set -e
 bench=$1
 corner=${2:-tt}
@@ -15,6 +15,8 @@ case $corner in
   tt)      fet=tt; res=nom;  cap=nom;  rescap=res_typical__cap_typical; vdd=1.8;  temp=27 ;;
   ss_cold) fet=ss; res=high; cap=high; rescap=res_high__cap_high;       vdd=1.62; temp=0 ;;
   ff_hot)  fet=ff; res=low;  cap=low;  rescap=res_low__cap_low;         vdd=1.98; temp=70 ;;
+  ss_hot)  fet=ss; res=low;  cap=low;  rescap=res_low__cap_low;         vdd=1.62; temp=70 ;;
+  ff_cold) fet=ff; res=high; cap=high; rescap=res_high__cap_high;       vdd=1.98; temp=0 ;;
   *) echo "run_cell_bench: unknown corner $corner" >&2; exit 2 ;;
 esac
 
