@@ -102,7 +102,7 @@ The supply current comes from an operating point of the extracted cell with
 1 uA drawn from IBIAS. With the core drawn from both halves and extracted,
 ``int1_loop`` gave pm_deg = 62.1 (ss_hot) to 63.3 (ff_cold) against 66.5 on
 the schematic at tt, and cm_pm_deg = 48.0 (ff_hot) to 54.5 (ss_cold). The
-wiring capacitance lowers the loop unity gain at tt from 7.15 MHz to 6.46 MHz.
+wiring capacitance lowers the loop unity gain at tt from 7.17 MHz to 6.46 MHz.
 ``noise`` at tt gave 11.77 uVrms on the extracted core.
 
 The planted fault ``tests/faults/core_gate_contact.patch`` leaves out the gate
