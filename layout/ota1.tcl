@@ -280,29 +280,30 @@ proc ota1_draw {} {
     for {set i 0} {$i <= 19} {incr i} {
         lappend nets [expr {$i % 2 ? "TAIL" : "VSS"}]
     }
-    ota1_mos MT nfet_01v8 2 4 19 [expr {$x0 + 7.0}] $y NBIAS $nets c2 c3 9
+    set ytail $y
+    set xupper [ota1_mos MT nfet_01v8 2 4 19 [expr {$x0 + 7.0}] $y NBIAS $nets c2 c3 9]
     set ota1_y [expr {$y + 2.13 + 0.44}]
 
     # NMOS mirrors, cascodes and the common-mode sense pairs
     ota1_channel c3 {NBIAS} p {{NBIAS CSA CSB} {SP SN} CMD CMG OUTP OUTN NCAS PCAS}
     set y $ota1_y
-    set x [expr {$x0 + 2.0}]
+    set x [expr {$x0 + 0.4}]
     set x [ota1_mos MCL5 nfet_01v8 0.42 0.5 1 $x $y BIAS_ENB {NBIAS VSS} c3 c4]
-    set x [ota1_mos MNB nfet_01v8 2 4 1 [expr {$x + 0.6}] $y NBIAS {NBIAS VSS} c3 c4]
-    set x [ota1_mos MAT nfet_01v8 2 4 1 [expr {$x + 0.6}] $y NBIAS {CSA VSS} c3 c4]
-    set x [ota1_mos MSP nfet_01v8 2 4 2 [expr {$x + 0.6}] $y NBIAS {VSS SP VSS} c3 c4]
-    set x [ota1_mos MAO nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y OUTP {CMD CSA} c3 c4]
-    set x [ota1_mos MAR nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y VCM {CSA CMG} c3 c4]
-    set x [ota1_mos MNCP nfet_01v8 2.5 1 4 [expr {$x + 0.6}] $y NCAS {SP OUTP SP OUTP SP} c3 c4 1]
-    set x [ota1_mos MNNC nfet_01v8 0.5 15 1 [expr {$x + 0.6}] $y NCAS {NCAS VSS} c3 c4]
-    set x [ota1_mos MNCN nfet_01v8 2.5 1 4 [expr {$x + 0.6}] $y NCAS {SN OUTN SN OUTN SN} c3 c4 1]
-    set x [ota1_mos MBR nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y VCM {CMG CSB} c3 c4]
-    set x [ota1_mos MBO nfet_01v8_lvt 1 4 1 [expr {$x + 0.6}] $y OUTN {CSB CMD} c3 c4]
-    set x [ota1_mos MSN nfet_01v8 2 4 2 [expr {$x + 0.6}] $y NBIAS {VSS SN VSS} c3 c4]
-    set x [ota1_mos MBT nfet_01v8 2 4 1 [expr {$x + 0.6}] $y NBIAS {VSS CSB} c3 c4]
-    set x [ota1_mos MNPC nfet_01v8 1 4 1 [expr {$x + 0.6}] $y NBIAS {VSS PCAS} c3 c4]
-    set x [ota1_mos MCL6 nfet_01v8 0.42 0.5 1 [expr {$x + 0.6}] $y BIAS_ENB {VSS NCAS} c3 c4]
-    set xright [expr {max($xright, $x)}]
+    set x [ota1_mos MNB nfet_01v8 2 4 1 [expr {$x + 0.4}] $y NBIAS {NBIAS VSS} c3 c4]
+    set x [ota1_mos MAT nfet_01v8 2 4 1 [expr {$x + 0.4}] $y NBIAS {CSA VSS} c3 c4]
+    set x [ota1_mos MSP nfet_01v8 2 4 2 [expr {$x + 0.4}] $y NBIAS {VSS SP VSS} c3 c4]
+    set x [ota1_mos MAO nfet_01v8_lvt 1 4 1 [expr {$x + 0.4}] $y OUTP {CMD CSA} c3 c4]
+    set x [ota1_mos MAR nfet_01v8_lvt 1 4 1 [expr {$x + 0.4}] $y VCM {CSA CMG} c3 c4]
+    set x [ota1_mos MNCP nfet_01v8 2.5 1 4 [expr {$x + 0.4}] $y NCAS {SP OUTP SP OUTP SP} c3 c4 1]
+    set x [ota1_mos MNNC nfet_01v8 0.5 15 1 [expr {$x + 0.4}] $y NCAS {NCAS VSS} c3 c4]
+    set x [ota1_mos MNCN nfet_01v8 2.5 1 4 [expr {$x + 0.4}] $y NCAS {SN OUTN SN OUTN SN} c3 c4 1]
+    set x [ota1_mos MBR nfet_01v8_lvt 1 4 1 [expr {$x + 0.4}] $y VCM {CMG CSB} c3 c4]
+    set x [ota1_mos MBO nfet_01v8_lvt 1 4 1 [expr {$x + 0.4}] $y OUTN {CSB CMD} c3 c4]
+    set x [ota1_mos MSN nfet_01v8 2 4 2 [expr {$x + 0.4}] $y NBIAS {VSS SN VSS} c3 c4]
+    set x [ota1_mos MBT nfet_01v8 2 4 1 [expr {$x + 0.4}] $y NBIAS {VSS CSB} c3 c4]
+    set x [ota1_mos MNPC nfet_01v8 1 4 1 [expr {$x + 0.4}] $y NBIAS {VSS PCAS} c3 c4]
+    set x [ota1_mos MCL6 nfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_ENB {VSS NCAS} c3 c4]
+    set xupper [expr {max($xupper, $x)}]
     set ota1_y [expr {$y + 2.63 + 0.44}]
 
     # Gate tracks of the NMOS rows, then the n-well
@@ -316,7 +317,7 @@ proc ota1_draw {} {
     set x [expr {$x0 + 0.4}]
     set x [ota1_mos MTP pfet_01v8 2 6 7 $x $y IBIAS {VDD FP VDD FP VDD FP VDD FP} c5 c6 3]
     set x [ota1_mos MTN pfet_01v8 2 6 7 [expr {$x + 0.4}] $y IBIAS {FN VDD FN VDD FN VDD FN VDD} c5 c6 3]
-    set xright [expr {max($xright, $x)}]
+    set xupper [expr {max($xupper, $x)}]
     set ota1_y [expr {$y + 2.31 + 0.44}]
 
     # Bias diodes, trim sources and the CMFB diodes
@@ -330,7 +331,7 @@ proc ota1_draw {} {
     set x [ota1_mos MDD pfet_01v8_lvt 2 4 1 [expr {$x + 0.4}] $y CMD {CMD VDD} c6 c7 0 0]
     set x [ota1_mos MXN pfet_01v8_lvt 2 4 5 [expr {$x + 0.4}] $y CMG {FN VDD FN VDD FN VDD} c6 c7 2]
     set x [ota1_mos MPN pfet_01v8 2 6 1 [expr {$x + 0.4}] $y IBIAS {NBIAS VDD} c6 c7]
-    set xright [expr {max($xright, $x)}]
+    set xupper [expr {max($xupper, $x)}]
     set ota1_y [expr {$y + 2.31 + 0.44}]
 
     # Cascodes, cascode diode and the bias clamps
@@ -344,25 +345,26 @@ proc ota1_draw {} {
     set x [ota1_mos MCN pfet_01v8_lvt 2.5 1 12 [expr {$x + 0.4}] $y PCAS {FN OUTN FN OUTN FN OUTN FN OUTN FN OUTN FN OUTN FN} c7 c8 6]
     set x [ota1_mos MCL3 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD CMG} c7 c8]
     set x [ota1_mos MCL4 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD CMD} c7 c8]
-    set xright [expr {max($xright, $x)}]
+    set xupper [expr {max($xupper, $x)}]
     set ota1_y [expr {$y + 2.81 + 0.44}]
     set ywell_top [expr {$ota1_y + 0.1}]
     ota1_channel c8 {BIAS_EN PCAS} {} {}
 
-    # Trunk columns on the right, VDD innermost so the well ties reach it
+    # Trunk columns on the right, beside the rows above the input pair.
+    # VDD is innermost so the well ties reach it.
     set right {VDD CMG CMD OUTN IBIAS OUTP BIAS_EN}
     set i 0
     foreach net $right {
-        set ota1_trunk($net) [expr {$xright + 0.6 + 0.6 * $i}]
+        set ota1_trunk($net) [expr {$xupper + 0.6 + 0.6 * $i}]
         incr i
     }
-    set xcell [expr {$xright + 0.4 + 0.6 * [llength $right]}]
+    set xcell [expr {max($xright, $xupper + 0.4 + 0.6 * [llength $right])}]
 
     # Ties and the n-well
     set xa [expr {$x0 + 0.4}]
-    set xb [expr {$xright - 0.4}]
     foreach tap $ota1_taps {
         lassign $tap kind y
+        set xb [expr {($y < $ytail ? $xright : $xupper) - 0.4}]
         ota1_draw_tap $kind $xa $xb $y
         if {$kind eq "p"} {
             ota1_rect metal1 [expr {$ota1_trunk(VSS) - 0.13}] [expr {$y - 0.115}] $xa [expr {$y + 0.115}]
@@ -372,7 +374,7 @@ proc ota1_draw {} {
             lappend ota1_reach(VDD) $y
         }
     }
-    ota1_rect nwell [expr {$x0 - 0.1}] $ywell [expr {$xright + 0.1}] $ywell_top
+    ota1_rect nwell [expr {$x0 - 0.1}] $ywell [expr {$xupper + 0.1}] $ywell_top
 
     # Risers and tracks, joined to their trunks
     ota1_draw_links
@@ -405,7 +407,8 @@ proc ota1_draw {} {
     set ports {VDD VSS BIAS_EN BIAS_ENB IBIAS VCM INP INN OUTP OUTN}
     set direct {VSS INP INN VDD OUTP}
     set padx [list VCM [expr {$x0 + 2.4}] BIAS_ENB [expr {$x0 + 5.2}] \
-        OUTN [expr {$xright - 2.2}] IBIAS [expr {$xright - 5.0}] BIAS_EN [expr {$xright - 7.8}]]
+        OUTN [expr {$ota1_trunk(VDD) - 2.8}] IBIAS [expr {$ota1_trunk(VDD) - 5.6}] \
+        BIAS_EN [expr {$ota1_trunk(VDD) - 8.4}]]
     set padrows {{VCM OUTN} {BIAS_ENB IBIAS} BIAS_EN}
     set yrow [expr {$ota1_y + 0.05}]
     set ytop [expr {$yrow + 0.5 * [llength $padrows] + 0.65}]
@@ -437,6 +440,9 @@ proc ota1_draw {} {
     # Trunks
     foreach net [array names ota1_trunk] {
         set ys [lsort -real $ota1_reach($net)]
+        if {$net in $right && [lindex $ys 0] < $ytail} {
+            error "ota1: trunk $net reaches down beside the input pair"
+        }
         ota1_riser $net $ota1_trunk($net) [expr {[lindex $ys 0] - 0.13}] [expr {[lindex $ys end] + 0.13}]
     }
 
