@@ -22,7 +22,8 @@ gate rises or drops on metal1 to its track, and sources on VSS or VDD land on
 the tie strip instead. Two nets whose spans do not overlap can share one track
 height, and the script stops with an error if they come closer than 0.4 um.
 Nets that appear in more than one channel run on metal1 trunks in the columns
-at both sides of the cell, 0.6 um apart. A diode-connected PMOS has its drain
+at both sides of the cell, 0.6 um apart; those on the right start above the
+input pair and run beside the shorter rows. A diode-connected PMOS has its drain
 strapped to its gate pads, so its drain needs no track. No metal3 or
 higher is used. P-type ties sit in the NMOS channels and n-type ties in the
 well, so every diffusion lies within 15 um of a tie.
@@ -51,17 +52,17 @@ Pads
 ~~~~
 
 Each port is a metal2 pad of 0.8 um by 0.8 um on the top edge. The core script
-reads them from ``ota1_pin`` and the cell size (108.57 um by 73.43 um) from
+reads them from ``ota1_pin`` and the cell size (103.97 um by 73.43 um) from
 ``ota1_size``.
 
 ==========  ================  ==========  ================
 Port        Pad x (um)        Port        Pad x (um)
 ==========  ================  ==========  ================
-INN         0.20 to 1.00      BIAS_EN     95.77 to 96.57
-INP         3.20 to 4.00      IBIAS       98.57 to 99.37
-VSS         6.20 to 7.00      OUTN        101.37 to 102.17
-VCM         9.20 to 10.00     VDD         104.17 to 104.97
-BIAS_ENB    12.00 to 12.80    OUTP        107.17 to 107.97
+INN         0.20 to 1.00      BIAS_EN     89.16 to 89.96
+INP         3.20 to 4.00      IBIAS       91.96 to 92.76
+VSS         6.20 to 7.00      OUTN        94.76 to 95.56
+VCM         9.20 to 10.00     VDD         97.56 to 98.36
+BIAS_ENB    12.00 to 12.80    OUTP        100.56 to 101.36
 ==========  ================  ==========  ================
 
 Every pad spans y = 72.63 um to 73.43 um.
@@ -94,14 +95,14 @@ Check                      Result
 =========================  ======================================
 DRC, KLayout and Magic     clean
 LVS                        matched
-Area                       7,951 um2
+Area                       7,638 um2
 Supply current, extracted  27.5 uA (ss_cold) to 27.9 uA (ff_hot)
 =========================  ======================================
 
 The supply current comes from an operating point of the extracted cell with
 1 uA drawn from IBIAS. With the core drawn from both halves and extracted,
 ``int1_loop`` gave pm_deg = 62.1 (ss_hot) to 63.3 (ff_cold) against 66.5 on
-the schematic at tt, and cm_pm_deg = 48.0 (ff_hot) to 54.5 (ss_cold). The
+the schematic at tt, and cm_pm_deg = 48.1 (ff_hot) to 54.6 (ss_cold). The
 wiring capacitance lowers the loop unity gain at tt from 7.17 MHz to 6.46 MHz.
 ``noise`` at tt gave 11.77 uVrms on the extracted core.
 
@@ -110,7 +111,7 @@ contact of one INP unit in row 1. Applied to a copy of the tree, it fails LVS
 (eight groups of nfet_01v8_lvt in the layout against seven in the schematic,
 one of them on a floating gate net), and the same copy without it matches.
 
-The half takes 7,951 um2, most of the 10,000 um2 that breve-loop architecture
+The half takes 7,638 um2, most of the 10,000 um2 that breve-loop architecture
 (Blocks) allows the whole core. The input pair with its dummies, ties and
 channels takes about 3,500 um2, and the channels with their tie strips take
 nearly half the height, because every net stays on metal1 and metal2.
