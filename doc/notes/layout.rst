@@ -113,7 +113,7 @@ one of them on a floating gate net), and the same copy without it matches.
 
 The half takes 7,638 um2, most of the 10,000 um2 that breve-loop architecture
 (Blocks) allows the whole core. The input pair with its dummies, ties and
-channels takes about 3,500 um2, and the channels with their tie strips take
+channels takes about 3,400 um2, and the channels with their tie strips take
 nearly half the height, because every net stays on metal1 and metal2.
 
 Design failures
