@@ -25,18 +25,18 @@ Nets that appear in more than one channel run on metal1 trunks in the columns
 at both sides of the cell, 0.6 um apart; those on the right start above the
 input pair and run beside the shorter rows. A diode-connected PMOS has its drain
 strapped to its gate pads, so its drain needs no track. No metal3 or
-higher is used. P-type ties sit in the NMOS channels and n-type ties in the
-well, so every diffusion lies within 15 um of a tie.
+higher is used. P-type ties run in the channels between the NMOS rows and
+n-type ties in the well, so every diffusion lies within 15 um of a tie.
 
 The input pair has ten units per side, each of four fingers of 12.5 um by
 2 um (W = 50 um), in two rows of 42 fingers on one diffusion each:
 
-=====  ===================  ======================================
-Row    Units, left to right  Net of each unit
-=====  ===================  ======================================
-1      A B B A A B B A A B  A is M1 (INP, drain FN)
-2      B A A B B A A B B A  B is M2 (INN, drain FP)
-=====  ===================  ======================================
+=====  ====================  ========================
+Row    Units, left to right  Meaning
+=====  ====================  ========================
+1      A B B A A B B A A B   A is M1 (INP, drain FN)
+2      B A A B B A A B B A   B is M2 (INN, drain FP)
+=====  ====================  ========================
 
 The tail lies on every other strip and each unit's drain between its finger
 pairs. Both halves have the same centroid over the two rows. A dummy finger
@@ -127,7 +127,7 @@ Finger width off the grid
 
 Latch-up distance
   With ties only under the pair and below the well, Magic reported 90 LU.2 and
-  38 LU.3 errors. A tie strip now runs in the channels.
+  38 LU.3 errors. A tie strip now runs in most channels.
 
 Gate and drain track of one net
   A net with a gate track and a drain track in the same channel got a single
