@@ -16,7 +16,7 @@ proc ota1_round {args} {
     lmap v $args {format %.3f [expr {round($v * 200) / 200.0}]}
 }
 
-# Paint a vertical metal1 run and keep it for the clash check
+# Paint a vertical metal1 run and list it by net
 proc ota1_riser {net x y1 y2} {
     global ota1_risers
     if {$y1 > $y2} {
