@@ -11,9 +11,9 @@ COSIM_SOURCES := rtl/breve_seq.sv rtl/breve_seq_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/breve_seq_cosim.so
 
-.PHONY: all rtl synth netlist cosim test pytest logic signoff wake clean
+.PHONY: all rtl synth netlist lvs layout cosim test pytest logic signoff wake clean
 
-all: rtl synth netlist cosim
+all: rtl synth netlist lvs layout cosim
 
 # Lint the sequencer
 rtl:
@@ -32,6 +32,31 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 # The core's netlist carries its two children
 build/netlist/core.spice: xschem/ota1.sch xschem/ota1.sym xschem/dac_units.sch xschem/dac_units.sym
+
+# Netlist the drawn core without its estimated wire loads, for LVS
+lvs: build/lvs/core.spice
+
+build/lvs/core.spice: xschem/core.sch xschem/core.sym xschem/ota1.sch xschem/ota1.sym \
+    xschem/dac_units.sch xschem/dac_units.sym
+	scripts/netlist.sh core lvs
+
+# Draw the core from its Magic script
+# Magic exits 0 after an error in a script, so check that both views were written.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SOURCES := $(wildcard layout/*.tcl)
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: $(LAYOUT_SOURCES)
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/core.tcl \
+	    < /dev/null > magic.log 2>&1
+	test -f build/layout/core.mag && test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# Draw a picture of the core for the documents
+doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/core.gds -rd png=$@
 
 # Build the sequencer for d_cosim
 # vlnggen names its output after the first argument ending in .v, so .sv sources give a
