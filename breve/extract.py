@@ -38,7 +38,9 @@ def _codes(codes, minimum=1):
 
 
 def sndr_db(codes, fs=512e3, band=2e3, beta=18.0, lobe_bins=6):
-    """SNDR in dB of a three-level code record, from DC to band."""
+    # SNDR in dB of a three-level code record, from DC to band. The tone and DC are fitted
+    # and subtracted, and the noise is summed over every in-band bin. Leaving out the bins
+    # of the tone and DC lobes instead read 1.5 dB high at 16,384 codes.
     record = _codes(codes, MIN_SNDR_CODES)
     if not 0 < band <= fs / 2:
         raise ValueError(f"band {band} Hz must lie in (0, fs/2] for fs = {fs} Hz")
@@ -100,11 +102,10 @@ def sndr_db(codes, fs=512e3, band=2e3, beta=18.0, lobe_bins=6):
     noise_energy = float(residual_power[0] + 2.0 * np.sum(residual_power[1:band_bins + 1]))
 
     # Restore the noise the fit took out
-    # The fit removes the noise that lies along the tone and DC, about 3.4 bins of it
-    # each side of the tone and 3.4 bins around DC with this window. Without it the
-    # reading is 0.3 dB high at 16,384 codes. The removed share is known for white noise
-    # and is scaled by the level of the nearest bins outside the lobes, taken from the
-    # spectrum before the fit.
+    # The fit also removes the noise that lies along the tone and DC, about 10 of the 129
+    # bins of a 16,384-code band with this window, which would read 0.35 dB high. The
+    # removed share is exact for white noise, and it is scaled by the level of the nearest
+    # bins outside the lobes in the spectrum before the fit.
     removed = np.linalg.solve(gram, basis.T @ (weight[:, None] ** 2 * basis))
     bins_per_dof = count / float(np.sum(weight))
     removed_tone = bins_per_dof * float(removed[0, 0] + removed[1, 1])
