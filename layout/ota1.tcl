@@ -131,22 +131,31 @@ proc ota1_mos {name model w l nf x y gate nets below above {gatefinger 0} {diode
     return [expr {$x + $nf * $pitch + 0.29 + $edge}]
 }
 
-# One gate contact of the input pair: licon, li, mcon and metal1 pad on the poly bar
-proc ota1_gate_contact {x top} {
-    ota1_rect polycont [expr {$x - 0.085}] [expr {$top + 0.19}] [expr {$x + 0.085}] [expr {$top + 0.36}]
-    ota1_rect locali [expr {$x - 0.165}] [expr {$top + 0.19}] [expr {$x + 0.165}] [expr {$top + 0.36}]
-    ota1_rect mcon [expr {$x - 0.085}] [expr {$top + 0.19}] [expr {$x + 0.085}] [expr {$top + 0.36}]
-    ota1_rect metal1 [expr {$x - 0.145}] [expr {$top + 0.16}] [expr {$x + 0.145}] [expr {$top + 0.39}]
+# One gate contact of the input pair: licon, li, mcon and metal1 pad on the
+# poly bar, above the diffusion edge (side 1) or below it (side -1)
+proc ota1_gate_contact {x edge side} {
+    set y1 [expr {$edge + $side * 0.19}]
+    set y2 [expr {$edge + $side * 0.36}]
+    set m1 [expr {$edge + $side * 0.16}]
+    set m2 [expr {$edge + $side * 0.39}]
+    ota1_rect polycont [expr {$x - 0.085}] [expr {min($y1, $y2)}] [expr {$x + 0.085}] [expr {max($y1, $y2)}]
+    ota1_rect locali [expr {$x - 0.165}] [expr {min($y1, $y2)}] [expr {$x + 0.165}] [expr {max($y1, $y2)}]
+    ota1_rect mcon [expr {$x - 0.085}] [expr {min($y1, $y2)}] [expr {$x + 0.085}] [expr {max($y1, $y2)}]
+    ota1_rect metal1 [expr {$x - 0.145}] [expr {min($m1, $m2)}] [expr {$x + 0.145}] [expr {max($m1, $m2)}]
 }
 
-# Input pair row: ten units of four fingers, a dummy finger at each end.
+# Input pair row: units of four fingers, a dummy finger at each end.
 # Each unit's fingers share one poly bar with a single contact, and no poly
 # joins two units, so each unit's gate hangs on its own contact.
-proc ota1_pair_row {name x y order below above} {
+# A flipped row has its gates below and its sources and drains above, so two
+# rows can share a channel; its contacts sit one strip to the left, clear of
+# the risers of the row on the other side of that channel.
+proc ota1_pair_row {name x y order sd gate flip} {
     global ota1_unit
     set w 12.5
     set l 2
-    set nf 42
+    set units [llength $order]
+    set nf [expr {4 * $units + 2}]
     set pitch [expr {$l + 0.29}]
     box position ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name w $w l $l nf $nf guard 0 topc 0 botc 0
@@ -156,6 +165,20 @@ proc ota1_pair_row {name x y order below above} {
     set drain(B) FP
     set input(A) INP
     set input(B) INN
+    if {$flip} {
+        set side -1
+        set edge $dy
+        set ysd [expr {$top - 0.1}]
+        set strip 2
+    } else {
+        set side 1
+        set edge $top
+        set ysd [expr {$dy + 0.1}]
+        set strip 3
+    }
+    set b1 [expr {$edge + $side * 0.1}]
+    set b2 [expr {$edge + $side * 0.44}]
+    set yg [expr {$edge + $side * 0.21}]
 
     # Strips: tail on every odd strip and at both ends, unit drains between
     for {set i 0} {$i <= $nf} {incr i} {
@@ -164,26 +187,26 @@ proc ota1_pair_row {name x y order below above} {
         } else {
             set net $drain([lindex $order [expr {($i - 1) / 4}]])
         }
-        ota1_link $below:s $net [expr {$x + 0.145 + $i * $pitch}] [expr {$dy + 0.1}]
+        ota1_link $sd $net [expr {$x + 0.145 + $i * $pitch}] $ysd
     }
 
     # Dummy gates on VSS
     foreach f [list 0 [expr {$nf - 1}]] {
         set x1 [expr {$x + 0.29 + $f * $pitch}]
         set xc [expr {$x1 + $l / 2.0}]
-        ota1_rect poly $x1 [expr {$top + 0.1}] [expr {$x1 + $l}] [expr {$top + 0.44}]
-        ota1_gate_contact $xc $top
-        ota1_link $above:g VSS $xc [expr {$top + 0.21}]
+        ota1_rect poly $x1 [expr {min($b1, $b2)}] [expr {$x1 + $l}] [expr {max($b1, $b2)}]
+        ota1_gate_contact $xc $edge $side
+        ota1_link $gate VSS $xc $yg
     }
 
     # Unit poly bars and gate risers; the contacts are placed one by one
-    for {set u 0} {$u < 10} {incr u} {
+    for {set u 0} {$u < $units} {incr u} {
         set x1 [expr {$x + 0.29 + (1 + 4 * $u) * $pitch}]
         set x2 [expr {$x1 + 3 * $pitch + $l}]
-        ota1_rect poly $x1 [expr {$top + 0.1}] $x2 [expr {$top + 0.44}]
-        set xc [expr {$x + 0.145 + (3 + 4 * $u) * $pitch}]
-        set ota1_unit($name,$u) [list $xc $top]
-        ota1_link $above:g $input([lindex $order $u]) $xc [expr {$top + 0.21}]
+        ota1_rect poly $x1 [expr {min($b1, $b2)}] $x2 [expr {max($b1, $b2)}]
+        set xc [expr {$x + 0.145 + ($strip + 4 * $u) * $pitch}]
+        set ota1_unit($name,$u) [list $xc $edge $side]
+        ota1_link $gate $input([lindex $order $u]) $xc $yg
     }
     return [expr {$x + $nf * $pitch + 0.29}]
 }
@@ -239,17 +262,27 @@ proc ota1_draw {} {
         set ota1_trunk($net) [expr {$x0 - 0.6 * $i}]
     }
 
-    # Input pair in two rows, A on INP and B on INN
+    # Input pair in four rows, A on INP and B on INN. Rows 2 and 4 are
+    # flipped, so rows 1 and 2 share their gate channel, rows 2 and 3 their
+    # drain channel, and rows 3 and 4 their gate channel.
     set ota1_y -0.4
     ota1_channel c0 {} p {TAIL FN FP}
     set xpair [expr {$x0 + 0.3}]
-    set y1 $ota1_y
-    set xright [ota1_pair_row PAIR1 $xpair $y1 {A B B A A B B A A B} c0 c1]
-    set ota1_y [expr {$y1 + 0.13 + 12.5 + 0.44}]
-    ota1_channel c1 {INP INN} p {TAIL FN FP}
-    set y2 $ota1_y
-    ota1_pair_row PAIR2 $xpair $y2 {B A A B B A A B B A} c1 c2
-    set ota1_y [expr {$y2 + 0.13 + 12.5 + 0.44}]
+    set y $ota1_y
+    set xright [ota1_pair_row PAIR1 $xpair $y {A B B A A} c0:s c1:g 0]
+    set ota1_y [expr {$y + 0.13 + 12.5 + 0.44}]
+    ota1_channel c1 {INP INN VSS} {} {}
+    set y [expr {$ota1_y + 0.31}]
+    ota1_pair_row PAIR2 $xpair $y {B A A B B} c2:g c1:g 1
+    set ota1_y [expr {$y + 0.13 + 12.5 + 0.13}]
+    ota1_channel c2 {TAIL FN FP} p {TAIL FN FP}
+    set y $ota1_y
+    ota1_pair_row PAIR3 $xpair $y {B A A B B} c2:s c3:g 0
+    set ota1_y [expr {$y + 0.13 + 12.5 + 0.44}]
+    ota1_channel c3 {INP INN VSS} {} {}
+    set y [expr {$ota1_y + 0.31}]
+    ota1_pair_row PAIR4 $xpair $y {A B B A A} c4:g c3:g 1
+    set ota1_y [expr {$y + 0.13 + 12.5 + 0.13}]
 
     # Gate contacts of the input pair, unit by unit
     ota1_unit_contact PAIR1 0
@@ -257,98 +290,133 @@ proc ota1_draw {} {
     ota1_unit_contact PAIR1 2
     ota1_unit_contact PAIR1 3
     ota1_unit_contact PAIR1 4
-    ota1_unit_contact PAIR1 5
-    ota1_unit_contact PAIR1 6
-    ota1_unit_contact PAIR1 7
-    ota1_unit_contact PAIR1 8
-    ota1_unit_contact PAIR1 9
     ota1_unit_contact PAIR2 0
     ota1_unit_contact PAIR2 1
     ota1_unit_contact PAIR2 2
     ota1_unit_contact PAIR2 3
     ota1_unit_contact PAIR2 4
-    ota1_unit_contact PAIR2 5
-    ota1_unit_contact PAIR2 6
-    ota1_unit_contact PAIR2 7
-    ota1_unit_contact PAIR2 8
-    ota1_unit_contact PAIR2 9
+    ota1_unit_contact PAIR3 0
+    ota1_unit_contact PAIR3 1
+    ota1_unit_contact PAIR3 2
+    ota1_unit_contact PAIR3 3
+    ota1_unit_contact PAIR3 4
+    ota1_unit_contact PAIR4 0
+    ota1_unit_contact PAIR4 1
+    ota1_unit_contact PAIR4 2
+    ota1_unit_contact PAIR4 3
+    ota1_unit_contact PAIR4 4
 
-    # Tail, one row of 19 fingers
-    ota1_channel c2 {INP INN} p {TAIL}
+    # Tail, 19 fingers in two rows of 10 and 9
+    ota1_channel c4 {TAIL FN FP} p {TAIL}
     set y $ota1_y
+    set ytail $y
     set nets {}
-    for {set i 0} {$i <= 19} {incr i} {
+    for {set i 0} {$i <= 10} {incr i} {
         lappend nets [expr {$i % 2 ? "TAIL" : "VSS"}]
     }
-    set ytail $y
-    set xupper [ota1_mos MT nfet_01v8 2 4 19 [expr {$x0 + 7.0}] $y NBIAS $nets c2 c3 9]
+    set xupper [ota1_mos MT nfet_01v8 2 4 10 [expr {$x0 + 0.4}] $y NBIAS $nets c4 c5 5]
     set ota1_y [expr {$y + 2.13 + 0.44}]
 
-    # NMOS mirrors, cascodes and the common-mode sense pairs
-    ota1_channel c3 {NBIAS} p {{NBIAS CSA CSB} {SP SN} CMD CMG OUTP OUTN NCAS PCAS}
+    # Second tail row with the bias diode and its clamp
+    ota1_channel c5 {NBIAS} p {TAIL NBIAS}
+    set y $ota1_y
+    set nets [lrange $nets 0 9]
+    set x [expr {$x0 + 0.4}]
+    set x [ota1_mos MCL5 nfet_01v8 0.42 0.5 1 $x $y BIAS_ENB {NBIAS VSS} c5 c6]
+    set x [ota1_mos MNB nfet_01v8 2 4 1 [expr {$x + 0.4}] $y NBIAS {NBIAS VSS} c5 c6]
+    set x [ota1_mos MT2 nfet_01v8 2 4 9 [expr {$x + 0.4}] $y NBIAS $nets c5 c6 4]
+    set xupper [expr {max($xupper, $x)}]
+    set ota1_y [expr {$y + 2.13 + 0.44}]
+
+    # Sinks and NMOS cascodes about the cascode diode
+    ota1_channel c6 {BIAS_ENB NBIAS} p {{SP SN} OUTP {NCAS OUTN}}
     set y $ota1_y
     set x [expr {$x0 + 0.4}]
-    set x [ota1_mos MCL5 nfet_01v8 0.42 0.5 1 $x $y BIAS_ENB {NBIAS VSS} c3 c4]
-    set x [ota1_mos MNB nfet_01v8 2 4 1 [expr {$x + 0.4}] $y NBIAS {NBIAS VSS} c3 c4]
-    set x [ota1_mos MAT nfet_01v8 2 4 1 [expr {$x + 0.4}] $y NBIAS {CSA VSS} c3 c4]
-    set x [ota1_mos MSP nfet_01v8 2 4 2 [expr {$x + 0.4}] $y NBIAS {VSS SP VSS} c3 c4]
-    set x [ota1_mos MAO nfet_01v8_lvt 1 4 1 [expr {$x + 0.4}] $y OUTP {CMD CSA} c3 c4]
-    set x [ota1_mos MAR nfet_01v8_lvt 1 4 1 [expr {$x + 0.4}] $y VCM {CSA CMG} c3 c4]
-    set x [ota1_mos MNCP nfet_01v8 2.5 1 4 [expr {$x + 0.4}] $y NCAS {SP OUTP SP OUTP SP} c3 c4 1]
-    set x [ota1_mos MNNC nfet_01v8 0.5 15 1 [expr {$x + 0.4}] $y NCAS {NCAS VSS} c3 c4]
-    set x [ota1_mos MNCN nfet_01v8 2.5 1 4 [expr {$x + 0.4}] $y NCAS {SN OUTN SN OUTN SN} c3 c4 1]
-    set x [ota1_mos MBR nfet_01v8_lvt 1 4 1 [expr {$x + 0.4}] $y VCM {CMG CSB} c3 c4]
-    set x [ota1_mos MBO nfet_01v8_lvt 1 4 1 [expr {$x + 0.4}] $y OUTN {CSB CMD} c3 c4]
-    set x [ota1_mos MSN nfet_01v8 2 4 2 [expr {$x + 0.4}] $y NBIAS {VSS SN VSS} c3 c4]
-    set x [ota1_mos MBT nfet_01v8 2 4 1 [expr {$x + 0.4}] $y NBIAS {VSS CSB} c3 c4]
-    set x [ota1_mos MNPC nfet_01v8 1 4 1 [expr {$x + 0.4}] $y NBIAS {VSS PCAS} c3 c4]
-    set x [ota1_mos MCL6 nfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_ENB {VSS NCAS} c3 c4]
+    set x [ota1_mos MSP nfet_01v8 2 4 2 $x $y NBIAS {VSS SP VSS} c6 c7]
+    set x [ota1_mos MNCP nfet_01v8 2.5 1 4 [expr {$x + 0.4}] $y NCAS {SP OUTP SP OUTP SP} c6 c7 1]
+    set x [ota1_mos MNNC nfet_01v8 0.5 15 1 [expr {$x + 0.4}] $y NCAS {NCAS VSS} c6 c7]
+    set x [ota1_mos MNCN nfet_01v8 2.5 1 4 [expr {$x + 0.4}] $y NCAS {SN OUTN SN OUTN SN} c6 c7 1]
+    set x [ota1_mos MSN nfet_01v8 2 4 2 [expr {$x + 0.4}] $y NBIAS {VSS SN VSS} c6 c7]
     set xupper [expr {max($xupper, $x)}]
     set ota1_y [expr {$y + 2.63 + 0.44}]
 
+    # Common-mode sense pairs and their tails, and the cascode clamp
+    ota1_channel c7 {NBIAS NCAS} p {{CSA CSB} CMD {PCAS CMG} NCAS}
+    set y $ota1_y
+    set x [expr {$x0 + 0.4}]
+    set x [ota1_mos MNPC nfet_01v8 1 4 1 $x $y NBIAS {VSS PCAS} c7 c8]
+    set x [ota1_mos MAT nfet_01v8 2 4 1 [expr {$x + 0.4}] $y NBIAS {CSA VSS} c7 c8]
+    set x [ota1_mos MAO nfet_01v8_lvt 1 4 1 [expr {$x + 0.4}] $y OUTP {CMD CSA} c7 c8]
+    set x [ota1_mos MAR nfet_01v8_lvt 1 4 1 [expr {$x + 0.4}] $y VCM {CSA CMG} c7 c8]
+    set x [ota1_mos MBR nfet_01v8_lvt 1 4 1 [expr {$x + 0.4}] $y VCM {CMG CSB} c7 c8]
+    set x [ota1_mos MBO nfet_01v8_lvt 1 4 1 [expr {$x + 0.4}] $y OUTN {CSB CMD} c7 c8]
+    set x [ota1_mos MBT nfet_01v8 2 4 1 [expr {$x + 0.4}] $y NBIAS {VSS CSB} c7 c8]
+    set x [ota1_mos MCL6 nfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_ENB {VSS NCAS} c7 c8]
+    set xupper [expr {max($xupper, $x)}]
+    set ota1_y [expr {$y + 2.13 + 0.44}]
+
     # Gate tracks of the NMOS rows, then the n-well
-    ota1_channel c4 {BIAS_ENB NBIAS OUTP {VCM OUTN} NCAS} {} {}
+    ota1_channel c8 {NBIAS OUTP {VCM OUTN} BIAS_ENB} {} {}
     set ywell [expr {$ota1_y - 0.15}]
     set ota1_y [expr {$ota1_y - 0.3}]
 
-    # Folding sources
-    ota1_channel c5 {} n {FP FN}
+    # Folding sources in two rows, each split four and three fingers and
+    # crossed between the rows
+    ota1_channel c9 {} n {FP FN}
     set y $ota1_y
     set x [expr {$x0 + 0.4}]
-    set x [ota1_mos MTP pfet_01v8 2 6 7 $x $y IBIAS {VDD FP VDD FP VDD FP VDD FP} c5 c6 3]
-    set x [ota1_mos MTN pfet_01v8 2 6 7 [expr {$x + 0.4}] $y IBIAS {FN VDD FN VDD FN VDD FN VDD} c5 c6 3]
+    set x [ota1_mos MTP_A pfet_01v8 2 6 4 $x $y IBIAS {VDD FP VDD FP VDD} c9 c10 2]
+    set x [ota1_mos MTN_B pfet_01v8 2 6 3 [expr {$x + 0.4}] $y IBIAS {FN VDD FN VDD} c9 c10 1]
     set xupper [expr {max($xupper, $x)}]
     set ota1_y [expr {$y + 2.31 + 0.44}]
 
-    # Bias diodes, trim sources and the CMFB diodes
-    ota1_channel c6 {IBIAS} n {NCAS FP FN NBIAS}
+    ota1_channel c10 {IBIAS} n {FP FN}
     set y $ota1_y
     set x [expr {$x0 + 0.4}]
-    set x [ota1_mos MPB pfet_01v8 2 6 1 $x $y IBIAS {VDD IBIAS} c6 c7 0 1]
-    set x [ota1_mos MPNC pfet_01v8 1 6 1 [expr {$x + 0.4}] $y IBIAS {VDD NCAS} c6 c7]
-    set x [ota1_mos MXP pfet_01v8_lvt 2 4 5 [expr {$x + 0.4}] $y CMG {VDD FP VDD FP VDD FP} c6 c7 2]
-    set x [ota1_mos MDG pfet_01v8_lvt 2 4 1 [expr {$x + 0.4}] $y CMG {VDD CMG} c6 c7 0 1]
-    set x [ota1_mos MDD pfet_01v8_lvt 2 4 1 [expr {$x + 0.4}] $y CMD {CMD VDD} c6 c7 0 0]
-    set x [ota1_mos MXN pfet_01v8_lvt 2 4 5 [expr {$x + 0.4}] $y CMG {FN VDD FN VDD FN VDD} c6 c7 2]
-    set x [ota1_mos MPN pfet_01v8 2 6 1 [expr {$x + 0.4}] $y IBIAS {NBIAS VDD} c6 c7]
+    set x [ota1_mos MTN_A pfet_01v8 2 6 4 $x $y IBIAS {FN VDD FN VDD FN} c10 c11 2]
+    set x [ota1_mos MTP_B pfet_01v8 2 6 3 [expr {$x + 0.4}] $y IBIAS {VDD FP VDD FP} c10 c11 1]
     set xupper [expr {max($xupper, $x)}]
     set ota1_y [expr {$y + 2.31 + 0.44}]
 
-    # Cascodes, cascode diode and the bias clamps
-    ota1_channel c7 {IBIAS CMG CMD} n {IBIAS {PCAS CMD} {FP CMG} OUTP FN OUTN}
+    # NMOS bias source, trim sources about the CMFB diodes, three fingers each
+    ota1_channel c11 {IBIAS} n {NBIAS FP FN}
     set y $ota1_y
     set x [expr {$x0 + 0.4}]
-    set x [ota1_mos MCL1 pfet_01v8 0.42 0.5 1 $x $y BIAS_EN {VDD IBIAS} c7 c8]
-    set x [ota1_mos MCL2 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD PCAS} c7 c8]
-    set x [ota1_mos MCP pfet_01v8_lvt 2.5 1 12 [expr {$x + 0.4}] $y PCAS {FP OUTP FP OUTP FP OUTP FP OUTP FP OUTP FP OUTP FP} c7 c8 6]
-    set x [ota1_mos MPPC pfet_01v8_lvt 2.2 20 1 [expr {$x + 0.4}] $y PCAS {VDD PCAS} c7 c8]
-    set x [ota1_mos MCN pfet_01v8_lvt 2.5 1 12 [expr {$x + 0.4}] $y PCAS {FN OUTN FN OUTN FN OUTN FN OUTN FN OUTN FN OUTN FN} c7 c8 6]
-    set x [ota1_mos MCL3 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD CMG} c7 c8]
-    set x [ota1_mos MCL4 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD CMD} c7 c8]
+    set x [ota1_mos MPN pfet_01v8 2 6 1 $x $y IBIAS {NBIAS VDD} c11 c12]
+    set x [ota1_mos MXP_A pfet_01v8_lvt 2 4 3 [expr {$x + 0.4}] $y CMG {VDD FP VDD FP} c11 c12 1]
+    set x [ota1_mos MDG pfet_01v8_lvt 2 4 1 [expr {$x + 0.4}] $y CMG {VDD CMG} c11 c12 0 1]
+    set x [ota1_mos MDD pfet_01v8_lvt 2 4 1 [expr {$x + 0.4}] $y CMD {CMD VDD} c11 c12 0 0]
+    set x [ota1_mos MXN_A pfet_01v8_lvt 2 4 3 [expr {$x + 0.4}] $y CMG {FN VDD FN VDD} c11 c12 1]
     set xupper [expr {max($xupper, $x)}]
-    set ota1_y [expr {$y + 2.81 + 0.44}]
+    set ota1_y [expr {$y + 2.31 + 0.44}]
+
+    # Other two fingers of each trim source about the PMOS cascode diode,
+    # and the bias clamps
+    ota1_channel c12 {IBIAS CMG CMD} n {{FN IBIAS} PCAS FP}
+    set y $ota1_y
+    set x [expr {$x0 + 0.4}]
+    set x [ota1_mos MCL2 pfet_01v8 0.42 0.5 1 $x $y BIAS_EN {VDD PCAS} c12 c13]
+    set x [ota1_mos MXN_B pfet_01v8_lvt 2 4 2 [expr {$x + 0.4}] $y CMG {FN VDD FN} c12 c13 1]
+    set x [ota1_mos MPPC pfet_01v8_lvt 2.2 20 1 [expr {$x + 0.4}] $y PCAS {VDD PCAS} c12 c13]
+    set x [ota1_mos MXP_B pfet_01v8_lvt 2 4 2 [expr {$x + 0.4}] $y CMG {VDD FP VDD} c12 c13 1]
+    set x [ota1_mos MCL1 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD IBIAS} c12 c13]
+    set xupper [expr {max($xupper, $x)}]
+    set ota1_y [expr {$y + 2.51 + 0.44}]
+
+    # PMOS cascodes about the bias diode, with the NMOS cascode feed and two clamps
+    ota1_channel c13 {BIAS_EN CMG PCAS} n {{NCAS OUTP} {FP OUTN} {FN CMG} CMD}
+    set y $ota1_y
+    set x [expr {$x0 + 0.4}]
+    set x [ota1_mos MPNC pfet_01v8 1 6 1 $x $y IBIAS {VDD NCAS} c13 c14]
+    set x [ota1_mos MCP pfet_01v8_lvt 3 1 10 [expr {$x + 0.4}] $y PCAS {FP OUTP FP OUTP FP OUTP FP OUTP FP OUTP FP} c13 c14 5]
+    set x [ota1_mos MPB pfet_01v8 2 6 1 [expr {$x + 0.4}] $y IBIAS {VDD IBIAS} c13 c14 0 1]
+    set x [ota1_mos MCN pfet_01v8_lvt 3 1 10 [expr {$x + 0.4}] $y PCAS {FN OUTN FN OUTN FN OUTN FN OUTN FN OUTN FN} c13 c14 5]
+    set x [ota1_mos MCL3 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD CMG} c13 c14]
+    set x [ota1_mos MCL4 pfet_01v8 0.42 0.5 1 [expr {$x + 0.4}] $y BIAS_EN {VDD CMD} c13 c14]
+    set xupper [expr {max($xupper, $x)}]
+    set ota1_y [expr {$y + 3.31 + 0.44}]
     set ywell_top [expr {$ota1_y + 0.1}]
-    ota1_channel c8 {BIAS_EN PCAS} {} {}
+    ota1_channel c14 {PCAS IBIAS BIAS_EN} {} {}
 
     # Trunk columns on the right, beside the rows above the input pair.
     # VDD is innermost so the well ties reach it.
@@ -368,6 +436,7 @@ proc ota1_draw {} {
         ota1_draw_tap $kind $xa $xb $y
         if {$kind eq "p"} {
             ota1_rect metal1 [expr {$ota1_trunk(VSS) - 0.13}] [expr {$y - 0.115}] $xa [expr {$y + 0.115}]
+            ota1_rect metal1 $xb [expr {$y - 0.115}] [expr {$xb + 0.35}] [expr {$y + 0.115}]
             lappend ota1_reach(VSS) $y
         } else {
             ota1_rect metal1 $xb [expr {$y - 0.115}] [expr {$ota1_trunk(VDD) + 0.13}] [expr {$y + 0.115}]

@@ -105,13 +105,13 @@ C {devices/lab_pin.sym} 320 810 0 0 {name=l77 lab=FN}
 C {devices/lab_pin.sym} 280 780 0 0 {name=l78 lab=CMG}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l79 lab=VDD}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l80 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 780 0 0 {name=MCP W=30 L=1 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 780 0 0 {name=MCP W=30 L=1 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 810 0 0 {name=l81 lab=OUTP}
 C {devices/lab_pin.sym} 580 780 0 0 {name=l82 lab=PCAS}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l83 lab=FP}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l84 lab=VDD}
-T {PMOS cascode lvt for headroom at 1.62 V, twelve fingers of 2.5 um as drawn} 540 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 780 0 0 {name=MCN W=30 L=1 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {PMOS cascode lvt for headroom at 1.62 V, ten fingers of 3 um as drawn} 540 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 780 0 0 {name=MCN W=30 L=1 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 810 0 0 {name=l85 lab=OUTN}
 C {devices/lab_pin.sym} 880 780 0 0 {name=l86 lab=PCAS}
 C {devices/lab_pin.sym} 920 750 0 0 {name=l87 lab=FN}
@@ -327,7 +327,27 @@ C {devices/lab_pin.sym} 920 2310 0 0 {name=l293 lab=TAIL}
 C {devices/lab_pin.sym} 880 2340 0 0 {name=l294 lab=VSS}
 C {devices/lab_pin.sym} 920 2370 0 0 {name=l295 lab=TAIL}
 C {devices/lab_pin.sym} 920 2340 0 0 {name=l296 lab=VSS}
-T {dummy fingers at both ends of the two input pair rows, gates on VSS} -60 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2340 0 0 {name=MD5 W=12.5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2310 0 0 {name=l297 lab=TAIL}
+C {devices/lab_pin.sym} 1180 2340 0 0 {name=l298 lab=VSS}
+C {devices/lab_pin.sym} 1220 2370 0 0 {name=l299 lab=TAIL}
+C {devices/lab_pin.sym} 1220 2340 0 0 {name=l300 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 2340 0 0 {name=MD6 W=12.5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2310 0 0 {name=l301 lab=TAIL}
+C {devices/lab_pin.sym} 1480 2340 0 0 {name=l302 lab=VSS}
+C {devices/lab_pin.sym} 1520 2370 0 0 {name=l303 lab=TAIL}
+C {devices/lab_pin.sym} 1520 2340 0 0 {name=l304 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 2340 0 0 {name=MD7 W=12.5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2310 0 0 {name=l305 lab=TAIL}
+C {devices/lab_pin.sym} 1780 2340 0 0 {name=l306 lab=VSS}
+C {devices/lab_pin.sym} 1820 2370 0 0 {name=l307 lab=TAIL}
+C {devices/lab_pin.sym} 1820 2340 0 0 {name=l308 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 2340 0 0 {name=MD8 W=12.5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 2310 0 0 {name=l309 lab=TAIL}
+C {devices/lab_pin.sym} 2080 2340 0 0 {name=l310 lab=VSS}
+C {devices/lab_pin.sym} 2120 2370 0 0 {name=l311 lab=TAIL}
+C {devices/lab_pin.sym} 2120 2340 0 0 {name=l312 lab=VSS}
+T {dummy fingers at both ends of each of the four input pair rows, gates on VSS} -60 2390 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -40 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 0 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 40 0 0 {name=p3 lab=BIAS_EN}
