@@ -24,23 +24,24 @@ at a time, with::
 
    signoff sim signoff/breve_loop.toml BENCH --corner ss_hot,ff_cold --out build/corners/BENCH -j 2
 
-Every figure below is from the schematic (no block is drawn yet), and every
-row is met. The offset bench ran 30 mismatch samples at each corner. The
-powerdown row sets its own temperature of 70 C, so its ff_cold figure is at
-70 C. The rows that the limits hold at tt alone (function_typical,
-active_power) were printed at the crossings too, for reference.
+The benches that hold the core simulate its extracted netlist (Magic, C
+only), and every other block is simulated from its schematic. Every row is
+met. The offset bench ran 30 mismatch samples at each corner. The powerdown
+row sets its own temperature of 70 C, so its ff_cold figure is at 70 C. The
+rows that the limits hold at tt alone (function_typical, active_power) were
+printed at the crossings too, for reference.
 
 =====================  ================  ==========  ==========  ================
 Row                    Figure            ss_hot      ff_cold     Limit
 =====================  ================  ==========  ==========  ================
 valid_time             wake.valid_us     65.267 us   65.266 us   at most 100
-valid_mean             wake.mean_fs      0.25001     0.24997     0.20 to 0.30 FS
-active_power           wake.power_uw     97.90 uW    86.50 uW    at most 160
-powerdown_current      powerdown.idd_ua  0.0025 uA   0.141 uA    at most 1
-noise                  noise.vn_uvrms    11.87 uV    11.74 uV    at most 15
-offset                 offset.vos_mv     1.32 mV     1.35 mV     within 6 (3)
-int1_phase_margin      int1_loop.pm_deg  65.6        67.5        at least 55
-int1_cm_phase_margin   cm_pm_deg         52.0        50.2        at least 45
+valid_mean             wake.mean_fs      0.24999     0.24997     0.20 to 0.30 FS
+active_power           wake.power_uw     97.76 uW    86.52 uW    at most 160
+powerdown_current      powerdown.idd_ua  0.0026 uA   0.141 uA    at most 1
+noise                  noise.vn_uvrms    11.86 uV    11.74 uV    at most 15
+offset                 offset.vos_mv     1.06 mV     1.11 mV     within 6 (3)
+int1_phase_margin      int1_loop.pm_deg  62.0        63.2        at least 55
+int1_cm_phase_margin   cm_pm_deg         52.9        50.1        at least 45
 int2_phase_margin      int2_loop.pm_deg  78.2        80.6        at least 55
 int2_cm_phase_margin   cm_pm_deg         81.9        81.5        at least 45
 dac_ref_phase_margin   pm_deg            60.5        61.0        at least 55
@@ -51,30 +52,33 @@ logic_reset            logic.x_outputs   0           0           0
 =====================  ================  ==========  ==========  ================
 
 The offset figure is \|mean\| + 3 sigma, and the stretch limit is given in
-parentheses. Sigma is 0.40 mV at ss_hot and 0.41 mV at ff_cold. At +0.25 FS
-the wake bench reads integrator peaks of 0.162 V (x1) and 0.136 V (x2)
-differential at ss_hot, and 0.051 V and 0.074 V at ff_cold, well inside
+parentheses. Sigma is 0.35 mV at ss_hot and 0.37 mV at ff_cold. At +0.25 FS
+the wake bench reads integrator peaks of 0.166 V (x1) and 0.145 V (x2)
+differential at ss_hot, and 0.064 V and 0.077 V at ff_cold, well inside
 ±0.4 V. The dac_switch bench gives a charge error of at most 0.030 ns of unit
 current per pulse, against 0.5 ns, with unit currents of 0.720 uA (ss_hot) and
-0.552 uA (ff_cold).
+0.552 uA (ff_cold). A first pass on the core's schematic, with its wire
+estimates, met every row too, with noise at 11.87 and 11.74 uV and offset at
+1.32 and 1.35 mV.
 
 First integrator common-mode margin
 -----------------------------------
 
 OTA1's common-mode loop has the least margin in the design. The table gives
-``int1_loop`` at all five corners on the schematic. The margin is least where
-the transistors are fast and hot, and the extracted core must be checked
-against the same 45 degrees.
+``int1_loop`` at all five corners, on the core's schematic with its wire
+estimates and on the extracted core. The margin is least where the
+transistors are fast and hot.
 
-==========  ==========  ============  ======
-Corner      cm_pm_deg   CMFB UGF      pm_deg
-==========  ==========  ============  ======
-tt          51.2        2.01 MHz      66.5
-ss_cold     54.6        1.71 MHz      66.7
-ff_hot      48.4        2.35 MHz      66.4
-ss_hot      52.0        2.08 MHz      65.6
-ff_cold     50.2        1.95 MHz      67.5
-==========  ==========  ============  ======
+==========  ===============  ===============  =========  =========
+Corner      cm_pm_deg        cm_pm_deg        CMFB UGF   pm_deg
+            (schematic)      (extracted)      (extr.)    (extr.)
+==========  ===============  ===============  =========  =========
+tt          51.2             51.5             1.80 MHz   62.6
+ss_cold     54.6             55.2             1.53 MHz   62.9
+ff_hot      48.4             48.6             2.11 MHz   62.3
+ss_hot      52.0             52.9             1.85 MHz   62.0
+ff_cold     50.2             50.1             1.75 MHz   63.2
+==========  ===============  ===============  =========  =========
 
 Cell benches at the crossings
 -----------------------------
@@ -113,46 +117,52 @@ Simulator settings of the whole-circuit transients
 
 The wake bench runs with ``.options klu`` and ``tran 100n``, in place of the
 default solver and ``tran 10n``. A 10 ns print step caps every step at 10 ns,
-about 200 points per clock. The two were compared at tt and at both crossings.
+about 200 points per clock. Both decks were run on the same netlists at tt and
+at both crossings, with the schematic of every block.
 
 ======================  ===============  ===============  ===============
 Figure                  tt               ss_hot           ff_cold
 ======================  ===============  ===============  ===============
-valid_us                65.26613         65.26692         65.26564
+valid_us                65.26613         65.26690         65.26564
 (KLU, 100 ns)           65.26612         65.26690         65.26564
-mean_fs                 0.2499645        0.2422141        0.2499690
-(KLU, 100 ns)           0.2499647        0.2500138        0.2499693
-power_uw                89.4256          97.9061          86.4963
-(KLU, 100 ns)           89.4251          97.8999          86.4959
-x1 peak (V)             0.06848          0.16227          0.05140
-(KLU, 100 ns)           0.06854          0.16245          0.05144
-x2 peak (V)             0.08147          0.14349          0.07230
-(KLU, 100 ns)           0.08145          0.13574          0.07394
+mean_fs                 0.2499656        0.2578039        0.2499692
+(KLU, 100 ns)           0.2499659        0.2578028        0.2499692
+power_uw                89.35627         97.84466         86.40924
+(KLU, 100 ns)           89.35623         97.84457         86.40962
+x1 peak (V)             0.098587         0.16579          0.062126
+(KLU, 100 ns)           0.098604         0.16577          0.062123
+x2 peak (V)             0.08716          0.13973          0.080394
+(KLU, 100 ns)           0.087032         0.13970          0.080436
 ======================  ===============  ===============  ===============
 
-At ss_hot the mean moved by exactly one code in 128 and the x2 peak by 5%, and
-at ff_cold the x2 peak moved by 2%. The loop takes a different path from small
-numerical differences, so the deck was run four more ways at ss_hot. KLU at
-10 ns, the default solver at 100 ns, the default solver at 10 ns with
-reltol=1e-4 and KLU at 100 ns with reltol=1e-4 all read 0.25001 FS and an x2
-peak of 0.1357 V. The default settings were the odd one out, and KLU at 100 ns
-agrees with the tighter runs. The committed deck also meets every row at
-ss_cold (VALID 65.267 us, mean 0.24993 FS, 61.1 uW) and ff_hot (65.266 us,
-0.25001 FS, 134.6 uW).
+Every figure holds to five digits, and the integrator peaks to 0.15%. At ss_hot
+the 128-code mean sits one code above 0.25 FS. It read 0.2422, 0.2500 and
+0.2578 FS on three successive revisions of OTA1, because the loop there moves
+through all three codes and the mean of 128 codes is only good to one code. On one earlier revision, KLU at 10 ns, the default solver at 100 ns, and
+both at reltol=1e-4 all agreed with KLU at 100 ns to five digits.
 
-The deck runs 337 us of clock, or 172.5 periods. CPU time of one thread for
-``signoff sim signoff/breve_loop.toml wake --corner tt -j 1`` under
-``/usr/bin/time``:
+The deck runs 340 us, and its clock toggles from 3 us, for 172.5 periods. CPU time of one thread for
+``signoff sim signoff/breve_loop.toml wake --schematic --corner tt -j 1``
+under ``/usr/bin/time``:
 
 ===============================  =======  ================
 Settings                         CPU (s)  Per clock period
 ===============================  =======  ================
-Default solver, tran 10n         130.1    0.75 s
-KLU, tran 100n                   78.2     0.45 s
+Default solver, tran 10n         143.4    0.83 s
+KLU, tran 100n                   83.8     0.49 s
 ===============================  =======  ================
 
-This meets the plan's 0.5 s target. At the crossings the deck took 80 s of
-CPU per corner (0.46 s per period) against 127 s before.
+On the schematic this meets the plan's 0.5 s target with little to spare. At
+the crossings the deck took 82 s of CPU per corner against 144 s before.
+
+The extracted core costs more. With it, the same command (without
+``--schematic``) took 144.2 s at tt, or 0.84 s per period, and about 146 s a
+corner at the crossings. The extracted core holds 275 MOSFETs and 79 resistor
+units as separate devices, and loading their models takes 96 s of the 139 s
+of analysis (3,556 equations, 25,375 accepted and 7,925 rejected time
+points at ss_hot). On the extracted core at tt, ``tran 500n`` took 133.5 s
+(7% less) and Gear integration 177.3 s, so neither was kept. The whole-circuit
+transient on the drawn core stays above the 0.5 s target.
 
 The powerdown bench is also a whole-circuit transient, but it keeps the
 default settings. With KLU and ``tran 100n`` its current moved by 0.9% at tt,
@@ -210,10 +220,5 @@ SNDR extractor read high
    Leaving out the tone and DC lobes dropped their noise, so the extractor
    read 1.5 dB high at 16,384 codes and gave infinity at 4,096. The tone and
    DC are now fitted and subtracted, and the noise the fit takes is put back.
-
-Wake figures depended on the solver at ss_hot
-   With the default solver and 10 ns steps, the 128-code mean at ss_hot read
-   0.2422 FS, one code below every tighter run. The deck now uses KLU with a
-   100 ns step, which agrees with a run at reltol=1e-4.
 
 No circuit failure was met at the crossings, and no cell was changed.
