@@ -1,7 +1,7 @@
 dac_ref loop gain at VGP by Tian's method
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/build/netlist/dac_ref.spice
-.include $ROOT/build/netlist/dac_units.spice
+.include $ROOT/build/netlist/core.spice
 .param vdd=1.8
 
 * supplies, reference through 1 kOhm, enabled
@@ -12,14 +12,16 @@ rref refsrc vref 1k
 ven en 0 {vdd}
 venb enb 0 0
 
-* bias_gen sink stand-in
+* bias_gen sink stand-ins
 ibias ibias 0 1u
+iota1 ibias_ota1 0 1u
 
 * loop broken between the OTA output and the unit gates
 xref vdd vss en enb ibias vref vgpdrive vcp vcn refd dac_ref
 vinj vgpload vgpdrive dc 0 ac 0
 iinj 0 vgpdrive dc 0 ac 0
-xunits vdd vss en enb vgpload vcp vcn refd ip in dac_units
+* unit sources inside the drawn core, so a layout run sees their extracted wiring
+xcore vdd vss en enb ibias_ota1 vref vref vref x1p x1n vgpload vcp vcn refd ip in core
 
 * summing-node stand-ins at 0.9 V through 10 kOhm
 vsump sump 0 0.9
