@@ -1,10 +1,10 @@
 Design notes
 ============
 
-SNDR reads high when quantization noise dominates
--------------------------------------------------
+SNDR extractor fits the tone
+----------------------------
 
-``sndr_db`` leaves the signal's window lobe (six bins each side with a Kaiser window of beta 18) out of the noise. A second-order three-level loop with no circuit noise puts signal-dependent quantization noise within about 50 Hz of the tone, so a noiseless record read 0 to 11 dB above a whole-band reference. With white input noise at about 75 dB SNDR the two agree within 0.1 dB. The fix, still to be made, is to fit and subtract the sine before summing the in-band noise. Until then a figure above about 85 dB from ``sndr_db`` is not trusted.
+``sndr_db`` first left the signal's window lobe (six bins each side with a Kaiser window of beta 18) and the DC lobe out of the noise without restoring it. A second-order three-level loop with no circuit noise puts signal-dependent quantization noise within about 50 Hz of the tone, so a noiseless record read 0 to 11 dB above a whole-band reference, and every record read high by about 10·log10(B/(B-20)) for B in-band bins. The extractor now fits and subtracts the tone and DC, and puts back the noise that the fit removes. The notes on the corners and the extractor give the method and its tests.
 
 The 4-term Blackman-Harris window was not used, because its summed sidelobes limit a pure sine to 87 to 98 dB.
 
@@ -52,4 +52,9 @@ The ``dac_switch`` bench sends +1 and -1 pulses of 200 ns and 400 ns through the
 Cost of a whole-circuit transient
 ---------------------------------
 
-The ``wake`` deck at tt, as written by signoff (340 us, 174 clock periods), took 131 s of one core, which is 0.75 s per clock period including the model load. That is above the plan's 0.5 s target. It was measured with ``/usr/bin/time`` on one ngspice run while other runs shared the machine. The whole CI run, with every bench at three corners and 60 offset samples, took under 3 minutes of wall time on 8 cores.
+The ``wake`` deck at tt, as written by signoff (337 us of clock, 172.5 periods), took 143 s of one core with the default solver and ``tran 10n``, which is 0.83 s per clock period including the model load. With ``.options klu`` and ``tran 100n`` it takes 84 s on the schematic (0.49 s per period), inside the plan's 0.5 s target, and 144 s with the extracted core (0.84 s per period), because the extracted core holds 275 MOSFETs and 79 resistors as separate devices, each set up on its own. Each figure is one ngspice run of ``signoff sim`` timed with ``/usr/bin/time``. The whole CI run, with every bench at five corners and 90 offset samples, takes a few minutes of wall time on 8 cores.
+
+Idle first OTA in the DAC benches
+---------------------------------
+
+The ``dac_switch`` and ``dac_ref_loop`` benches were moved from the ``dac_units`` schematic to the drawn core, so that a layout run sees the units' extracted wiring. With the first OTA's inputs on VREF and its outputs open, the In unit's charge error per pulse read -0.96 to +0.85 ns·I_unit, with a sign that changed from corner to corner, while Ip stayed near 0.05. The extracted core couples IN to OUTP (0.25 fF) and to OTA1's tail (0.33 fF), and the open outputs were free to move during the pulses. The benches now hold the idle OTA as an integrator on its own 0.9 V source, with 390 kOhm inputs, 20 pF and 16 MOhm across each side, and the error is at most 0.055 ns·I_unit at all five corners (Ip at tt), against the 0.5 ns·I_unit budget. In the converting loop the outputs move by about 0.1 V, so this coupling costs about 0.04 ns·I_unit.

@@ -1,7 +1,7 @@
 dac_switch timing and charge per pulse
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/build/netlist/dac_ref.spice
-.include $ROOT/build/netlist/dac_units.spice
+.include $ROOT/build/netlist/core.spice
 .include $ROOT/build/netlist/dac_switch.spice
 .param vdd=1.8
 
@@ -13,8 +13,20 @@ rref refsrc vref 1k
 ven en 0 {vdd}
 venb enb 0 0
 ibias ibias 0 1u
+iota1 ibias_ota1 0 1u
+
+* Hold the idle first OTA as an integrator on its own common mode, off the DAC's
+* reference node. Left open, its outputs are free to move, and the wiring couples them into IN.
+vcm_ota1 cm_ota1 0 0.9
+rota1_inp cm_ota1 ota1_inp 390k
+rota1_inn cm_ota1 ota1_inn 390k
+cota1_p ota1_inp x1n 20p
+cota1_n ota1_inn x1p 20p
+rota1_dcp ota1_inp x1n 16meg
+rota1_dcn ota1_inn x1p 16meg
 xref vdd vss en enb ibias vref vgp vcp vcn refd dac_ref
-xunits vdd vss en enb vgp vcp vcn refd ip in dac_units
+* unit sources inside the drawn core, so a layout run sees their extracted wiring
+xcore vdd vss en enb ibias_ota1 cm_ota1 ota1_inp ota1_inn x1p x1n vgp vcp vcn refd ip in core
 
 * latch outputs: +1 pulses of 200 ns and 400 ns, then -1 pulses of 200 ns and 400 ns
 .param edge=200p
