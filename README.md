@@ -19,35 +19,51 @@ The input is a 1.0 Vpp differential signal about a 0.9 V common mode, driven thr
 
 ## State of the design
 
-Every analog block is built at transistor level as an xschem schematic on the kit's devices, with the levels above in hand-written SPICE, and the whole circuit converts at every corner with the sequencer acting in the run through d_cosim. The figures below come from the schematic, with junction areas and estimated wire loads. No block is drawn yet, so every row that the specification judges on the extracted core is still judged on the schematic. The loop model, the core's layout and the sequencer's OpenROAD run are not built yet. Every row that is not met, and every part not built yet, is listed in `signoff/pending`, which CI prints.
+Every analog block is built at transistor level as an xschem schematic on the kit's devices, with the levels above in hand-written SPICE, and the whole circuit converts at all five corners with the sequencer acting in the run through d_cosim. The core (the first OTA with the DAC unit sources and their references) is drawn in Magic, passes DRC in KLayout and Magic and LVS, and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are simulated from their schematics with estimated wire loads. The loop model, the SNDR and agreement benches and the sequencer's OpenROAD run are not built yet. Every row that is not met, and every part not built yet, is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-Each figure comes from `signoff run signoff/breve_loop.toml` (or `signoff sim` of the named bench) on the schematic, unless the table says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, low).
+Each figure comes from `signoff run signoff/breve_loop.toml` on the tree as committed. Where the Source column says extracted core, the core is its extracted layout and every other block its schematic. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C, low), and the crossings ss_hot (ss, 1.62 V, 70 C, low) and ff_cold (ff, 1.98 V, 0 C, high).
 
-| Figure | tt | ss_cold | ff_hot | Limit | Bench |
-|---|---|---|---|---|---|
-| VALID after EN (us) | 65.2 | 65.3 | 65.3 | at most 100 | `wake` |
-| Mean of 128 codes at +0.25 FS (FS) | 0.250 | 0.250 | 0.250 | 0.20 to 0.30 | `wake` |
-| Active power (uW) | 89.4 | 61.1 | 134.7 | at most 160 at tt | `wake` |
-| Peak x1, differential (V) | 0.068 | 0.065 | 0.160 | printed only | `wake` |
-| Peak x2, differential (V) | 0.081 | 0.080 | 0.124 | printed only | `wake` |
-| Power-down current at 70 C (uA) | 0.015 | 0.005 | 0.138 | at most 1 | `powerdown` |
-| Input-referred noise, 1 Hz to 2 kHz (uVrms, .noise estimate) | 11.8 | 11.9 | 11.7 | at most 15 | `noise` |
-| Offset, \|mean\| + 3 sigma of 30 samples (mV) | 1.34 | 1.42 | not run | at most 6 | `offset` |
-| First integrator phase margin (deg) | 66.9 | 67.1 | 66.7 | at least 55 | `int1_loop` |
-| First integrator CMFB phase margin (deg) | 51.2 | 54.8 | 48.4 | at least 45 | `int1_loop` |
-| Second integrator phase margin (deg) | 79.5 | 80.6 | 78.2 | at least 55 | `int2_loop` |
-| Second integrator CMFB phase margin (deg) | 82.0 | 87.4 | 76.6 | at least 45 | `int2_loop` |
-| DAC reference loop phase margin (deg) | 60.7 | 61.3 | 62.7 | at least 55 | `dac_ref_loop` |
-| Bias settling after EN (us) | 1.08 | 1.43 | 0.89 | at most 20 | `startup` |
-| Bias settling after a supply ramp (us) | 5.15 | 5.74 | 4.54 | at most 20 | `startup` |
-| DAC charge error per pulse, worst (ns·I_unit) | 0.051 | 0.024 | 0.015 | 0.5, plan budget | `dac_switch` (`signoff sim`, no row) |
-| Sequencer bench, failed checks | 0 | | | 0 | `logic` (Verilator) |
-| Sequencer outputs unknown after reset | 0 | | | 0 | `logic` (Icarus) |
-| SNDR, model agreement, sequencer flow | not measured | | | see the specification | not built yet |
+| Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold | Limit | Source | Bench |
+|---|---|---|---|---|---|---|---|---|
+| VALID after EN (us) | 65.27 | 65.27 | 65.27 | 65.27 | 65.27 | at most 100 | extracted core | `wake` |
+| Mean of 128 codes at +0.25 FS (FS) | 0.250 | 0.250 | 0.242 | 0.250 | 0.250 | 0.20 to 0.30 | extracted core | `wake` |
+| Active power (uW) | 89.4 | 61.0 | 134.7 | 97.8 | 86.5 | at most 160 at tt | extracted core | `wake` |
+| Peak x1, differential (V) | 0.104 | 0.065 | 0.155 | 0.166 | 0.064 | printed only | extracted core | `wake` |
+| Peak x2, differential (V) | 0.079 | 0.077 | 0.126 | 0.145 | 0.077 | printed only | extracted core | `wake` |
+| Power-down current at 70 C (uA) | 0.016 | 0.005 | 0.138 | 0.003 | 0.141 | at most 1 | extracted core | `powerdown` |
+| Input-referred noise, 1 Hz to 2 kHz (uVrms, .noise estimate) | 11.77 | 11.97 | 11.66 | 11.86 | 11.74 | at most 15 | extracted core | `noise` |
+| Offset, \|mean\| + 3 sigma of 30 samples (mV) | 1.08 | 1.19 | not held | 1.06 | not held | at most 6 | extracted core | `offset` |
+| First integrator phase margin (deg) | 62.6 | 62.9 | 62.3 | 62.0 | 63.2 | at least 55 | extracted core | `int1_loop` |
+| First integrator CMFB phase margin (deg) | 51.5 | 55.2 | 48.6 | 52.9 | 50.1 | at least 45 | extracted core | `int1_loop` |
+| Second integrator phase margin (deg) | 79.5 | 80.6 | 78.2 | 78.2 | 80.6 | at least 55 | schematic | `int2_loop` |
+| Second integrator CMFB phase margin (deg) | 82.0 | 87.4 | 76.6 | 81.9 | 81.5 | at least 45 | schematic | `int2_loop` |
+| DAC reference loop phase margin (deg) | 60.8 | 59.6 | 62.7 | 60.2 | 61.1 | at least 55 | extracted core | `dac_ref_loop` |
+| Bias settling after EN (us) | 1.08 | 1.43 | 0.89 | 1.32 | 0.94 | at most 20 | schematic | `startup` |
+| Bias settling after a supply ramp (us) | 5.15 | 5.74 | 4.54 | 6.10 | 5.02 | at most 20 | schematic | `startup` |
+| Sequencer bench, failed checks | 0 | | | | | 0 | RTL | `logic` (Verilator) |
+| Sequencer outputs unknown after reset | 0 | | | | | 0 | RTL | `logic` (Icarus) |
+| Core, first integrator phase margin (deg) | 62.6 | 62.9 | 62.3 | 62.0 | 63.2 | at least 55 | extracted core | `int1_loop` in `signoff/core.toml` |
+| SNDR, model agreement, sequencer flow | not measured | | | | | see the specification | | not built yet |
 
-The mean code at +0.25 FS holds at every corner, so the DAC full scale tracks the input resistors. The offset row is held at tt and ss_cold only. A whole-circuit transient costs 0.75 s of one core per clock period at tt (131 s for the 174 periods of the `wake` deck that signoff writes, one ngspice run timed with `/usr/bin/time`), above the plan's 0.5 s target.
+The offset row is held at tt, ss_cold and ss_hot only. The mean code at ff_hot reads one code below 0.25 FS, because at the fast-RC corners the loop moves through all three codes and a 128-code mean is good to one code. The `dac_switch` bench's charge error per pulse is at most 0.055 ns·I_unit over the five corners on the extracted core (Ip at tt, from `signoff sim`, no row), against the plan's budget of 0.5 ns·I_unit. The crossing runs of every cell bench, the first integrator's common-mode margin on schematic and layout, and the simulator settings are given in `doc/notes/corners.rst`.
+
+A whole-circuit transient costs 0.84 s of one core per clock period with the extracted core (144 s for the tt `wake` deck, one ngspice run timed with `/usr/bin/time`), above the plan's 0.5 s target, and 0.49 s on the schematic.
+
+## Core layout
+
+![Core layout](doc/core_layout.png)
+
+The core is drawn by `layout/core.tcl`, which sources `layout/ota1.tcl` and `layout/dac_units.tcl`, places the two halves side by side with their top edges aligned and joins VDD, VSS, BIAS_EN and BIAS_ENB on metal3 above them. Every device is a kit generator cell placed at explicit coordinates, and every wire is a straight rectangle on metal1 or metal2. The input pair is ten units per side in four common-centroid rows with dummy fingers at both ends. The DAC's PMOS reference, Ip unit and NMOS-reference feeder share one common-centroid array, the NMOS reference and In unit another, and their 77 degeneration strips lie in one interleaved row with a dummy strip at each end. `signoff run signoff/core.toml` ends in SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, capacitance extracted, first integrator phase margin on the extracted core at five corners), and its planted fault, a missing gate contact of one input-pair unit, fails LVS.
+
+| Part | Width (um) | Height (um) | Area (um²) |
+|---|---|---|---|
+| OTA1 half | 58.2 | 126.4 | 7,349 |
+| DAC half | 76.0 | 130.7 | 9,876 |
+| Core, bounding box with the pin buses | | | 19,570 |
+
+The core is about twice the plan's 10,000 um². Most of it is device area that the noise and offset sizing set: the input pair holds 2,000 um² of gate, the NMOS reference and In unit with their dummies 1,600 um², and the degeneration array about 2,000 um². Routing on metal1 and metal2 only, with ties within the latch-up distance, takes much of the rest. The notes in `doc/notes/layout.rst` and `doc/notes/layout_dac.rst` give each half's floorplan and the failures met.
 
 ## Ports
 
@@ -71,7 +87,14 @@ To run the main job, the whole circuit waking up and converting +0.25 FS at the 
 make wake
 ```
 
-To pass the tests on a fresh machine, run the command that CI runs. It installs the Python packages, lints and synthesises the sequencer, netlists the cells, builds the d_cosim library, runs pytest and then `signoff run` on every configuration in `signoff/`:
+To draw the core and sign it off on its own, use the commands below. `make layout` writes `build/layout/core.mag` and `core.gds` in a few seconds, and `make doc/core_layout.png` redraws the picture above with KLayout.
+
+```
+make netlist lvs layout
+signoff run signoff/core.toml
+```
+
+To pass the tests on a fresh machine, run the command that CI runs. It installs the Python packages, lints and synthesises the sequencer, netlists the cells, draws the core, builds the d_cosim library, runs pytest and then `signoff run` on every configuration in `signoff/`:
 
 ```
 bash .ci/run
@@ -84,8 +107,9 @@ bash .ci/run
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `xschem/` | Leaf cells, one schematic and symbol per cell |
 | `spice/` | Levels above the leaf cells: integrators, quantizer, DAC and `breve_loop` |
+| `layout/` | Magic scripts that draw the core and its two halves |
 | `benches/` | Sign-off benches, and short cell benches in `benches/cell/` (run with `scripts/run_cell_bench.sh NAME [tt\|ss_cold\|ff_hot]`) |
-| `scripts/` | Netlisting and cell-bench scripts |
+| `scripts/` | Netlisting, cell-bench and layout-picture scripts |
 | `rtl/` | Sequencer and its d_cosim wrapper |
 | `breve/` | Measurement code (SNDR, mean code, offset) |
 | `tests/` | pytest tests, the logic bench and planted faults |
