@@ -23,7 +23,7 @@ Every analog block is built at transistor level as an xschem schematic on the ki
 
 ## Results
 
-Each figure comes from `signoff run signoff/breve_loop.toml` on the tree as committed. Where the Source column says extracted core, the core is its extracted layout and every other block its schematic. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C, low), and the crossings ss_hot (ss, 1.62 V, 70 C, low) and ff_cold (ff, 1.98 V, 0 C, high).
+Each figure comes from `signoff run signoff/breve_loop.toml`, run on 2026-12-23 on the tree as committed. Where the Source column says extracted core, the core is its extracted layout and every other block its schematic. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C, low), and the crossings ss_hot (ss, 1.62 V, 70 C, low) and ff_cold (ff, 1.98 V, 0 C, high).
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ A whole-circuit transient costs 0.84 s of one core per clock period with the ext
 
 ![Core layout](doc/core_layout.png)
 
-The core is drawn by `layout/core.tcl`, which sources `layout/ota1.tcl` and `layout/dac_units.tcl`, places the two halves side by side with their top edges aligned and joins VDD, VSS, BIAS_EN and BIAS_ENB on metal3 above them. Every device is a kit generator cell placed at explicit coordinates, and every wire is a straight rectangle on metal1 or metal2. The input pair is ten units per side in four common-centroid rows with dummy fingers at both ends. The DAC's PMOS reference, Ip unit and NMOS-reference feeder share one common-centroid array, the NMOS reference and In unit another, and their 77 degeneration strips lie in one interleaved row with a dummy strip at each end. `signoff run signoff/core.toml` ends in SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, capacitance extracted, first integrator phase margin on the extracted core at five corners), and its planted fault, a missing gate contact of one input-pair unit, fails LVS.
+The core is drawn by `layout/core.tcl`, which sources `layout/ota1.tcl` and `layout/dac_units.tcl`, places the two halves side by side with their top edges aligned and joins VDD, VSS, BIAS_EN and BIAS_ENB on metal3 above them. Every device is a kit generator cell placed at explicit coordinates, and every wire is a straight rectangle, on metal1 and metal2 inside the halves and metal3 for the joining buses. The input pair is ten units per side in four common-centroid rows with dummy fingers at both ends. The DAC's PMOS reference, Ip unit and NMOS-reference feeder share one common-centroid array, the NMOS reference and In unit another, and their 77 degeneration strips lie in one interleaved row with a dummy strip at each end. `signoff run signoff/core.toml` ends in SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, capacitance extracted, first integrator phase margin on the extracted core at five corners), and its planted fault, a missing gate contact of one input-pair unit, fails LVS.
 
 | Part | Width (um) | Height (um) | Area (um²) |
 |---|---|---|---|
