@@ -12,19 +12,9 @@ rref refsrc vref 1k
 ven en 0 {vdd}
 venb enb 0 0
 
-* bias_gen sink stand-ins
+* bias_gen sink stand-in
 ibias ibias 0 1u
-iota1 ibias_ota1 0 1u
-
-* Hold the idle first OTA as an integrator on its own common mode, off the DAC's
-* reference node. Left open, its outputs are free to move, and the wiring couples them into IN.
-vcm_ota1 cm_ota1 0 0.9
-rota1_inp cm_ota1 ota1_inp 390k
-rota1_inn cm_ota1 ota1_inn 390k
-cota1_p ota1_inp x1n 20p
-cota1_n ota1_inn x1p 20p
-rota1_dcp ota1_inp x1n 16meg
-rota1_dcn ota1_inn x1p 16meg
+.include $ROOT/benches/idle_ota1.inc
 
 * loop broken between the OTA output and the unit gates
 xref vdd vss en enb ibias vref vgpdrive vcp vcn refd dac_ref
