@@ -52,7 +52,7 @@ The ``dac_switch`` bench sends +1 and -1 pulses of 200 ns and 400 ns through the
 Cost of a whole-circuit transient
 ---------------------------------
 
-The ``wake`` deck at tt, as written by signoff (337 us of clock, 172.5 periods), took 143 s of one core with the default solver and ``tran 10n``, which is 0.83 s per clock period including the model load. With ``.options klu`` and ``tran 100n`` it takes 84 s on the schematic (0.49 s per period), inside the plan's 0.5 s target, and 144 s with the extracted core (0.84 s per period), because the extracted core holds 275 MOSFETs and 79 resistors as separate devices, each set up on its own. Each figure is one ngspice run of ``signoff sim`` timed with ``/usr/bin/time``. The whole CI run, with every bench at five corners and 90 offset samples, takes a few minutes of wall time on 8 cores.
+The ``wake`` deck at tt, as written by signoff (337 us of clock, 172.5 periods), took 143 s of one core with the default solver and ``tran 10n``, which is 0.83 s per clock period including the model load. With ``.options klu`` and ``tran 100n`` it takes 84 s on the schematic (0.49 s per period), inside the plan's 0.5 s target, and 144 s with the extracted core (0.84 s per period), because the extracted core holds 275 MOSFETs and 79 resistors as separate devices, and evaluating them at each time point takes most of the run. Reading the netlist and models and finding the operating point take about 3 s of it. Each figure is one ngspice run of ``signoff sim`` timed with ``/usr/bin/time``. The whole CI run, with every bench at five corners and 90 offset samples, takes a few minutes of wall time on 8 cores.
 
 Idle first OTA in the DAC benches
 ---------------------------------

@@ -158,8 +158,8 @@ the crossings the deck took 82 s of CPU per corner against 144 s before.
 The extracted core costs more. With it, the same command (without
 ``--schematic``) took 144.2 s at tt, or 0.84 s per period, and about 146 s a
 corner at the crossings. The extracted core holds 275 MOSFETs and 79 resistor
-units as separate devices, and loading their models takes 96 s of the 139 s
-of analysis (3,556 equations, 25,375 accepted and 7,925 rejected time
+units as separate devices, and evaluating them (ngspice's load time) takes 96 s
+of the 139 s of analysis (3,556 equations, 25,375 accepted and 7,925 rejected time
 points at ss_hot). On the extracted core at tt, ``tran 500n`` took 133.5 s
 (7% less) and Gear integration 177.3 s, so neither was kept. The whole-circuit
 transient on the drawn core stays above the 0.5 s target.

@@ -35,7 +35,7 @@ Each figure comes from `signoff run signoff/breve_loop.toml`, run on 2026-12-23 
 | Power-down current at 70 C (uA) | 0.016 | 0.005 | 0.138 | 0.003 | 0.141 | at most 1 | extracted core | `powerdown` |
 | Input-referred noise, 1 Hz to 2 kHz (uVrms, .noise estimate) | 11.77 | 11.97 | 11.66 | 11.86 | 11.74 | at most 15 | extracted core | `noise` |
 | Offset, \|mean\| + 3 sigma of 30 samples (mV) | 1.08 | 1.19 | not held | 1.06 | not held | at most 6 | extracted core | `offset` |
-| First integrator phase margin (deg) | 62.6 | 62.9 | 62.3 | 62.0 | 63.2 | at least 55 | extracted core | `int1_loop` |
+| First integrator phase margin (deg) | 62.6 | 62.9 | 62.3 | 62.0 | 63.2 | at least 55 | extracted core | `int1_loop`, also in `signoff/core.toml` |
 | First integrator CMFB phase margin (deg) | 51.5 | 55.2 | 48.6 | 52.9 | 50.1 | at least 45 | extracted core | `int1_loop` |
 | Second integrator phase margin (deg) | 79.5 | 80.6 | 78.2 | 78.2 | 80.6 | at least 55 | schematic | `int2_loop` |
 | Second integrator CMFB phase margin (deg) | 82.0 | 87.4 | 76.6 | 81.9 | 81.5 | at least 45 | schematic | `int2_loop` |
@@ -44,7 +44,6 @@ Each figure comes from `signoff run signoff/breve_loop.toml`, run on 2026-12-23 
 | Bias settling after a supply ramp (us) | 5.15 | 5.74 | 4.54 | 6.10 | 5.02 | at most 20 | schematic | `startup` |
 | Sequencer bench, failed checks | 0 | | | | | 0 | RTL | `logic` (Verilator) |
 | Sequencer outputs unknown after reset | 0 | | | | | 0 | RTL | `logic` (Icarus) |
-| Core, first integrator phase margin (deg) | 62.6 | 62.9 | 62.3 | 62.0 | 63.2 | at least 55 | extracted core | `int1_loop` in `signoff/core.toml` |
 | SNDR, model agreement, sequencer flow | not measured | | | | | see the specification | | not built yet |
 
 The offset row is held at tt, ss_cold and ss_hot only. The mean code at ff_hot reads one code below 0.25 FS, because at the fast-RC corners the loop moves through all three codes and a 128-code mean is good to one code. The `dac_switch` bench's charge error per pulse is at most 0.055 ns·I_unit over the five corners on the extracted core (Ip at tt, from `signoff sim`, no row), against the plan's budget of 0.5 ns·I_unit. The crossing runs of every cell bench, the first integrator's common-mode margin on schematic and layout, and the simulator settings are given in `doc/notes/corners.rst`.
