@@ -11,7 +11,7 @@ COSIM_SOURCES := rtl/breve_seq.sv rtl/breve_seq_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/breve_seq_cosim.so
 
-.PHONY: all rtl synth netlist lvs layout cosim test pytest logic signoff wake clean
+.PHONY: all rtl synth netlist lvs layout cosim test pytest logic signoff wake spectrum clean
 
 all: rtl synth netlist lvs layout cosim
 
@@ -92,3 +92,17 @@ test: all pytest signoff
 
 clean:
 	rm -rf build
+
+# Long transistor spectrum: the whole circuit at tt, -3 dBFS sine, 16,384 codes after VALID,
+# with the extracted core (or SPECTRUM_VIEW=--schematic for the schematic). One ngspice run of
+# several hours; its record, log and figures stay in build/spectrum/.
+SPECTRUM_VIEW ?=
+
+spectrum: netlist lvs layout cosim
+	rm -rf build/spectrum
+	mkdir -p build/spectrum
+	signoff sim benches/long/spectrum.toml spectrum --corner tt $(SPECTRUM_VIEW) \
+	    > build/spectrum/signoff.log 2>&1 || { tail -20 build/spectrum/signoff.log; exit 1; }
+	cat build/spectrum/signoff.log
+	cp build/signoff/spectrum.sim.spectrum/spec/spectrum/tt/codes.txt build/spectrum/
+	grep -E '(valid_us|codes|mean_fs|sndr_db) = ' build/spectrum/signoff.log > build/spectrum/figures.txt
