@@ -72,7 +72,7 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	mv $(COSIM_DIR)/.so $@
 
 pytest:
-	$(PYTHON) -m pytest -q tests/test_extract.py
+	$(PYTHON) -m pytest -q tests
 
 logic:
 	bash tests/logic/run_logic.sh
