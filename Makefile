@@ -106,3 +106,9 @@ spectrum: netlist lvs layout cosim
 	cat build/spectrum/signoff.log
 	cp build/signoff/spectrum.sim.spectrum/spec/spectrum/tt/codes.txt build/spectrum/
 	grep -E '(valid_us|codes|mean_fs|sndr_db) = ' build/spectrum/signoff.log > build/spectrum/figures.txt
+
+# Route the sequencer with the kit's OpenROAD flow and time it at the slow and fast corners
+.PHONY: flow
+
+flow:
+	bash flow/run.sh
