@@ -192,12 +192,15 @@ def main():
     progress("measuring the loop parameters")
     parameter_dir = os.path.join(work, "parameters")
     os.makedirs(parameter_dir, exist_ok=True)
-    params = measure_parameters(parameter_dir)
-    with open(os.path.join(work, "parameters.json"), "w", encoding="utf-8") as handle:
-        json.dump(params.to_dict(), handle, indent=2)
-
-    model = {name: dc_mean(params, input_fs, codes=CODES, release_clocks=RELEASE_CLOCKS, seed=1)
-             for name, input_fs in INPUTS}
+    try:
+        params = measure_parameters(parameter_dir)
+        with open(os.path.join(work, "parameters.json"), "w", encoding="utf-8") as handle:
+            json.dump(params.to_dict(), handle, indent=2)
+        model = {name: dc_mean(params, input_fs, codes=CODES, release_clocks=RELEASE_CLOCKS,
+                               seed=1)
+                 for name, input_fs in INPUTS}
+    except Exception as error:
+        sys.exit(f"loop model: {type(error).__name__}: {error}")
 
     # Figures
     error_pct = max(100.0 * abs(means[name] - model[name]) for name, _ in INPUTS)
