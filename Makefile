@@ -112,3 +112,15 @@ spectrum: netlist lvs layout cosim
 
 flow:
 	bash flow/run.sh
+
+# Datasheet plots from the model runs at all five corners and the wake bench at tt
+# The spectrum plot needs the corner with the lowest model SNDR, so every corner is run.
+PLOT_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_cold
+
+.PHONY: plots
+
+plots: netlist lvs layout cosim doc/core_layout.png
+	signoff sim signoff/breve_loop.toml model --corner $(PLOT_CORNERS) --out build/plots/model -j 2
+	signoff sim signoff/breve_loop.toml wake --corner tt --out build/plots/wake -j 2
+	$(PYTHON) scripts/plots.py --model build/plots/model/spec/model --wake build/plots/wake/spec/wake/tt \
+	    --out doc/plots

@@ -58,7 +58,7 @@ xdut vdd 0 inp inn vref clk_in en_in bias_en int_hold clkg high low breve_loop
 
 .control
 set num_threads=1
-save v(vdd) v(en_in) v(valid) v(code0) v(code1) v(int_hold) i(vsupply)
+save v(vdd) v(en_in) v(bias_en) v(valid) v(code0) v(code1) v(int_hold) i(vsupply)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 tran 100n 340u
 
@@ -84,6 +84,7 @@ let power_uw = -supply_mean*vdd_value*1e6
 * Integrator swing
 let x1_diff = v(xdut.x1p) - v(xdut.x1n)
 let x2_diff = v(xdut.x2p) - v(xdut.x2n)
+wrdata wake_waveform.txt v(en_in) v(bias_en) v(int_hold) v(valid) x1_diff x2_diff
 meas tran x1_high max x1_diff from=$&start to=$&stop
 meas tran x1_low min x1_diff from=$&start to=$&stop
 meas tran x2_high max x2_diff from=$&start to=$&stop
