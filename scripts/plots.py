@@ -15,6 +15,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import matplotlib.ticker
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
@@ -82,11 +83,16 @@ def mark_band(axis):
 
 def plot_spectrum(runs, worst, path):
     figure, axis = plt.subplots(figsize=SIZE)
-    for corner, colour in (("tt", "tab:blue"), (worst, "tab:red")):
+    curves = [("tt", "tab:blue", "tt")]
+    if worst == "tt":
+        curves[0] = ("tt", "tab:blue", "tt, the worst corner")
+    else:
+        curves.append((worst, "tab:red", f"{worst}, the worst corner"))
+    for corner, colour, label in curves:
         params, figures = runs[corner]
         frequency, psd = output_spectrum(params, level_dbfs=-3.0)
         axis.semilogx(frequency[1:], psd[1:], color=colour, linewidth=0.6,
-                      label=f"{corner}, SNDR {figures['sndr_db']:.1f} dB")
+                      label=f"{label}, SNDR {figures['sndr_db']:.1f} dB")
     axis.set_xlim(frequency[1], frequency[-1])
     axis.set_ylim(-180, 5)
     mark_band(axis)
@@ -96,7 +102,8 @@ def plot_spectrum(runs, worst, path):
     axis.set_title("Model output spectrum, -3 dBFS at 906.25 Hz, 65,536 codes", fontsize=10)
     axis.legend(loc="upper left", fontsize=8)
     axis.grid(True, which="major", linewidth=0.3)
-    source = f"model bench parameters at tt and {worst}, breve.model.output_spectrum"
+    corners = "tt" if worst == "tt" else f"tt and {worst}"
+    source = f"model bench parameters at {corners}, breve.model.output_spectrum"
     save(figure, path, source)
 
 
@@ -109,7 +116,7 @@ def plot_sndr(runs, path):
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(SWEEP_DBFS, sndr, marker="o", markersize=3, linewidth=1.0, color="tab:blue")
     axis.axvline(msa, color="tab:red", linestyle="--", linewidth=0.8)
-    axis.text(msa - 1.0, min(sndr) + 5, f"MSA {msa:.0f} dBFS", ha="right", color="tab:red", fontsize=8)
+    axis.text(msa - 1.0, min(sndr) + 5, f"MSA {msa:.0f} dBFS (model report)", ha="right", color="tab:red", fontsize=8)
     axis.set_xlabel("Input level (dBFS)")
     axis.set_ylabel("SNDR in 2 kHz (dB)")
     axis.set_title("Model SNDR against input level at tt, 16,384 codes", fontsize=10)
@@ -128,6 +135,9 @@ def plot_noise(folder, path):
     figure, axis = plt.subplots(figsize=SIZE)
     axis.loglog(frequency, density * 1e9, color="tab:blue", linewidth=1.0)
     axis.set_xlim(frequency[0], frequency[-1])
+    axis.yaxis.set_major_locator(matplotlib.ticker.LogLocator(subs=(1.0, 2.0, 5.0)))
+    axis.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     mark_band(axis)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Input-referred noise (nV/\u221aHz)")
