@@ -61,6 +61,10 @@ xadder 0 vref outp outn vref vref yp yn adder
 cyp yp 0 50f
 cyn yn 0 50f
 
+.control
+set num_threads=1
+.endc
+
 .include $ROOT/benches/loop_gain.inc
 
 .end

@@ -4,10 +4,11 @@ first OTA output swing in its integrator, closed at DC
 .include $ROOT/spice/dac.spice
 
 * The first integrator from the level's parts, with 16 MOhm in place of each capacitor, so
-* the loop holds no slow pole. A ramp of the input over 80 us then stands in for a DC
-* sweep, which signoff's HSPICE mode would restart from a full operating point at each step.
+* the loop holds no slow pole. A ramp of the input over 320 us then stands in for a DC
+* sweep, which signoff's HSPICE mode would restart from a full operating point at each
+* step. The half-gain swing reads 0.3% below a 1 mV DC sweep's at this rate.
 .param span=80m
-.param ramp=80u
+.param ramp=320u
 
 * Supply and reference
 vsupply vdd 0 {vdd}
@@ -66,7 +67,7 @@ cyn yn 0 50f
 .control
 set num_threads=1
 save x1p x1n sump sumn
-tran 100n $&stop 0 200n
+tran 200n $&stop 0 800n
 let x1 = v(x1p) - v(x1n)
 let vgate = v(sump) - v(sumn)
 wrdata int1_swing.txt x1 vgate

@@ -47,6 +47,10 @@ xota vdd 0 bias_en bias_enb ib_ota2 vref gatep gaten outp outn ota2
 * Adder and comparators, clock held low
 xquant vdd 0 bias_en bias_enb ib_cmph ib_cmpl vref clkg x1p x1n outp outn h hb l lb quantizer
 
+.control
+set num_threads=1
+.endc
+
 .include $ROOT/benches/loop_gain.inc
 
 .end

@@ -4,8 +4,8 @@ second OTA output swing in its integrator, closed at DC
 
 * The second integrator from the level's parts, with 100 MOhm in place of each capacitor,
 * swept by a slow ramp of x1 as in the first integrator's swing deck.
-.param span=30m
-.param ramp=80u
+.param span=60m
+.param ramp=320u
 
 * Supply and reference
 vsupply vdd 0 {vdd}
@@ -51,7 +51,7 @@ xquant vdd 0 bias_en bias_enb ib_cmph ib_cmpl vref clkg x1p x1n x2p x2n h hb l l
 .control
 set num_threads=1
 save x2p x2n sump sumn
-tran 100n $&stop 0 200n
+tran 200n $&stop 0 800n
 let x2 = v(x2p) - v(x2n)
 let vgate = v(sump) - v(sumn)
 wrdata int2_swing.txt x2 vgate

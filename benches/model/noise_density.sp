@@ -34,8 +34,7 @@ let x1n_v = v(x1n)
 print x1p_v x1n_v
 
 * Density up to 100 kHz, then the total over the band. The total takes 200 points a
-* decade, because ngspice refers each step's lower end to the input with the gain at its
-* upper end, which reads the integrator's noise 5% high in power at 20 points a decade.
+* decade, because at 20 ngspice's total reads 5% above the integral of its own density.
 noise v(x1p,x1n) vdiff dec 20 1 100k
 setplot noise1
 wrdata noise_density.txt inoise_spectrum

@@ -75,6 +75,10 @@ vsump sump 0 0.9
 vsumn sumn 0 0.9
 xswitch vdd 0 h hb l lb ip in sump sumn vref dac_switch
 
+* Gear integration, because the trapezoidal rule misresolves the latch: at ff_cold with
+* this step it made wrong decisions with 49 mV of overdrive.
+.options method=gear
+
 .control
 set num_threads=1
 save clkg h l xquant.yp xquant.yn xquant.th xquant.tl
