@@ -27,8 +27,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
 # Phases of int1_slope.sp and int2_slope.sp, in seconds: each window starts after its
 # step has settled and ends at the next step
-INT1_WINDOWS = {"plus": (2.7e-6, 4.5e-6), "dac_plus": (4.6e-6, 5.0e-6),
-                "dac_minus": (5.1e-6, 5.5e-6), "minus": (5.7e-6, 7.5e-6)}
+INT1_WINDOWS = {"plus": (2.7e-6, 4.5e-6), "dac_plus": (4.7e-6, 5.0e-6),
+                "dac_minus": (5.3e-6, 5.6e-6), "minus": (5.8e-6, 7.6e-6)}
 INT1_INPUT_V = 0.1
 INT2_WINDOWS = {"plus": (2.7e-6, 4.5e-6), "minus": (4.7e-6, 6.5e-6)}
 INT2_INPUT_V = 0.05
@@ -235,36 +235,42 @@ def swing(runner, name):
 
 
 def first_integrator(runner, result):
+    figures = runner.run("int1_loop")
+    gain_db, unity = pick("int1_loop", figures, "dc_gain_db", "ugf_hz")
+    result["a1"] = positive("a1", 10 ** (gain_db / 20))
+    result["gbw1_hz"] = positive("gbw1_hz", unity)
+    result["int1_pm_deg"] = pick("int1_loop", figures, "pm_deg")
+
     runner.run("int1_slope")
     time, columns = read_table(runner.run_dir / "int1_slope.txt")
     x1, vsum, current = columns.T
     slopes = {}
+    levels = {}
     means = {}
     for phase, window in INT1_WINDOWS.items():
-        slopes[phase], _ = window_slope(time, x1, window, f"int1_slope {phase}")
+        slopes[phase], levels[phase] = window_slope(time, x1, window, f"int1_slope {phase}")
         inside = (time >= window[0]) & (time <= window[1])
         means[phase] = (np.mean(vsum[inside]), np.mean(current[inside]))
 
-    # g1 from the input steps, the offset drift from their mean
-    g1 = PERIOD_S * (slopes["plus"] - slopes["minus"]) / (2 * INT1_INPUT_V)
-    drift = 0.5 * (slopes["plus"] + slopes["minus"])
+    # g1, the offset and the DAC levels from dx1/dt = (g1/T) (vin + vos - vdac - x1/a1)
+    # Each window's leak is taken out at its own mean x1. Left in, the leak of the
+    # finite gain read as a DAC level mismatch of 7e-4, which the model counts again.
+    leak = {phase: level / result["a1"] for phase, level in levels.items()}
+    span = 2 * INT1_INPUT_V - (leak["plus"] - leak["minus"])
+    g1 = PERIOD_S * (slopes["plus"] - slopes["minus"]) / span
     if g1 == 0:
         raise MeasureError("int1_slope: x1 does not follow the input")
+    offset = 0.5 * (slopes["plus"] + slopes["minus"]) * PERIOD_S / g1 \
+        + 0.5 * (leak["plus"] + leak["minus"])
     result["g1"] = g1
-    result["dac_plus_v"] = -(slopes["dac_plus"] - drift) * PERIOD_S / g1
-    result["dac_minus_v"] = -(slopes["dac_minus"] - drift) * PERIOD_S / g1
+    result["dac_plus_v"] = offset - leak["dac_plus"] - slopes["dac_plus"] * PERIOD_S / g1
+    result["dac_minus_v"] = offset - leak["dac_minus"] - slopes["dac_minus"] * PERIOD_S / g1
 
     # Input resistance per side from the source to the summing node
     summing = means["plus"][0] - means["minus"][0]
     current = means["plus"][1] - means["minus"][1]
     resistance = (2 * INT1_INPUT_V - summing) / current
     result["r_in_ohm"] = positive("R_in", resistance)
-
-    figures = runner.run("int1_loop")
-    gain_db, unity = pick("int1_loop", figures, "dc_gain_db", "ugf_hz")
-    result["a1"] = positive("a1", 10 ** (gain_db / 20))
-    result["gbw1_hz"] = positive("gbw1_hz", unity)
-    result["int1_pm_deg"] = pick("int1_loop", figures, "pm_deg")
 
     result["x1_limit_v"], result["a1_sweep"] = swing(runner, "int1_swing")
 
@@ -278,18 +284,20 @@ def first_integrator(runner, result):
 
 
 def second_integrator(runner, result):
-    runner.run("int2_slope")
-    time, columns = read_table(runner.run_dir / "int2_slope.txt")
-    x2 = columns[:, 0]
-    plus, _ = window_slope(time, x2, INT2_WINDOWS["plus"], "int2_slope plus")
-    minus, _ = window_slope(time, x2, INT2_WINDOWS["minus"], "int2_slope minus")
-    result["g2"] = PERIOD_S * (plus - minus) / (2 * INT2_INPUT_V)
-
     figures = runner.run("int2_loop")
     gain_db, unity = pick("int2_loop", figures, "dc_gain_db", "ugf_hz")
     result["a2"] = positive("a2", 10 ** (gain_db / 20))
     result["gbw2_hz"] = positive("gbw2_hz", unity)
     result["int2_pm_deg"] = pick("int2_loop", figures, "pm_deg")
+
+    # g2 with each window's leak taken out, as for g1
+    runner.run("int2_slope")
+    time, columns = read_table(runner.run_dir / "int2_slope.txt")
+    x2 = columns[:, 0]
+    plus, plus_level = window_slope(time, x2, INT2_WINDOWS["plus"], "int2_slope plus")
+    minus, minus_level = window_slope(time, x2, INT2_WINDOWS["minus"], "int2_slope minus")
+    span = 2 * INT2_INPUT_V - (plus_level - minus_level) / result["a2"]
+    result["g2"] = PERIOD_S * (plus - minus) / span
 
     result["x2_limit_v"], result["a2_sweep"] = swing(runner, "int2_swing")
 

@@ -246,11 +246,19 @@ def sndr_sweep(params, levels_dbfs, codes=16384, seed=1):
 
 
 def msa_dbfs(params, codes=8192, seed=1, levels=None):
-    """Input level of the highest SNDR in a sweep; above it the loop overloads."""
+    """Highest input level, rising in 0.5 dB steps, at which neither integrator reaches its swing limit."""
     if levels is None:
-        levels = np.arange(-10.0, 2.01, 1.0)
-    sndr = sndr_sweep(params, levels, codes, seed)
-    return float(levels[int(np.argmax(sndr))])
+        levels = np.arange(-6.0, 1.01, 0.5)
+    stable = None
+    for level in levels:
+        run = sine_run(params, level, codes, seed)
+        if (np.max(np.abs(run["x1"])) >= params.x1_limit_v
+                or np.max(np.abs(run["x2"])) >= params.x2_limit_v):
+            break
+        stable = float(level)
+    if stable is None:
+        raise ValueError(f"the loop overloads at {levels[0]} dBFS, the lowest level tried")
+    return stable
 
 
 def dc_mean(params, input_fs, codes=256, release_clocks=16, seed=1):
