@@ -191,14 +191,21 @@ def first_crossing(time, values, level, after, rising):
 
 
 def ramp_threshold(y, decisions, what):
-    """Midpoint of y between the last low and the first high decision of a rising ramp."""
+    """Threshold of a rising ramp, from the count of high decisions along it."""
     if decisions[0] or not decisions[-1]:
         raise MeasureError(f"{what}: the ramp did not cross the threshold")
-    change = np.flatnonzero(np.diff(decisions.astype(int)))
-    if change.size != 1:
-        raise MeasureError(f"{what}: decisions along the ramp are not monotonic")
-    index = change[0]
-    return 0.5 * (y[index] + y[index + 1])
+
+    # Near the threshold a decision can follow its predecessor (at ff_hot, one high and two
+    # lows within 0.75 mV), so the crossing is read from the count of high decisions, which
+    # equals the crossing's index for a clean ramp. A band of mixed decisions wider than
+    # a third of the ramp's span is refused.
+    highs = np.flatnonzero(decisions)
+    lows = np.flatnonzero(~decisions.astype(bool))
+    if y[lows[-1]] - y[highs[0]] > QUANTIZER_SPAN_V / 3:
+        raise MeasureError(f"{what}: decisions are mixed over "
+                           f"{(y[lows[-1]] - y[highs[0]]) * 1e3:.2f} mV of the ramp")
+    step = (y[-1] - y[0]) / (y.size - 1)
+    return y[0] + (y.size - highs.size - 0.5) * step
 
 
 def fit_noise(frequency, density):

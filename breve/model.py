@@ -245,20 +245,23 @@ def sndr_sweep(params, levels_dbfs, codes=16384, seed=1):
     return [sndr_db(params, level, codes, seed) for level in levels_dbfs]
 
 
-def msa_dbfs(params, codes=8192, seed=1, levels=None):
-    """Highest input level, rising in 0.5 dB steps, at which neither integrator reaches its swing limit."""
-    if levels is None:
-        levels = np.arange(-6.0, 1.01, 0.5)
-    stable = None
-    for level in levels:
+def msa_dbfs(params, codes=8192, seed=1):
+    """Highest input level at which neither integrator reaches its swing limit, or None."""
+    def stable(level):
         run = sine_run(params, level, codes, seed)
-        if (np.max(np.abs(run["x1"])) >= params.x1_limit_v
-                or np.max(np.abs(run["x2"])) >= params.x2_limit_v):
-            break
-        stable = float(level)
-    if stable is None:
-        raise ValueError(f"the loop overloads at {levels[0]} dBFS, the lowest level tried")
-    return stable
+        return (np.max(np.abs(run["x1"])) < params.x1_limit_v
+                and np.max(np.abs(run["x2"])) < params.x2_limit_v)
+
+    # Rise in 0.5 dB steps from -6 dBFS, or fall in 1 dB steps when -6 dBFS overloads
+    if stable(-6.0):
+        level = -6.0
+        while level < 1.0 and stable(level + 0.5):
+            level += 0.5
+        return level
+    for level in np.arange(-7.0, -30.5, -1.0):
+        if stable(level):
+            return float(level)
+    return None
 
 
 def dc_mean(params, input_fs, codes=256, release_clocks=16, seed=1):
@@ -348,11 +351,10 @@ def report(params, seed=1, codes=65536):
     sndr = extract.sndr_db(run["codes"], fs=params.fs_hz, band=BAND_HZ)
     first, second = path_coefficients(params)
     shares = {code: float(np.mean(run["codes"] == code)) for code in LEVELS}
-    return {
+    figures = {
         "sndr_db": sndr,
         "stf_peak_db": stf_peak_db(params),
         "ntf_peak_db": ntf_peak_db(params),
-        "msa_dbfs": msa_dbfs(params, seed=seed),
         "x1_peak_v": float(np.max(np.abs(run["x1"]))),
         "x2_peak_v": float(np.max(np.abs(run["x2"]))),
         "y_peak_v": float(np.max(np.abs(run["y"]))),
@@ -364,3 +366,8 @@ def report(params, seed=1, codes=65536):
         "code_zero_share": shares[0],
         "code_minus_share": shares[-1],
     }
+    # The maximum stable amplitude is left out when the loop overloads down to -30 dBFS
+    msa = msa_dbfs(params, seed=seed)
+    if msa is not None:
+        figures["msa_dbfs"] = msa
+    return figures

@@ -13,9 +13,9 @@ xrinn INN SUMN VSS input_resistor
 * first OTA with the DAC unit sources
 xcore VDD VSS BIAS_EN BIAS_ENB IBIAS VCM SUMP SUMN X1P X1N VGP VCP VCN REFD IP IN core
 
-* integrating capacitors, 20 pF each
-xc1p SUMP X1N sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=10 m=10
-xc1n SUMN X1P sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=10 m=10
+* integrating capacitors
+xc1p SUMP X1N integrating_capacitor
+xc1n SUMN X1P integrating_capacitor
 
 * capacitor resets
 xresetp VDD VSS HOLD HOLDB SUMP X1N reset_switch
@@ -69,4 +69,11 @@ xrin36 rin_35 rin_36 VSS sky130_fd_pr__res_high_po_1p41 L=42.2 mult=1
 xrin37 rin_36 rin_37 VSS sky130_fd_pr__res_high_po_1p41 L=42.2 mult=1
 xrin38 rin_37 rin_38 VSS sky130_fd_pr__res_high_po_1p41 L=42.2 mult=1
 xrin39 rin_38 B VSS sky130_fd_pr__res_high_po_1p41 L=42.2 mult=1
+.ends
+
+* 20 pF integrating capacitor
+* A subcircuit of its own, so that the loop-gain benches, which break the loop at the
+* OTA inputs, hold the same capacitor as the integrator.
+.subckt integrating_capacitor A B
+xc A B sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=10 m=10
 .ends

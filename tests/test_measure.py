@@ -100,9 +100,12 @@ def test_ramp_threshold_and_its_failures():
     assert measure.ramp_threshold(y, decisions, "H") == pytest.approx(0.0249, abs=0.00013)
     with pytest.raises(MeasureError, match="did not cross"):
         measure.ramp_threshold(y, y > 0.03, "H")
+    near = decisions.copy()
+    near[13] = False
+    assert measure.ramp_threshold(y, near, "H") == pytest.approx(0.0249 + 0.00025, abs=0.00013)
     bouncing = decisions.copy()
     bouncing[20] = False
-    with pytest.raises(MeasureError, match="not monotonic"):
+    with pytest.raises(MeasureError, match="mixed"):
         measure.ramp_threshold(y, bouncing, "H")
 
 

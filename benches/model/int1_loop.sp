@@ -36,8 +36,8 @@ xdac vdd 0 bias_en bias_enb ib_dacref vref h hb l lb sump sumn vgp vcp vcn refd 
 * inputs. 16 MOhm across each capacitor sets the operating point.
 xrinp inp sump 0 input_resistor
 xrinn inn sumn 0 input_resistor
-xc1p sump outn sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=10 m=10
-xc1n sumn outp sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=10 m=10
+xc1p sump outn integrating_capacitor
+xc1n sumn outp integrating_capacitor
 xresetp vdd 0 hold holdb sump outn reset_switch
 xresetn vdd 0 hold holdb sumn outp reset_switch
 rdcp sump outn 16meg
