@@ -329,6 +329,24 @@ def ntf_peak_db(params, points=400):
     return 20.0 * math.log10(float(np.max(np.abs(ntf))))
 
 
+def pole_magnitude(params):
+    """Largest closed-loop pole magnitude of the linearised loop; above 1 it is unstable."""
+    a, b = state_matrices(params)
+    period = params.period_s
+    early_state, early_input = hold_step(a, b, params.dac_delay_s)
+    late_state, late_input = hold_step(a, b, period - params.dac_delay_s)
+    step = _dac_column(params)
+    gain = np.zeros(5)
+    gain[4] = quantizer_gain(params)
+
+    # State (z, previous code), with the code taken as the quantizer gain times y
+    loop = np.zeros((6, 6))
+    loop[:5, :5] = late_state @ early_state + np.outer(late_input[:, 1] * step, gain)
+    loop[:5, 5] = late_state @ early_input[:, 1] * step
+    loop[5, :5] = gain
+    return float(np.max(np.abs(np.linalg.eigvals(loop))))
+
+
 # Coefficients
 # The NRZ equivalent of NTF (1 - z^-1)^2 needs a1 g1 = 1.5 and a2 g1 g2 = 1, where the
 # path weights a are taken with the input in full-scale units and y in units of 2 vth.
@@ -355,6 +373,7 @@ def report(params, seed=1, codes=65536):
         "sndr_db": sndr,
         "stf_peak_db": stf_peak_db(params),
         "ntf_peak_db": ntf_peak_db(params),
+        "pole_magnitude": pole_magnitude(params),
         "x1_peak_v": float(np.max(np.abs(run["x1"]))),
         "x2_peak_v": float(np.max(np.abs(run["x2"]))),
         "y_peak_v": float(np.max(np.abs(run["y"]))),

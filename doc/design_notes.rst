@@ -58,3 +58,25 @@ Idle first OTA in the DAC benches
 ---------------------------------
 
 The ``dac_switch`` and ``dac_ref_loop`` benches were moved from the ``dac_units`` schematic to the drawn core, so that a layout run sees the units' extracted wiring. With the first OTA's inputs on VREF and its outputs open, the In unit's charge error per pulse read -0.96 to +0.85 ns·I_unit, with a sign that changed from corner to corner, while Ip stayed near 0.05. The extracted core couples IN to OUTP (0.25 fF) and to OTA1's tail (0.33 fF), and the open outputs were free to move during the pulses. The benches now hold the idle OTA as an integrator on its own 0.9 V source, with 390 kOhm inputs, 20 pF and 16 MOhm across each side, and the error is at most 0.055 ns·I_unit at all five corners (Ip at tt), against the 0.5 ns·I_unit budget. In the converting loop the outputs move by about 0.1 V, so this coupling costs about 0.04 ns·I_unit.
+
+Loop model
+----------
+
+``breve/model.py`` holds the loop as its state equations: each integrator is a leaky integrator with its loaded DC gain, followed by the lag of its loop's unity-gain frequency, and the adder output has its own pole. One clock is stepped exactly with matrix exponentials in two pieces, the old DAC level for the loop delay (latch, driver and C1/gm) and the new one for the rest of the period. The comparators decide on y at the clock edge with their measured thresholds and offsets, each DAC level is its measured input-referred value, and each pulse adds its measured charge error when its unit turns on. The input-referred thermal and flicker noise of the first integrator and DAC is drawn from the fitted ``.noise`` density with a fixed seed. Each integrator output is clipped at its measured swing limit, where its OTA's loaded gain has halved. 65,536 codes take about 3 s.
+
+Every parameter comes from transistor runs at the corner in the ``model`` bench, with the core extracted. No parameter has a nominal fallback, and the bench stops when a measure fails.
+
+Coefficients at the fastest RC
+------------------------------
+
+The NRZ equivalent of NTF (1 - z^-1)^2 needs path coefficients a1·g1 = 1.5 and a2·g1·g2 = 1, with the input in full-scale units and y in units of 2·vth. The fastest RC of the five corners is ss_hot, where the ``model`` bench measures g1 = 0.310 and g2 = 0.989, 1.30 and 1.31 times tt. ``design_weights`` then gives w1 = 0.477 and w2 = 0.322, against the adder's measured 0.488 and 0.341, so the built loop runs at 1.53 and 1.06 there. The adder was kept, because the differences are 2% and 6% and the model meets the SNDR row with its measured weights at every corner. At the slowest corners (ss_cold and ff_cold, g1 about 0.79 times tt) the coefficients fall to 0.94 and 0.39, and SNDR drops to 80.4 dB at ss_cold, the worst corner.
+
+DAC levels read during their settling
+-------------------------------------
+
+The model bench first read the DAC levels from integrator slopes that began 100 ns after each step, with the -1 step coming straight from +1. The levels then read 7e-4 apart, which the model takes as an even-order DAC error, and it gave 77 to 78 dB at tt and 74.6 dB at ff_cold. Slopes over 200 ns sub-windows showed the first 200 ns after each step still settling. Each level now steps from zero and is read from 200 ns after its step, and the levels agree within 1e-4. The static asymmetry is physically small, because the +1 and -1 codes draw the same pair of unit currents through mirrored switches, and Ip - In moves only the common mode.
+
+First-capacitor fault at ff_cold
+--------------------------------
+
+With ``tests/faults/c1_small.patch`` applied, the model bench measures g1 ten times its own value at every corner, and the model's SNDR falls to 46.2 dB at tt, 59.8 dB at ss_cold, 43.9 dB at ff_hot and 40.8 dB at ss_hot. At ff_cold g1 is 1.86 and the model still gives 78.7 dB. The linearised loop is unstable there (a pole of magnitude 8.7 at the quantizer's nominal gain), but the three-level quantizer's gain falls with the large y, and the loop runs bounded with the second integrator held at its 1.46 V swing limit, so the model's maximum stable amplitude is below -3 dBFS. The fault is listed as missed at ff_cold in ``signoff/pending``. Whether a saturated OTA2 recovers as fast as the model's clip is not known from the measured parameters.

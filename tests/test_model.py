@@ -12,6 +12,7 @@ from breve.model import (
     dc_mean,
     design_weights,
     path_coefficients,
+    pole_magnitude,
     quantize,
     simulate,
     sndr_db,
@@ -84,3 +85,8 @@ def test_design_weights_meet_the_target_ntf(typical):
 
 def test_stf_peaking_grows_with_rc_speed(typical):
     assert stf_peak_db(changed(typical, g1=1.33 * typical.g1, g2=1.33 * typical.g2)) > stf_peak_db(typical)
+
+
+def test_linearised_loop_is_stable_only_with_its_own_g1(typical):
+    assert pole_magnitude(typical) < 1
+    assert pole_magnitude(changed(typical, g1=10 * typical.g1)) > 1

@@ -41,10 +41,12 @@ noise_density      first integrator and DAC at +1 with +FS in, .noise  noise fie
 The integrator slopes come from steps of a DC input after the capacitors are
 released: +0.1 V, DAC +1, DAC -1 and -0.1 V for the first integrator, in an
 order that keeps x1 near zero, so a capacitor ten times too small still stays
-in the linear range. The difference of the two input slopes gives g1 with its
-sign, and their mean is the drift from offset, which is taken out of the DAC
-slopes. Each slope is a least-squares fit over its window, which is refused
-when the trace bends. R_in is the source-to-summing-node resistance per side
+in the linear range. Each DAC level steps from zero and is read from 200 ns
+after its step. The slopes are solved against dx1/dt = (g1/T)(vin + vos -
+vdac - x1/a1), with each window's leak taken at its own mean x1, which gives
+g1 with its sign, the offset and both DAC levels. g2 is solved the same way.
+Each slope is a least-squares fit over its window, which is refused when the
+trace bends. R_in is the source-to-summing-node resistance per side
 from the input current, so C1 = T/(g1·R_in) and delay_rhp_zero_s = C1/gm1.
 
 The swing limit is where the OTA's incremental gain, output against its own
@@ -55,8 +57,10 @@ loop can be broken or the capacitor replaced by a resistor.
 The quantizer deck steers y through the adder with a slow ramp of 0.25 mV per
 clock across each threshold (3 mV either side of 25 mV), then steps it by
 10 mV of overdrive. y and TH - TL are read 5 ns before each clock edge, so
-vth_v is the ladder's separation under load, and each offset is the midpoint
-of the last low and the first high decision, less ±vth_v. delay_latch_s is the
+vth_v is the ladder's separation under load. Each threshold is read from the
+count of high decisions along its ramp, which for a clean ramp is the midpoint
+of the last low and the first high decision, and each offset is that threshold
+less ±vth_v. delay_latch_s is the
 longest of the four overdrive steps from CLKG at half supply to H or L at half
 supply at the DAC switch, so it joins the driver delay, which starts there.
 
@@ -71,7 +75,7 @@ The bench fails with a message naming the deck when ngspice exits non-zero,
 reports an error or a failed measure, a figure is missing or not finite, a
 quantity that can only be positive is not, a slope window is not straight, a
 swing sweep does not reach half gain, or a comparator ramp does not cross its
-threshold once. No parameter has a default.
+threshold or mixes its decisions over more than 1 mV. No parameter has a default.
 
 Results
 -------
@@ -182,3 +186,19 @@ collapses only above 1.1 V. x1_limit_v therefore reads 0.58 V at ss_hot, where
 the plateau lies just below half, and 1.21 V at tt, where it lies just above.
 In the model at -3 dBFS, x1 stays below 0.18 V at every corner run, so the limit
 matters only in overload.
+
+DAC levels read during their settling
+  The DAC windows first started 100 ns after each step, and the -1 step came
+  straight from +1. The levels then read 7e-4 apart (0.49911 V against
+  -0.49875 V at tt), and the model, which takes that asymmetry as an even-order
+  error of the DAC, gave 77 to 78 dB at tt and 74.6 dB at ff_cold. Slopes over
+  200 ns sub-windows showed the first 200 ns after each step still settling.
+  Each level now steps from zero and is read from 200 ns after its step, and
+  the levels agree within 1e-4 (0.49939 V and -0.49929 V at tt), with the
+  model at 85.0 dB at tt.
+
+Comparator decisions near the threshold
+  At ff_hot comparator H decided high at 23.99 mV and low at 24.24 and 24.49
+  mV on the slow ramp, so the bench stopped on a ramp that was not monotonic.
+  The threshold is now read from the count of high decisions, and the bench
+  stops only when the mixed band is wider than 1 mV.
