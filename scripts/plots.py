@@ -116,7 +116,7 @@ def plot_sndr(runs, path):
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(SWEEP_DBFS, sndr, marker="o", markersize=3, linewidth=1.0, color="tab:blue")
     axis.axvline(msa, color="tab:red", linestyle="--", linewidth=0.8)
-    axis.text(msa - 1.0, min(sndr) + 5, f"MSA {msa:.0f} dBFS (model report)", ha="right", color="tab:red", fontsize=8)
+    axis.text(msa - 1.0, min(sndr) + 5, f"MSA {msa:.1f} dBFS (model report)", ha="right", color="tab:red", fontsize=8)
     axis.set_xlabel("Input level (dBFS)")
     axis.set_ylabel("SNDR in 2 kHz (dB)")
     axis.set_title("Model SNDR against input level at tt, 16,384 codes", fontsize=10)
