@@ -95,7 +95,8 @@ clean:
 
 # Long transistor spectrum: the whole circuit at tt, -3 dBFS sine, 16,384 codes after VALID,
 # with the extracted core (or SPECTRUM_VIEW=--schematic for the schematic). One ngspice run of
-# several hours; its record, log and figures stay in build/spectrum/.
+# several hours; its record, log and figures stay in build/spectrum/, with the model's SNDR
+# for the same corner, input and record beside them.
 SPECTRUM_VIEW ?=
 
 spectrum: netlist lvs layout cosim
@@ -106,6 +107,10 @@ spectrum: netlist lvs layout cosim
 	cat build/spectrum/signoff.log
 	cp build/signoff/spectrum.sim.spectrum/spec/spectrum/tt/codes.txt build/spectrum/
 	grep -E '(valid_us|codes|mean_fs|sndr_db) = ' build/spectrum/signoff.log > build/spectrum/figures.txt
+	signoff sim signoff/breve_loop.toml model --corner tt --out build/spectrum/model -j 1 \
+	    > build/spectrum/model.log 2>&1 || { tail -20 build/spectrum/model.log; exit 1; }
+	$(PYTHON) scripts/spectrum_model.py build/spectrum/model/spec/model/tt/parameters.json \
+	    | tee -a build/spectrum/figures.txt
 
 # Route the sequencer with the kit's OpenROAD flow and time it at the slow and fast corners
 .PHONY: flow

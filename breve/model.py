@@ -218,16 +218,16 @@ def _settle(codes):
     return max(256, codes // 64)
 
 
-def sine_run(params, level_dbfs=-3.0, codes=65536, seed=1):
+def sine_run(params, level_dbfs=-3.0, codes=65536, seed=1, noise=True):
     skip = _settle(codes)
-    run = simulate(params, sine_input(params, level_dbfs, codes + skip), seed=seed)
+    run = simulate(params, sine_input(params, level_dbfs, codes + skip), seed=seed, noise=noise)
     return {name: values[skip:] for name, values in run.items()}
 
 
 # Figures
 
-def sndr_db(params, level_dbfs=-3.0, codes=65536, seed=1):
-    run = sine_run(params, level_dbfs, codes, seed)
+def sndr_db(params, level_dbfs=-3.0, codes=65536, seed=1, noise=True):
+    run = sine_run(params, level_dbfs, codes, seed, noise)
     return extract.sndr_db(run["codes"], fs=params.fs_hz, band=BAND_HZ)
 
 
