@@ -110,7 +110,9 @@ spectrum: netlist lvs layout cosim
 	signoff sim signoff/breve_loop.toml model --corner tt --out build/spectrum/model -j 1 \
 	    > build/spectrum/model.log 2>&1 || { tail -20 build/spectrum/model.log; exit 1; }
 	$(PYTHON) scripts/spectrum_model.py build/spectrum/model/spec/model/tt/parameters.json \
-	    | tee -a build/spectrum/figures.txt
+	    > build/spectrum/model_figures.txt
+	cat build/spectrum/model_figures.txt >> build/spectrum/figures.txt
+	cat build/spectrum/figures.txt
 
 # Route the sequencer with the kit's OpenROAD flow and time it at the slow and fast corners
 .PHONY: flow
