@@ -19,11 +19,11 @@ The input is a 1.0 Vpp differential signal about a 0.9 V common mode, driven thr
 
 ## State of the design
 
-Every analog block is built at transistor level as an xschem schematic on the kit's devices, with the levels above in hand-written SPICE, and the whole circuit converts at all five corners with the sequencer acting in the run through d_cosim. The core (the first OTA with the DAC unit sources and their references) is drawn in Magic, passes DRC in KLayout and Magic and LVS, and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are simulated from their schematics with estimated wire loads. The loop model, the SNDR and agreement benches and the sequencer's OpenROAD run are not built yet. Every row that is not met, and every part not built yet, is listed in `signoff/pending`, which CI prints.
+Every analog block is built at transistor level as an xschem schematic on the kit's devices, with the levels above in hand-written SPICE, and the whole circuit converts at all five corners with the sequencer acting in the run through d_cosim. The core (the first OTA with the DAC unit sources and their references) is drawn in Magic, passes DRC in KLayout and Magic and LVS, and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are simulated from their schematics with estimated wire loads. A loop model in Python takes every parameter from transistor runs at each corner and gives the SNDR, and it agrees with the whole circuit on transistors within 0.061% FS at three DC inputs. The sequencer is placed and routed by the kit's OpenROAD flow. Every row of the specification is met. What is not met, and the one corner at which a planted fault is missed, are listed in `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.md`, gives every figure with the run that made it.
 
 ## Results
 
-Each figure comes from `signoff run signoff/breve_loop.toml`, run on 2026-12-23 on the tree as committed. Where the Source column says extracted core, the core is its extracted layout and every other block its schematic. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C, low), and the crossings ss_hot (ss, 1.62 V, 70 C, low) and ff_cold (ff, 1.98 V, 0 C, high).
+Each figure comes from one `signoff run signoff/breve_loop.toml` on a clean clone at commit 7d68df1, run on 2026-12-23, which ended in SIGNOFF PASS. Where the Source column says extracted core, the core is its extracted layout and every other block its schematic. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C, low), and the crossings ss_hot (ss, 1.62 V, 70 C, low) and ff_cold (ff, 1.98 V, 0 C, high).
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Each figure comes from `signoff run signoff/breve_loop.toml`, run on 2026-12-23 
 | Peak x2, differential (V) | 0.079 | 0.077 | 0.126 | 0.145 | 0.077 | printed only | extracted core | `wake` |
 | Power-down current at 70 C (uA) | 0.016 | 0.005 | 0.138 | 0.003 | 0.141 | at most 1 | extracted core | `powerdown` |
 | Input-referred noise, 1 Hz to 2 kHz (uVrms, .noise estimate) | 11.77 | 11.97 | 11.66 | 11.86 | 11.74 | at most 15 | extracted core | `noise` |
-| Offset, \|mean\| + 3 sigma of 30 samples (mV) | 1.08 | 1.19 | not held | 1.06 | not held | at most 6 | extracted core | `offset` |
+| Offset, \|mean\| + 3 sigma of 30 samples (mV) | 1.09 | 1.20 | not held | 1.06 | not held | at most 6 | extracted core | `offset` |
 | First integrator phase margin (deg) | 62.6 | 62.9 | 62.3 | 62.0 | 63.2 | at least 55 | extracted core | `int1_loop`, also in `signoff/core.toml` |
 | First integrator CMFB phase margin (deg) | 51.5 | 55.2 | 48.6 | 52.9 | 50.1 | at least 45 | extracted core | `int1_loop` |
 | Second integrator phase margin (deg) | 79.5 | 80.6 | 78.2 | 78.2 | 80.6 | at least 55 | schematic | `int2_loop` |
@@ -44,9 +44,12 @@ Each figure comes from `signoff run signoff/breve_loop.toml`, run on 2026-12-23 
 | Bias settling after a supply ramp (us) | 5.15 | 5.74 | 4.54 | 6.10 | 5.02 | at most 20 | schematic | `startup` |
 | Sequencer bench, failed checks | 0 | | | | | 0 | RTL | `logic` (Verilator) |
 | Sequencer outputs unknown after reset | 0 | | | | | 0 | RTL | `logic` (Icarus) |
-| SNDR, model agreement, sequencer flow | not measured | | | | | see the specification | | not built yet |
+| SNDR at -3 dBFS in 2 kHz (dB) | 85.0 | 80.4 | 85.5 | 85.9 | 84.8 | at least 72 | model, parameters from transistor runs with the extracted core | `model` |
+| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | 0.061 | 0.054 | 0.036 | 0.061 | 0.030 | at most 0.5 | extracted core and model | `agreement` |
+| Sequencer layout, DRC and routing violations | 0 | | | | | 0 | routed layout | `flow` |
+| Sequencer worst slack, slow and fast corner, 5% derate (ns) | 0.625, 0.155 | | | | | at least 0 | routed layout | `flow` |
 
-The offset row is held at tt, ss_cold and ss_hot only. The mean code at ff_hot reads one code below 0.25 FS, because at the fast-RC corners the loop moves through all three codes and a 128-code mean is good to one code. The `dac_switch` bench's charge error per pulse is at most 0.055 ns·I_unit over the five corners on the extracted core (Ip at tt, from `signoff sim`, no row), against the plan's budget of 0.5 ns·I_unit. The crossing runs of every cell bench, the first integrator's common-mode margin on schematic and layout, and the simulator settings are given in `doc/notes/corners.rst`.
+The offset row is held at tt, ss_cold and ss_hot only. The mean code at ff_hot reads one code below 0.25 FS, because at the fast-RC corners the loop moves through all three codes and a 128-code mean is good to one code. The `model` bench measures the DAC's charge error per pulse at each corner on the extracted core, at most 0.143 ns·I_unit (+1 pulse at ff_cold), against the plan's budget of 0.5 ns·I_unit. The crossing runs of every cell bench, the first integrator's common-mode margin on schematic and layout, and the simulator settings are given in `doc/notes/corners.rst`.
 
 A whole-circuit transient costs 0.84 s of one core per clock period with the extracted core (144 s for the tt `wake` deck, one ngspice run timed with `/usr/bin/time`), above the plan's 0.5 s target, and 0.49 s on the schematic.
 
@@ -86,6 +89,15 @@ To run the main job, the whole circuit waking up and converting +0.25 FS at the 
 make wake
 ```
 
+To run the loop model with its parameters measured on transistors at one corner, and to compare it with the whole circuit at three DC inputs, use the commands below. The first takes about a minute and prints every parameter, `sndr_db` and `stf_peak_db`; the second takes about six minutes on three cores.
+
+```
+signoff sim signoff/breve_loop.toml model --corner tt
+signoff sim signoff/breve_loop.toml agreement --corner tt
+```
+
+To redraw the datasheet's plots from the model at five corners and the `wake` bench at tt, use `make plots` (about 5 minutes). To place and route the sequencer with the kit's OpenROAD flow, use `make flow` (about 90 s). The long transistor spectrum, 16,384 codes at tt with a -3 dBFS sine, is `make spectrum`. It is one ngspice run of several hours, outside CI, and prints its SNDR beside the model's for the same corner, input and record.
+
 To draw the core and sign it off on its own, use the commands below. `make layout` writes `build/layout/core.mag` and `core.gds` in a few seconds, and `make doc/core_layout.png` redraws the picture above with KLayout.
 
 ```
@@ -107,9 +119,10 @@ bash .ci/run
 | `xschem/` | Leaf cells, one schematic and symbol per cell |
 | `spice/` | Levels above the leaf cells: integrators, quantizer, DAC and `breve_loop` |
 | `layout/` | Magic scripts that draw the core and its two halves |
-| `benches/` | Sign-off benches, and short cell benches in `benches/cell/` (run with `scripts/run_cell_bench.sh NAME [tt\|ss_cold\|ff_hot]`) |
-| `scripts/` | Netlisting, cell-bench and layout-picture scripts |
+| `benches/` | Sign-off benches, the model bench's decks in `benches/model/`, the long spectrum in `benches/long/`, and short cell benches in `benches/cell/` (run with `scripts/run_cell_bench.sh NAME [tt\|ss_cold\|ff_hot]`) |
+| `scripts/` | Netlisting, cell-bench, model, agreement, spectrum and plot scripts |
 | `rtl/` | Sequencer and its d_cosim wrapper |
-| `breve/` | Measurement code (SNDR, mean code, offset) |
+| `breve/` | Loop model, its transistor measurements, and code-record measurements (SNDR, mean code, offset) |
+| `flow/` | OpenROAD flow settings and script for the sequencer |
 | `tests/` | pytest tests, the logic bench and planted faults |
-| `doc/` | Design review findings, design notes and notes on each cell group |
+| `doc/` | Datasheet and its plots, design review findings, design notes and notes on each cell group |

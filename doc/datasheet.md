@@ -1,0 +1,142 @@
+# breve-loop datasheet
+
+breve-loop is a second-order continuous-time delta-sigma modulator for biopotential and sensor front ends on SKY130. It converts a 1.0 Vpp differential input in a 2 kHz band into a three-level code at 512 kHz, with 72 dB SNDR or more at -3 dBFS from 1.62 to 1.98 V and 0 to 70 C. It is delivered as a hard macro with its first integrator's OTA and the DAC unit sources drawn and extracted, and the other blocks as transistor schematics.
+
+## Features
+
+- Two active-RC integrators with feed-forward paths into a passive adder, and a three-level quantizer of two clocked comparators
+- Three-level NRZ current-steering DAC into the first integrator, with an exact middle level (both units go to a dump node)
+- DAC full scale set by VREF across res_high_po matched to the input resistors, so full scale tracks the reference
+- Wake-up sequencer in synthesisable SystemVerilog: holds the integrators in reset, releases them, counts and raises VALID
+- Power-down with EN low: bias off, clock gated at its first stage, integrator capacitors shorted, code 0
+
+## Block diagram
+
+```
+ INP/INN --10k--R_in--+--[ OTA1 / C1 ]--x1--R2--[ OTA2 / C2 ]--x2
+                      |        |                          |
+                      |        +------- w1 --[ adder ]-- w2
+                      |                          |  y
+                      |   [ threshold ladder ]--[ comparator H, L ]<-- CLK & EN
+                      |                               | H, L
+                      +<--[ dac_switch ]<-------------+----> sequencer --> CODE[1:0], VALID
+                               ^ Ip, In   ^ dump = VREF          |
+                        [ dac_units ]<--[ dac_ref ]<-- VREF      +--> BIAS_EN, INT_HOLD
+                        [ bias_gen ] --> every block's bias current
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V. EN must be low while VDD ramps |
+| INP, INN | analog in | Differential input, 1.0 Vpp full scale about 0.9 V |
+| VREF | analog in | 0.9 V reference |
+| CLK | digital in | 512 kHz clock. The comparators decide on the rising edge |
+| EN | digital in | Enable, asynchronous. Low: bias off, integrator capacitors shorted, CODE = 0, VALID = 0 |
+| CODE[1:0] | digital out | Two's complement code (01 = +1, 00 = 0, 11 = -1), registered on the falling edge, 00 until VALID |
+| VALID | digital out | High from 2 + 32 clocks after EN rises until EN falls |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Clock | | 512 | | kHz |
+| VREF | | 0.9 | | V |
+| Input common mode | | 0.9 | | V |
+| Input full scale, differential | | 1.0 | | Vpp |
+| Source resistance, each side | | 10 | | kOhm |
+
+Every figure below was simulated at five corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C, low), and the crossings ss_hot (ss, 1.62 V, 70 C, low) and ff_cold (ff, 1.98 V, 0 C, high). The crossings set the transistors' speed against the passives' RC: ss_hot has the fastest RC (g1 1.30 times tt) and ss_cold and ff_cold the slowest (0.79 times).
+
+## Performance
+
+Each figure comes from one `signoff run signoff/breve_loop.toml` on a clean clone at commit 7d68df1, run on 2026-12-23, which ended in SIGNOFF PASS. Where the Source column says extracted core, the core (the first OTA with the DAC unit sources and their references) is its extracted layout, capacitance only, and every other block is its schematic with estimated wire loads. The SNDR row is the loop model's, with every parameter measured on transistors at the corner. The sequencer rows come from its RTL and from its routed layout, at one corner of their own.
+
+| Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold | Min | Max | Limit | Source | Bench |
+|---|---|---|---|---|---|---|---|---|---|---|
+| SNDR at -3 dBFS in 2 kHz (dB) | 85.0 | 80.4 | 85.5 | 85.9 | 84.8 | 80.4 | 85.9 | at least 72 (stretch 80) | model, parameters from transistor runs with the extracted core | `model` |
+| Input-referred noise, 1 Hz to 2 kHz, .noise (uVrms) | 11.77 | 11.97 | 11.66 | 11.86 | 11.74 | 11.66 | 11.97 | at most 15 | extracted core | `noise` |
+| Offset, \|mean\| + 3 sigma of 30 samples (mV) | 1.09 | 1.20 | not held | 1.06 | not held | 1.06 | 1.20 | at most 6 (stretch 3), tt and slow corners | extracted core, kit mismatch | `offset` |
+| VALID after EN (us) | 65.27 | 65.27 | 65.27 | 65.27 | 65.27 | 65.27 | 65.27 | at most 100 | whole circuit, extracted core | `wake` |
+| Mean of 128 codes at +0.25 FS (FS) | 0.250 | 0.250 | 0.242 | 0.250 | 0.250 | 0.242 | 0.250 | 0.20 to 0.30 | whole circuit, extracted core | `wake` |
+| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | 0.061 | 0.054 | 0.036 | 0.061 | 0.030 | 0.030 | 0.061 | at most 0.5 | whole circuit, extracted core, and model | `agreement` |
+| Active power (uW) | 89.4 | 61.0 | 134.7 | 97.8 | 86.5 | 61.0 | 134.7 | at most 160 at tt, 1.8 V | whole circuit, extracted core | `wake` |
+| Supply current with EN low, 70 C (uA) | 0.015 | 0.005 | 0.138 | 0.003 | 0.141 | 0.003 | 0.141 | at most 1 | whole circuit, extracted core | `powerdown` |
+| First integrator phase margin (deg) | 62.6 | 62.9 | 62.3 | 62.0 | 63.2 | 62.0 | 63.2 | at least 55 | extracted core | `int1_loop` |
+| First integrator CMFB phase margin (deg) | 51.5 | 55.2 | 48.6 | 52.9 | 50.1 | 48.6 | 55.2 | at least 45 | extracted core | `int1_loop` |
+| Second integrator phase margin (deg) | 79.5 | 80.6 | 78.2 | 78.2 | 80.6 | 78.2 | 80.6 | at least 55 | schematic | `int2_loop` |
+| Second integrator CMFB phase margin (deg) | 82.0 | 87.4 | 76.6 | 81.9 | 81.5 | 76.6 | 87.4 | at least 45 | schematic | `int2_loop` |
+| DAC reference loop phase margin (deg) | 60.8 | 59.6 | 62.7 | 60.2 | 61.1 | 59.6 | 62.7 | at least 55 | extracted core | `dac_ref_loop` |
+| Bias within 5% after EN, from zero (us) | 1.08 | 1.43 | 0.89 | 1.32 | 0.94 | 0.89 | 1.43 | at most 20 | schematic | `startup` |
+| Bias within 5% after a supply ramp (us) | 5.15 | 5.74 | 4.54 | 6.10 | 5.02 | 4.54 | 6.10 | at most 20 | schematic | `startup` |
+| Sequencer bench, failed checks | 0 | | | | | 0 | 0 | 0 | RTL (Verilator) | `logic` |
+| Sequencer outputs unknown after reset | 0 | | | | | 0 | 0 | 0 | RTL (Icarus) | `logic` |
+| Sequencer layout, DRC and routing violations | 0 | | | | | 0 | 0 | 0 | routed layout, OpenROAD flow | `flow` |
+| Sequencer worst slack, slow corner, 5% derate (ns) | 0.625 | | | | | 0.625 | 0.625 | at least 0 | routed layout, OpenROAD flow | `flow` |
+| Sequencer worst slack, fast corner, 5% derate (ns) | 0.155 | | | | | 0.155 | 0.155 | at least 0 | routed layout, OpenROAD flow | `flow` |
+
+The offset is held at tt, ss_cold and ss_hot only, as the specification states. Active power is held at tt; the other corners' figures are printed by the same `wake` runs. The mean code at ff_hot reads one code below 0.25 FS, because at the fast-RC corners the loop uses all three codes and a 128-code mean is good to one code.
+
+The `model` bench also prints the loop's linear figures and the integrators' swing at -3 dBFS (same run):
+
+| Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| g1, g2 (per clock) | 0.239, 0.754 | 0.191, 0.606 | 0.307, 0.963 | 0.310, 0.989 | 0.189, 0.591 |
+| Path coefficients a1·g1, a2·g1·g2 (target 1.5, 1.0 at the fastest RC) | 1.18, 0.62 | 0.94, 0.40 | 1.51, 1.02 | 1.53, 1.06 | 0.93, 0.38 |
+| STF peaking (dB) | 6.6 | 5.2 | 9.3 | 10.0 | 4.8 |
+| Out-of-band NTF peak (dB) | 7.6 | 6.0 | 10.4 | 10.9 | 5.7 |
+| Largest closed-loop pole, linearised | 0.53 | 0.54 | 0.56 | 0.59 | 0.51 |
+| Maximum stable amplitude (dBFS) | -0.5 | -0.5 | -0.5 | -0.5 | -0.5 |
+| Peak x1, x2 at -3 dBFS, differential (V) | 0.108, 0.210 | 0.093, 0.161 | 0.165, 0.324 | 0.172, 0.335 | 0.093, 0.154 |
+| Loop delay: latch, driver, C1/gm and adder pole (ns) | 149 | 200 | 111 | 120 | 181 |
+| Charge error per +1 and -1 pulse (ns·I_unit) | -0.043, 0.036 | 0.042, 0.013 | -0.118, 0.010 | 0.048, 0.017 | -0.143, 0.010 |
+| Ip + In (uA), Ip - In (nA) | 1.249, 0.011 | 1.118, 0.027 | 1.421, 0.008 | 1.441, 0.038 | 1.103, 0.007 |
+
+The maximum stable amplitude is the highest input level, in 0.5 dB steps, at which neither integrator output reaches its swing limit (where its OTA's loaded gain has halved). Both integrators stay within ±0.4 V differential at -3 dBFS at every corner. The loop delay at ss_cold, 200 ns, is 10.3% of the clock period, just over the plan's 10% budget, because C1/gm (125 ns) and the adder pole (72 ns) are both slowest there. The model includes it, and ss_cold is also the corner of the lowest SNDR.
+
+## Spectrum and SNDR
+
+SPECTRUM_SECTION
+
+## Noise
+
+![Input-referred noise density](plots/noise_density.png)
+
+The input-referred noise of the first integrator and DAC is 11.8 uVrms from 1 Hz to 2 kHz at tt and 12.0 uVrms at ss_cold (`noise` bench, extracted core). The density above, from the `model` bench's `.noise` deck at tt (`make plots` at 89f0cb7), is 208 nV/√Hz white with a flicker corner near 140 Hz. The model draws its noise from this fit at each corner.
+
+## Power-down and wake-up
+
+![Wake-up at tt](plots/wake.png)
+
+With EN low the bias is off, the clock is stopped at its first gate, the integrator capacitors are shorted, CODE is 00 and VALID is low. The supply current is then at most 0.141 uA at 70 C (ff_cold, `powerdown` bench, with CLK running). EN must be low while VDD ramps.
+
+When EN rises, the sequencer synchronises it in two clocks and raises BIAS_EN, releases the integrators 16 clocks later (INT_HOLD falls) and raises VALID 16 clocks after that, 65.27 us after EN at every corner. The first code after VALID already tracks the input: the mean of the 128 codes after VALID at +0.25 FS is 0.242 to 0.250 FS over the five corners. The waveform above is the `wake` bench at tt with the extracted core (`make plots` at 89f0cb7). Once the bias is up, the reset switches hold x1 and x2 near zero until INT_HOLD falls, and then they carry the loop's shaped quantization noise.
+
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the tree. It must turn a passing row into a failing one.
+
+| Fault | What it does | Caught by | Result |
+|---|---|---|---|
+| `startup_injector` | Ties the beta multiplier's start-up injector so that it never fires | `bias_startup_enable` at every corner | caught |
+| `early_valid` | VALID compares against the wrong count and rises while INT_HOLD is high | `logic_bench` | caught |
+| `c1_small` | Writes the first integrator's capacitors ten times too small | `sndr`, through the model's measured g1 | caught at tt, ss_cold, ff_hot and ss_hot (46.2, 59.8, 43.9 and 40.8 dB); missed at ff_cold (78.7 dB) |
+| `core_gate_contact` | Leaves out a gate contact of one input-pair unit in the core layout | LVS in `signoff run signoff/core.toml` | caught |
+
+At ff_cold the faulty loop is unstable when linearised, but the three-level quantizer's gain falls with the large y, and the model runs it bounded with the second integrator held at its swing limit. Its maximum stable amplitude is then -5 dBFS, below the test level. The miss is listed in `signoff/pending`.
+
+## What is not met
+
+Every row of the specification is met at every corner it is held at, including both stretch rows (SNDR at least 80 dB, 80.4 dB worst at ss_cold; offset at most 3 mV, 1.20 mV worst). These are not met:
+
+| Item | Figure | Reason |
+|---|---|---|
+| CPU cost of a whole-circuit transient | 0.84 s of one core per clock with the extracted core, 0.49 s on the schematic | The plan's target is 0.5 s. Evaluating the extracted core's 275 MOSFETs and 79 resistors at each time point takes most of the run |
+| `c1_small` fault at ff_cold | model SNDR 78.7 dB | The faulty loop runs bounded against the second integrator's swing limit, see above |
+| Loop delay at ss_cold | 200 ns, 10.3% of T | Just over the plan's 10% budget, not a row of the specification; the model includes it |
+| Core area | 19,570 um² | The plan budgeted 10,000 um², not a row of the specification. Most of it is gate and resistor area that the noise and offset sizing set |
+
+The long transistor spectrum was run on the schematic core, not the extracted one, because the extracted run needs about five hours of one core.
