@@ -80,7 +80,7 @@ threshold or mixes its decisions over more than 1 mV. No parameter has a default
 Results
 -------
 
-The table gives the parameters at three corners, with the extracted core.
+The table gives the parameters at three corners, with the extracted core, from the sign-off run at 7d68df1 (``signoff run signoff/breve_loop.toml``). The datasheet gives the main ones at all five corners.
 
 ========================  ========  ========  ========
 Parameter                 tt        ss_hot    ff_cold
@@ -94,11 +94,11 @@ gbw2_hz (MHz)             6.12      7.08      5.49
 w1                        0.4878    0.4878    0.4878
 w2                        0.3415    0.3415    0.3415
 tau_adder_s (ns)          58.6      44.3      74.7
-dac_plus_v                0.4991    0.5008    0.4979
-dac_minus_v               -0.4988   -0.5006   -0.4974
+dac_plus_v                0.4994    0.5010    0.4982
+dac_minus_v               -0.4993   -0.5009   -0.4981
 vth_v (mV)                24.80     24.67     24.86
-offset_high_v (mV)        -0.18     -0.30     -0.25
-offset_low_v (mV)         0.16      0.29      0.23
+offset_high_v (mV)        -0.18     -0.29     -0.24
+offset_low_v (mV)         0.17      0.29      0.23
 delay_latch_s (ns)        1.60      2.52      1.10
 delay_driver_s (ns)       0.27      0.38      0.21
 delay_rhp_zero_s (ns)     89.0      72.8      104.8
@@ -125,17 +125,19 @@ Ip + In (uA)              1.2488    1.4409    1.1032
 Ip - In (nA)              0.011     0.038     0.007
 vn_uvrms (deck)           11.50     11.62     11.44
 vn_uvrms (fit)            11.51     11.63     11.47
-sndr_db (model)           78.1      83.6      74.6
+sndr_db (model)           85.0      85.9      84.8
 loop_delay_ns (model)     149.4     120.0     180.8
 run time (s, wall)        50        44        46
 ========================  ========  ========  ========
 
 The run time is that of ``signoff sim`` for the bench, the core's extraction,
-eleven ngspice runs and the model's report included, on a shared machine.
+eleven ngspice runs and the model's report included, on a shared machine, in
+the runs made while the bench was written. R_in, gm1, C1, the noise totals and
+the run times are from those runs too.
 The adder pole (74.7 ns) and OTA1's right-half-plane zero (104.8 ns) are above
 their first-cut budgets of 70 ns and 100 ns at ff_cold, where the resistors and
 capacitors are high. The loop delay of 180.8 ns stays within 10% of T
-(195 ns).
+(195 ns) there, but at ss_cold it is 200 ns, just over it.
 
 Bench failures
 --------------
