@@ -198,3 +198,47 @@ def read_codes(path):
     if not codes:
         raise ValueError(f"{path}: no codes")
     return np.array(codes, dtype=np.int8)
+
+
+def rising_crossings(time_s, value, level):
+    """Times at which value rises through level, interpolated."""
+    above = value > level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    t0, t1 = time_s[index], time_s[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def transient_codes(path, vdd, count, fclk=512e3):
+    """VALID time and the first `count` codes after it, from a whole-circuit wrdata table of
+    VALID and the two code bits."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: {error}") from None
+    if table.shape[1] != 6 or table.shape[0] < 2:
+        raise ValueError(f"{path} has shape {table.shape}, expected six columns")
+    time_s, valid, code0, code1 = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+
+    rises = rising_crossings(time_s, valid, vdd / 2)
+    if rises.size == 0:
+        raise ValueError(f"{path}: VALID never rose")
+
+    # Read each code a whole clock after its edge
+    # The codes change half a clock after each clock edge, so this reads midway between
+    # two changes. The first code read is the decision taken on the edge that raised VALID.
+    samples = rises[0] + (1 + np.arange(count)) / fclk
+    if samples[-1] > time_s[-1]:
+        raise ValueError(f"{path}: the run ends at {time_s[-1] * 1e6:.3f} us, "
+                         f"before code {count} at {samples[-1] * 1e6:.3f} us")
+    if np.any(np.interp(samples, time_s, valid) < vdd / 2):
+        raise ValueError(f"{path}: VALID fell while the codes were read")
+
+    # Decode {code1, code0}: 00 is 0, 01 is +1, 11 is -1
+    bit0 = np.interp(samples, time_s, code0) > vdd / 2
+    bit1 = np.interp(samples, time_s, code1) > vdd / 2
+    if np.any(bit1 & ~bit0):
+        index = int(np.flatnonzero(bit1 & ~bit0)[0])
+        raise ValueError(f"{path}: code 10 at code {index}, which is not a level")
+    codes = bit0.astype(int) - 2 * bit1.astype(int)
+    return float(rises[0]), codes

@@ -241,12 +241,16 @@ def swing(runner, name):
     return half_gain_swing(columns[ramp, 0], columns[ramp, 1], name)
 
 
+def loop_gain(runner, deck, gain, unity, margin, result):
+    figures = runner.run(deck)
+    gain_db, unity_hz = pick(deck, figures, "dc_gain_db", "ugf_hz")
+    result[gain] = positive(gain, 10 ** (gain_db / 20))
+    result[unity] = positive(unity, unity_hz)
+    result[margin] = pick(deck, figures, "pm_deg")
+
+
 def first_integrator(runner, result):
-    figures = runner.run("int1_loop")
-    gain_db, unity = pick("int1_loop", figures, "dc_gain_db", "ugf_hz")
-    result["a1"] = positive("a1", 10 ** (gain_db / 20))
-    result["gbw1_hz"] = positive("gbw1_hz", unity)
-    result["int1_pm_deg"] = pick("int1_loop", figures, "pm_deg")
+    loop_gain(runner, "int1_loop", "a1", "gbw1_hz", "int1_pm_deg", result)
 
     runner.run("int1_slope")
     time, columns = read_table(runner.run_dir / "int1_slope.txt")
@@ -291,11 +295,7 @@ def first_integrator(runner, result):
 
 
 def second_integrator(runner, result):
-    figures = runner.run("int2_loop")
-    gain_db, unity = pick("int2_loop", figures, "dc_gain_db", "ugf_hz")
-    result["a2"] = positive("a2", 10 ** (gain_db / 20))
-    result["gbw2_hz"] = positive("gbw2_hz", unity)
-    result["int2_pm_deg"] = pick("int2_loop", figures, "pm_deg")
+    loop_gain(runner, "int2_loop", "a2", "gbw2_hz", "int2_pm_deg", result)
 
     # g2 with each window's leak taken out, as for g1
     runner.run("int2_slope")
