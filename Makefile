@@ -106,7 +106,7 @@ spectrum: netlist lvs layout cosim
 	    > build/spectrum/signoff.log 2>&1 || { tail -20 build/spectrum/signoff.log; exit 1; }
 	cat build/spectrum/signoff.log
 	cp build/signoff/spectrum.sim.spectrum/spec/spectrum/tt/codes.txt build/spectrum/
-	grep -E '(valid_us|codes|mean_fs|sndr_db) = ' build/spectrum/signoff.log > build/spectrum/figures.txt
+	cp build/signoff/spectrum.sim.spectrum/spec/spectrum/tt/post.log build/spectrum/figures.txt
 	signoff sim signoff/breve_loop.toml model --corner tt --out build/spectrum/model -j 1 \
 	    > build/spectrum/model.log 2>&1 || { tail -20 build/spectrum/model.log; exit 1; }
 	$(PYTHON) scripts/spectrum_model.py build/spectrum/model/spec/model/tt/parameters.json \
