@@ -96,7 +96,7 @@ clean:
 # Long transistor spectrum: the whole circuit at tt, -3 dBFS sine, 16,384 codes after VALID,
 # with the extracted core (or SPECTRUM_VIEW=--schematic for the schematic). One ngspice run of
 # several hours; its record, log and figures stay in build/spectrum/, with the model's SNDR
-# for the same corner, input and record beside them.
+# for the same corner, input, record and core view beside them.
 SPECTRUM_VIEW ?=
 
 spectrum: netlist lvs layout cosim
@@ -107,7 +107,7 @@ spectrum: netlist lvs layout cosim
 	cat build/spectrum/signoff.log
 	cp build/signoff/spectrum.sim.spectrum/spec/spectrum/tt/codes.txt build/spectrum/
 	cp build/signoff/spectrum.sim.spectrum/spec/spectrum/tt/post.log build/spectrum/figures.txt
-	signoff sim signoff/breve_loop.toml model --corner tt --out build/spectrum/model -j 1 \
+	signoff sim signoff/breve_loop.toml model --corner tt $(SPECTRUM_VIEW) --out build/spectrum/model -j 1 \
 	    > build/spectrum/model.log 2>&1 || { tail -20 build/spectrum/model.log; exit 1; }
 	$(PYTHON) scripts/spectrum_model.py build/spectrum/model/spec/model/tt/parameters.json \
 	    > build/spectrum/model_figures.txt
