@@ -80,3 +80,8 @@ First-capacitor fault at ff_cold
 --------------------------------
 
 With ``tests/faults/c1_small.patch`` applied, the model bench measures g1 ten times its own value at every corner, and the model's SNDR falls to 46.2 dB at tt, 59.8 dB at ss_cold, 43.9 dB at ff_hot and 40.8 dB at ss_hot. At ff_cold g1 is 1.86 and the model still gives 78.7 dB. The linearised loop is unstable there (a pole of magnitude 8.7 at the quantizer's nominal gain), but the three-level quantizer's gain falls with the large y, and the loop runs bounded with the second integrator held at its 1.46 V swing limit, so the model's maximum stable amplitude is below -3 dBFS. The fault is listed as missed at ff_cold in ``signoff/pending``. Whether a saturated OTA2 recovers as fast as the model's clip is not known from the measured parameters.
+
+Transistor spectrum against the model
+-------------------------------------
+
+``make spectrum SPECTRUM_VIEW=--schematic`` ran the whole circuit at tt with a -3 dBFS sine at 906.25 Hz for 16,384 codes after VALID, with the schematic core, in 157 minutes of one core, and read 90.0 dB. The model on parameters from the same schematic core reads 95.1 dB without device noise, 5.1 dB higher. The noiseless loop near 90 dB is limited by the DAC's even-order error: replacing the schematic core's DAC levels by the extracted core's, which differ by about 1e-4, moves the model from 95.1 to 88.1 dB, and the charge errors per pulse, which differ by 8 to 14 ps, move it by 2 to 3 dB. These differences are at the resolution of the slope and charge measurements, so the model's noiseless figure near 90 dB is uncertain by several dB, and the transistors lie inside that span. With device noise the model reads 86.1 dB (84.8 to 87.8 over eight seeds), where these errors hardly count, and the SNDR row is judged on that figure at 65,536 codes. The extracted-core spectrum was not run, because it needs about five hours of one core.

@@ -99,7 +99,25 @@ The maximum stable amplitude is the highest input level, in 0.5 dB steps, at whi
 
 ## Spectrum and SNDR
 
-SPECTRUM_SECTION
+![Model output spectrum](plots/spectrum.png)
+
+The SNDR row is the loop model's, over 65,536 codes of a -3 dBFS sine at 906.25 Hz, read by the product extractor, with every parameter measured on transistors at the corner and the core extracted. It is 85.0 dB at tt and 80.4 dB at ss_cold, the worst corner (sign-off run at 7d68df1). The spectra above are the model's at those two corners (`make plots` at 89f0cb7). The in-band floor is set by the input-referred thermal and flicker noise, and the tone's second harmonic comes from the small asymmetry of the DAC's outer levels and its charge error per pulse.
+
+![SNDR against input level](plots/sndr_level.png)
+
+SNDR rises with input level up to about -3 dBFS and stays within 2 dB of its peak up to -0.5 dBFS, the maximum stable amplitude at every corner (model at tt, 16,384 codes a level, same `make plots` run).
+
+The whole circuit was also run on transistors once, with `make spectrum SPECTRUM_VIEW=--schematic` at tt: a -3 dBFS sine at 906.25 Hz, 16,384 codes after VALID, read by the same extractor. It ran on 2026-12-23 at commit 17ed388 and took 157 minutes of one core. The core was its schematic in this run, because the extracted core costs about twice as much per clock and would have needed about five hours. The transient holds no device noise, so the model is given beside it both without and with its noise, on parameters measured on the same schematic core:
+
+| Run, tt, -3 dBFS, 906.25 Hz, 16,384 codes | SNDR (dB) |
+|---|---|
+| Whole circuit on transistors, schematic core, no device noise | 90.0 |
+| Model, schematic-core parameters, no device noise | 95.1 |
+| Model, schematic-core parameters, with device noise, 8 seeds | 86.1 (84.8 to 87.8) |
+| Model, extracted-core parameters, no device noise | 87.2 |
+| Model, extracted-core parameters, with device noise, 8 seeds | 85.0 (83.8 to 87.6) |
+
+Without noise the model and the transistors differ by 5.1 dB. Near 90 dB the noiseless loop is limited by the DAC's even-order error, and the model's figure moves by several dB with changes of 1e-4 in the outer DAC levels or of 10 ps in the charge error per pulse, which is the resolution of their measurement. Taking the extracted core's DAC levels alone moves the noiseless figure from 95.1 to 88.1 dB. With device noise, which sets the figure a real part gives, the model reads 85 to 86 dB and is insensitive to those errors. The design notes give the comparison.
 
 ## Noise
 
@@ -139,4 +157,4 @@ Every row of the specification is met at every corner it is held at, including b
 | Loop delay at ss_cold | 200 ns, 10.3% of T | Just over the plan's 10% budget, not a row of the specification; the model includes it |
 | Core area | 19,570 um² | The plan budgeted 10,000 um², not a row of the specification. Most of it is gate and resistor area that the noise and offset sizing set |
 
-The long transistor spectrum was run on the schematic core, not the extracted one, because the extracted run needs about five hours of one core.
+The long transistor spectrum was run on the schematic core, not the extracted one, because the extracted run needs about five hours of one core, and its noiseless SNDR (90.0 dB) differs from the noiseless model's (95.1 dB) by 5.1 dB, as explained above.
