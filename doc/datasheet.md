@@ -105,7 +105,7 @@ The SNDR row is the loop model's, over 65,536 codes of a -3 dBFS sine at 906.25 
 
 ![SNDR against input level](plots/sndr_level.png)
 
-SNDR rises with input level up to about -3 dBFS and stays within 2 dB of its peak up to -0.5 dBFS, the maximum stable amplitude at every corner (model at tt, 16,384 codes a level, same `make plots` run).
+SNDR rises with input level up to about -4 dBFS, stays within 2 dB of its peak of about 86 dB up to -0.5 dBFS, the maximum stable amplitude at every corner, and falls by more than 20 dB at 0 dBFS, where the loop overloads (model at tt, 16,384 codes a level, same `make plots` run).
 
 The whole circuit was also run on transistors once, with `make spectrum SPECTRUM_VIEW=--schematic` at tt: a -3 dBFS sine at 906.25 Hz, 16,384 codes after VALID, read by the same extractor. It ran on 2026-12-23 at commit 17ed388 and took 157 minutes of one core. The core was its schematic in this run, because the extracted core costs about twice as much per clock and would have needed about five hours. The transient holds no device noise, so the model is given beside it both without and with its noise, on parameters measured on the same schematic core:
 
