@@ -123,6 +123,23 @@ def hold_step(a, b, duration):
     return exponential[:states, :states], exponential[:states, states:]
 
 
+def clock_steps(params):
+    """Exact steps over the loop delay and over the rest of the clock period."""
+    a, b = state_matrices(params)
+    early = hold_step(a, b, params.dac_delay_s)
+    late = hold_step(a, b, params.period_s - params.dac_delay_s)
+    return early, late
+
+
+def code_map(params):
+    """One clock as z[n+1] = clock z[n] + current d[n] + previous d[n-1], d in codes."""
+    (early_state, early_input), (late_state, late_input) = clock_steps(params)
+    step = _dac_column(params)
+    return (late_state @ early_state,
+            late_input[:, 1] * step,
+            late_state @ early_input[:, 1] * step)
+
+
 def dac_level(params, code):
     return {1: params.dac_plus_v, 0: 0.0, -1: params.dac_minus_v}[code]
 
@@ -170,9 +187,7 @@ def simulate(params, input_v, seed=1, noise=True):
     if not 0.0 < params.dac_delay_s < period:
         raise ValueError(f"DAC delay {params.dac_delay_s * 1e9:.1f} ns lies outside the clock period")
 
-    a, b = state_matrices(params)
-    early_state, early_input = hold_step(a, b, params.dac_delay_s)
-    late_state, late_input = hold_step(a, b, period - params.dac_delay_s)
+    (early_state, early_input), (late_state, late_input) = clock_steps(params)
 
     rng = np.random.default_rng(seed)
     drive = input_v + (noise_sequence(params, count, rng) if noise else 0.0)
@@ -287,14 +302,9 @@ def _dac_column(params):
 def transfer_functions(params, frequency_hz):
     a, b = state_matrices(params)
     period = params.period_s
-    early_state, early_input = hold_step(a, b, params.dac_delay_s)
-    late_state, late_input = hold_step(a, b, period - params.dac_delay_s)
-    step = _dac_column(params)
 
     # Code-to-y loop, with the previous code held for the delay
-    clock_state = late_state @ early_state
-    previous_code = late_state @ early_input[:, 1] * step
-    current_code = late_input[:, 1] * step
+    clock_state, current_code, previous_code = code_map(params)
     output = np.zeros(5)
     output[4] = 1.0
     identity = np.eye(5)
@@ -331,18 +341,14 @@ def ntf_peak_db(params, points=400):
 
 def pole_magnitude(params):
     """Largest closed-loop pole magnitude of the linearised loop; above 1 it is unstable."""
-    a, b = state_matrices(params)
-    period = params.period_s
-    early_state, early_input = hold_step(a, b, params.dac_delay_s)
-    late_state, late_input = hold_step(a, b, period - params.dac_delay_s)
-    step = _dac_column(params)
+    clock_state, current_code, previous_code = code_map(params)
     gain = np.zeros(5)
     gain[4] = quantizer_gain(params)
 
     # State (z, previous code), with the code taken as the quantizer gain times y
     loop = np.zeros((6, 6))
-    loop[:5, :5] = late_state @ early_state + np.outer(late_input[:, 1] * step, gain)
-    loop[:5, 5] = late_state @ early_input[:, 1] * step
+    loop[:5, :5] = clock_state + np.outer(current_code, gain)
+    loop[:5, 5] = previous_code
     loop[5, :5] = gain
     return float(np.max(np.abs(np.linalg.eigvals(loop))))
 
