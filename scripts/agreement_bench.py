@@ -27,11 +27,6 @@ def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def read_codes(path, vdd, count=CODES, fclk=FCLK):
-    """VALID time and the first `count` codes after it, from the deck's wrdata table."""
-    return transient_codes(path, vdd, count, fclk)
-
-
 def write_deck(template, path, input_fs, root, header, netlist):
     """The agreement deck with signoff's models and cells and one DC input."""
     benches = os.path.join(root, "benches")
@@ -120,7 +115,7 @@ def run_transistors(work, root, header, netlist, vdd):
             failures.append(f"{name}: ngspice failed ({reason}); see {folder}/run.log")
             continue
         try:
-            valid_s, codes = read_codes(os.path.join(folder, TABLE), vdd)
+            valid_s, codes = transient_codes(os.path.join(folder, TABLE), vdd, CODES, FCLK)
         except ValueError as error:
             failures.append(f"{name}: {error}")
             continue

@@ -1,10 +1,12 @@
-# Tests of the agreement bench's code reading and deck writing
+# Tests of the whole-circuit code reading and the agreement deck writing
 
 import importlib.util
 import os
 
 import numpy as np
 import pytest
+
+from breve.extract import transient_codes
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASE = os.path.join(ROOT, "tests", "cases", "agreement_codes.txt")
@@ -31,7 +33,7 @@ def edited_case(tmp_path, edit):
 
 def test_reads_codes_from_the_edge_that_raised_valid():
     print("reading the eight codes of the case")
-    valid_s, codes = agreement.read_codes(CASE, VDD, count=8)
+    valid_s, codes = transient_codes(CASE, VDD, 8)
     assert valid_s == pytest.approx(3.0003e-6, abs=1e-10)
     assert codes.tolist() == CASE_CODES
 
@@ -39,34 +41,30 @@ def test_reads_codes_from_the_edge_that_raised_valid():
 def test_run_too_short_fails():
     print("asking for two codes more than the case holds")
     with pytest.raises(ValueError, match="before code 10"):
-        agreement.read_codes(CASE, VDD, count=10)
+        transient_codes(CASE, VDD, 10)
 
 
-def test_missing_valid_fails(tmp_path):
-    def drop_valid(table):
-        table[:, 1] = 0.0
-
-    print("reading a case whose VALID stays low")
-    with pytest.raises(ValueError, match="VALID never rose"):
-        agreement.read_codes(edited_case(tmp_path, drop_valid), VDD, count=8)
+def drop_valid(table):
+    table[:, 1] = 0.0
 
 
-def test_valid_falling_during_the_codes_fails(tmp_path):
-    def drop_late(table):
-        table[table[:, 0] > 3.0003e-6 + 4.2 * PERIOD, 1] = 0.0
-
-    print("reading a case whose VALID falls after four codes")
-    with pytest.raises(ValueError, match="VALID fell"):
-        agreement.read_codes(edited_case(tmp_path, drop_late), VDD, count=8)
+def drop_valid_late(table):
+    table[table[:, 0] > 3.0003e-6 + 4.2 * PERIOD, 1] = 0.0
 
 
-def test_code_10_fails(tmp_path):
-    def clear_code0(table):
-        table[:, 3] = 0.0
+def clear_code0(table):
+    table[:, 3] = 0.0
 
-    print("reading a case with code0 held low, so -1 reads 10")
-    with pytest.raises(ValueError, match="code 10 at code 2"):
-        agreement.read_codes(edited_case(tmp_path, clear_code0), VDD, count=8)
+
+@pytest.mark.parametrize("edit, message", [
+    (drop_valid, "VALID never rose"),
+    (drop_valid_late, "VALID fell"),
+    (clear_code0, "code 10 at code 2"),
+])
+def test_damaged_case_fails(tmp_path, edit, message):
+    print(f"reading a case edited by {edit.__name__}")
+    with pytest.raises(ValueError, match=message):
+        transient_codes(edited_case(tmp_path, edit), VDD, 8)
 
 
 def test_wrong_table_fails(tmp_path):
@@ -75,7 +73,7 @@ def test_wrong_table_fails(tmp_path):
 
     print("reading a table of five columns")
     with pytest.raises(ValueError, match="six columns"):
-        agreement.read_codes(str(path), VDD, count=8)
+        transient_codes(str(path), VDD, 8)
 
 
 def test_deck_takes_signoff_files_and_the_input(tmp_path):
