@@ -85,3 +85,8 @@ Transistor spectrum against the model
 -------------------------------------
 
 ``make spectrum SPECTRUM_VIEW=--schematic`` ran the whole circuit at tt with a -3 dBFS sine at 906.25 Hz for 16,384 codes after VALID, with the schematic core, in 157 minutes of one core, and read 90.0 dB. The model on parameters from the same schematic core reads 95.1 dB without device noise, 5.1 dB higher. The noiseless loop near 90 dB is limited by the DAC's even-order error: replacing the schematic core's DAC levels by the extracted core's, which differ by about 1e-4, moves the model from 95.1 to 88.1 dB, and the charge errors per pulse, which differ by 8 to 14 ps, move it by 2 to 3 dB. These differences are at the resolution of the slope and charge measurements, so the model's noiseless figure near 90 dB is uncertain by several dB, and the transistors lie inside that span. With device noise the model reads 86.1 dB (84.8 to 87.8 over eight seeds), where these errors hardly count, and the SNDR row is judged on that figure at 65,536 codes. The extracted-core spectrum was not run, because it needs about five hours of one core.
+
+Latch integration in the whole-circuit decks
+--------------------------------------------
+
+The model bench's quantizer deck made wrong decisions at ff_cold with the trapezoidal rule and now uses Gear. The whole-circuit decks keep the trapezoidal rule. The ``wake`` deck was rerun with ``.options method=gear`` at tt and ff_cold under ``signoff sim``: VALID time and the mean of 128 codes agreed with the trapezoidal runs to five digits, power within 0.005% and the integrator peaks within 0.3%. The ``agreement`` deck has the same solver settings and DC inputs. The spectrum deck, with its sine input, was not rerun with Gear.
