@@ -49,7 +49,10 @@ if x1n_dev > 0.25
   echo "noise: OTA1 output x1n outside 0.9 +/- 0.25 V"
   quit 1
 end
-noise v(x1p,x1n) vdiff dec 20 1 2k 1
+* ngspice refers each step's noise to the input with the gain at the step's upper
+* frequency, so where the gain falls the total reads high, by about 50/N percent in rms at
+* N points a decade (2.6% at 20). 400 points a decade is within 0.02% of 3200.
+noise v(x1p,x1n) vdiff dec 400 1 2k 1
 setplot noise2
 let vn_uvrms = inoise_total*1e6
 print vn_uvrms

@@ -83,17 +83,17 @@ The core is about twice the plan's 10,000 um². Most of it is device area that t
 
 You need the chip image's tools on PATH (ngspice, xschem, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout) and the SKY130 PDK under `$PDK_ROOT`. You also need `signoff`, the project's sign-off tool, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-To run the main job, the whole circuit waking up and converting +0.25 FS at the typical corner, use the command below. It netlists every cell, builds the sequencer for d_cosim and prints VALID time (`valid_us`), mean code (`mean_fs`) and power (`power_uw`). It takes about 2.5 minutes.
+To run the main job, the whole circuit waking up and converting +0.25 FS at the typical corner, use the command below. It netlists every cell, draws and extracts the core, builds the sequencer for d_cosim and prints VALID time (`valid_us`), mean code (`mean_fs`) and power (`power_uw`). It takes about 2.5 minutes.
 
 ```
 make wake
 ```
 
-To run the loop model with its parameters measured on transistors at one corner, and to compare it with the whole circuit at three DC inputs, use the commands below. The first takes about a minute and prints every parameter, `sndr_db` and `stf_peak_db`; the second takes about six minutes on three cores.
+To run the loop model with its parameters measured on transistors at tt, and to compare it with the whole circuit at three DC inputs, use the targets below. Each builds the netlists and the drawn core first. The first takes about a minute and prints every parameter, `sndr_db` and `stf_peak_db`. The second takes about six minutes on three cores. Once `make model` has built them, `signoff sim signoff/breve_loop.toml model --corner ss_cold` runs the model at another corner.
 
 ```
-signoff sim signoff/breve_loop.toml model --corner tt
-signoff sim signoff/breve_loop.toml agreement --corner tt
+make model
+make agreement
 ```
 
 To redraw the datasheet's plots from the model at five corners and the `wake` bench at tt, use `make plots` (about 5 minutes). To place and route the sequencer with the kit's OpenROAD flow, use `make flow` (about 90 s). The long transistor spectrum, 16,384 codes at tt with a -3 dBFS sine, is `make spectrum`. It is one ngspice run of several hours, outside CI, and prints its SNDR beside the model's for the same corner, input and record.
@@ -105,7 +105,7 @@ make netlist lvs layout
 signoff run signoff/core.toml
 ```
 
-To pass the tests on a fresh machine, run the command that CI runs. It installs the Python packages, lints and synthesises the sequencer, netlists the cells, draws the core, builds the d_cosim library, runs pytest and then `signoff run` on every configuration in `signoff/`:
+To pass the tests on a fresh machine, run the command that CI runs. It installs the Python packages and runs `make wake` as above. It then lints and synthesises the sequencer, runs pytest and runs `signoff run` on every configuration in `signoff/`:
 
 ```
 bash .ci/run
