@@ -11,9 +11,12 @@ COSIM_SOURCES := rtl/breve_seq.sv rtl/breve_seq_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/breve_seq_cosim.so
 
-.PHONY: all rtl synth netlist lvs layout cosim test pytest logic signoff wake spectrum clean
+# Drawn core's views, which every bench that holds the core needs
+DRAWN := lvs layout extracted
 
-all: rtl synth netlist lvs layout cosim
+.PHONY: all rtl synth netlist lvs layout extracted cosim test pytest logic signoff wake spectrum clean
+
+all: rtl synth netlist lvs layout extracted cosim
 
 # Lint the sequencer
 rtl:
@@ -54,6 +57,22 @@ build/layout/core.gds: $(LAYOUT_SOURCES)
 	    < /dev/null > magic.log 2>&1
 	test -f build/layout/core.mag && test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
 
+# Extract the drawn core and merge its parallel fingers for the sign-off benches
+# Once the sign-off configurations name this netlist, signoff extract returns it in place of
+# Magic's, so Magic's is taken through a configuration of the core without that key.
+MERGE_DIR := build/extracted_merged
+
+extracted: $(MERGE_DIR)/core.spice
+
+$(MERGE_DIR)/core.spice: build/lvs/core.spice build/layout/core.gds scripts/merge_extracted.py
+	rm -rf $(MERGE_DIR)
+	mkdir -p $(MERGE_DIR)
+	printf '%s\n' 'name = "core_magic"' 'include = "signoff/core.limits.toml"' '[library]' \
+	    'cells = ["core"]' 'layout = "build/layout/{cell}.mag"' 'mag_path = ["build/layout"]' \
+	    'schematic = "build/lvs/{cell}.spice"' > $(MERGE_DIR)/magic.toml
+	signoff extract $(MERGE_DIR)/magic.toml core --to $(MERGE_DIR)/magic --out $(MERGE_DIR)/log
+	$(PYTHON) scripts/merge_extracted.py $(MERGE_DIR)/magic/core.spice $@
+
 # Draw a picture of the core for the documents
 doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/core.gds -rd png=$@
@@ -78,8 +97,18 @@ logic:
 	bash tests/logic/run_logic.sh
 
 # Convert at the typical corner, whole circuit on transistors
-wake: netlist cosim
+wake: netlist $(DRAWN) cosim
 	signoff sim signoff/breve_loop.toml wake --corner tt
+
+# Loop model with its parameters measured on transistors at tt
+.PHONY: model agreement
+
+model: netlist $(DRAWN)
+	signoff sim signoff/breve_loop.toml model --corner tt
+
+# Whole circuit against the model at three DC inputs at tt
+agreement: netlist $(DRAWN) cosim
+	signoff sim signoff/breve_loop.toml agreement --corner tt
 
 # Run every sign-off configuration whole
 signoff:
@@ -93,26 +122,27 @@ test: all pytest signoff
 clean:
 	rm -rf build
 
-# Long transistor spectrum: the whole circuit at tt, -3 dBFS sine, 16,384 codes after VALID,
-# with the extracted core (or SPECTRUM_VIEW=--schematic for the schematic). One ngspice run of
-# several hours; its record, log and figures stay in build/spectrum/, with the model's SNDR
-# for the same corner, input, record and core view beside them.
+# Long transistor spectrum: the whole circuit at every corner, -3 dBFS sine on bin 9, 8,192
+# codes after VALID, with the extracted core (or SPECTRUM_VIEW=--schematic for the schematic).
+# Each corner is one ngspice run of one to two hours on a core of its own. Every corner's
+# codes and figures stay in build/spectrum/<corner>/, and a table of the corners is printed.
 SPECTRUM_VIEW ?=
+SPECTRUM_CORNERS ?= tt,ss_cold,ff_hot,ss_hot,ff_cold
+comma := ,
+SPECTRUM_CORNER_LIST := $(subst $(comma), ,$(SPECTRUM_CORNERS))
 
-spectrum: netlist lvs layout cosim
+spectrum: netlist $(DRAWN) cosim
 	rm -rf build/spectrum
 	mkdir -p build/spectrum
-	signoff sim benches/long/spectrum.toml spectrum --corner tt $(SPECTRUM_VIEW) \
+	signoff sim benches/long/spectrum.toml spectrum --corner $(SPECTRUM_CORNERS) $(SPECTRUM_VIEW) \
+	    -j $(words $(SPECTRUM_CORNER_LIST)) --out build/spectrum/run \
 	    > build/spectrum/signoff.log 2>&1 || { tail -20 build/spectrum/signoff.log; exit 1; }
-	cat build/spectrum/signoff.log
-	cp build/signoff/spectrum.sim.spectrum/spec/spectrum/tt/codes.txt build/spectrum/
-	cp build/signoff/spectrum.sim.spectrum/spec/spectrum/tt/post.log build/spectrum/figures.txt
-	signoff sim signoff/breve_loop.toml model --corner tt $(SPECTRUM_VIEW) --out build/spectrum/model -j 1 \
-	    > build/spectrum/model.log 2>&1 || { tail -20 build/spectrum/model.log; exit 1; }
-	$(PYTHON) scripts/spectrum_model.py build/spectrum/model/spec/model/tt/parameters.json \
-	    > build/spectrum/model_figures.txt
-	cat build/spectrum/model_figures.txt >> build/spectrum/figures.txt
-	cat build/spectrum/figures.txt
+	@set -e; for corner in $(SPECTRUM_CORNER_LIST); do \
+	  mkdir -p build/spectrum/$$corner; \
+	  cp build/spectrum/run/spec/spectrum/$$corner/codes.txt build/spectrum/$$corner/; \
+	  cp build/spectrum/run/spec/spectrum/$$corner/post.log build/spectrum/$$corner/figures.txt; \
+	done
+	$(PYTHON) scripts/spectrum.py --table build/spectrum $(SPECTRUM_CORNER_LIST)
 
 # Route the sequencer with the kit's OpenROAD flow and time it at the slow and fast corners
 .PHONY: flow
@@ -126,7 +156,7 @@ PLOT_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_cold
 
 .PHONY: plots
 
-plots: netlist lvs layout cosim doc/core_layout.png
+plots: netlist $(DRAWN) cosim doc/core_layout.png
 	signoff sim signoff/breve_loop.toml model --corner $(PLOT_CORNERS) --out build/plots/model -j 2
 	signoff sim signoff/breve_loop.toml wake --corner tt --out build/plots/wake -j 2
 	$(PYTHON) scripts/plots.py --model build/plots/model/spec/model --wake build/plots/wake/spec/wake/tt \

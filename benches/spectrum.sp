@@ -1,4 +1,4 @@
-breve-loop output spectrum: -3 dBFS coherent sine, 16,384 codes after VALID
+breve-loop output spectrum: -3 dBFS coherent sine on bin 9, 8,192 codes after VALID
 
 * Models, cells and levels
 * signoff drops the library, the kit cells and the leaf netlists, and supplies its own.
@@ -25,9 +25,9 @@ breve-loop output spectrum: -3 dBFS coherent sine, 16,384 codes after VALID
 .param enable_at=10u
 * Full scale is 1.0 Vpp differential, so -3 dBFS is 0.354 V peak differential
 .param amplitude={0.5*pow(10, -3/20)}
-* Coherent tone: 29 cycles in 16,384 codes (906.25 Hz), with the 2nd harmonic in band
-.param codes=16384
-.param fin={29*fclk/codes}
+* Coherent tone: 9 cycles in 8,192 codes (562.5 Hz), with the 2nd and 3rd harmonics in band
+.param codes=8192
+.param fin={9*fclk/codes}
 * VALID rises 65.3 us after EN; 80 us leaves room before the first code is read
 .param tstop={enable_at + 80u + (codes+2)/fclk}
 .tran 100n {tstop}
@@ -61,9 +61,28 @@ xdut vdd 0 inp inn vref clk_in en_in bias_en int_hold clkg high low breve_loop
 
 .control
 set num_threads=1
-save v(valid) v(code0) v(code1)
+save v(vdd) v(valid) v(code0) v(code1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 run
-* The codes are read from this table by scripts/spectrum.py
+
+* Codes for scripts/spectrum.py
 wrdata spectrum_codes.txt v(valid) v(code0) v(code1)
+
+* Integrator peaks from VALID to the end of the run
+meas tran vdd_value find v(vdd) at=5u
+let half = vdd_value/2
+meas tran valid_time when v(valid)=$&half rise=1
+let x1_diff = v(xdut.x1p) - v(xdut.x1n)
+let x2_diff = v(xdut.x2p) - v(xdut.x2n)
+meas tran x1_high max x1_diff from=$&valid_time
+meas tran x1_low min x1_diff from=$&valid_time
+meas tran x2_high max x2_diff from=$&valid_time
+meas tran x2_low min x2_diff from=$&valid_time
+let x1_peak_v = (x1_high - x1_low + abs(x1_high + x1_low))/2
+let x2_peak_v = (x2_high - x2_low + abs(x2_high + x2_low))/2
+print x1_peak_v x2_peak_v > spectrum_peaks.txt
+
+* CPU time of this ngspice process
+* This build's rusage reports wall-clock time, so the CPU time is read from /proc instead.
+shell python3 $ROOT/scripts/spectrum.py --cpu spectrum_cpu.txt
 .endc
 .end

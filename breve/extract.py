@@ -37,28 +37,74 @@ def _codes(codes, minimum=1):
     return record
 
 
-def sndr_db(codes, fs=512e3, band=2e3, beta=18.0, lobe_bins=6):
-    # SNDR in dB of a three-level code record, from DC to band. The tone and DC are fitted
-    # and subtracted, and the noise is summed over every in-band bin. Leaving out the bins
-    # of the tone and DC lobes instead read 1.5 dB high at 16,384 codes.
+# Windows by band width in bins
+# A band of 64 bins or more (16,384 codes and up) keeps the Kaiser window with beta 18 and
+# 6-bin lobes. A band of 32 to 63 bins (8,192 codes) takes beta 12, whose main lobe ends at
+# 3.9 bins, so 4-bin lobes fit a tone on bin 9 and its harmonics on bins 18 and 27. Its
+# -90 dB sidelobes are harmless because every tone is fitted and subtracted before the noise
+# is summed. A narrower band leaves too few noise bins and is refused.
+WIDE_BAND_BINS = 64
+NARROW_BAND_BINS = 32
+WIDE_WINDOW = (18.0, 6)
+NARROW_WINDOW = (12.0, 4)
+HARMONICS = (2, 3)
+
+
+def _fit(record, weight, frequencies_bins):
+    # Weighted least squares on DC and a cosine and sine at each frequency
+    count = record.size
+    time = np.arange(count)
+    columns = [np.ones(count)]
+    for frequency in frequencies_bins:
+        phase = 2.0 * np.pi * frequency / count * time
+        columns += [np.cos(phase), np.sin(phase)]
+    basis = np.column_stack(columns)
+    gram = basis.T @ (weight[:, None] * basis)
+    coefficients = np.linalg.solve(gram, basis.T @ (weight * record))
+    return basis, gram, coefficients
+
+
+def _removed_bins(basis, coefficients, weight):
+    # Noise taken out by a fit, per column, in two-sided bins of the windowed spectrum
+    # For white noise a weighted fit removes trace(G^-1 M) degrees of freedom, with G the
+    # Gram matrix weighted by the window squared and M the same to the fourth power. The
+    # tone's refined frequency takes out one more, along the tone's derivative, which is
+    # appended as a last column.
+    count = basis.shape[0]
+    phase_step = 2.0 * np.pi * np.arange(count) / count
+    derivative = phase_step * (basis[:, 2] * coefficients[1] - basis[:, 1] * coefficients[2])
+    augmented = np.column_stack([basis, derivative])
+    gram = augmented.T @ (weight[:, None] * augmented)
+    fourth = augmented.T @ (weight[:, None] ** 2 * augmented)
+    removed = np.diag(np.linalg.solve(gram, fourth))
+    return count / float(np.sum(weight)) * removed
+
+
+def _read(codes, fs, band, beta, lobe_bins, orders):
     record = _codes(codes, MIN_SNDR_CODES)
     if not 0 < band <= fs / 2:
         raise ValueError(f"band {band} Hz must lie in (0, fs/2] for fs = {fs} Hz")
     if np.all(record == record[0]):
         raise ValueError("no signal in band; the record holds one code")
 
-    # Window and transform
-    # A Kaiser window (beta 18) is used instead of a 4-term Blackman-Harris, because the
-    # latter's -92 dB sidelobes, summed over the band, limit the reading to about 88 dB.
     count = record.size
+    band_bins = int(math.floor(band / fs * count))
+    default_beta, default_lobe = WIDE_WINDOW if band_bins >= WIDE_BAND_BINS else NARROW_WINDOW
+    beta = default_beta if beta is None else float(beta)
+    lobe_bins = default_lobe if lobe_bins is None else int(lobe_bins)
+
+    # Window and transform
     window = windows.kaiser(count, beta, sym=False)
     power = np.abs(np.fft.rfft(record * window)) ** 2
 
     # Find the tone
-    band_bins = int(math.floor(band / fs * count))
     first = lobe_bins + 1
     if band_bins < first:
         raise ValueError(f"{count} codes give no in-band bin above DC; use a longer record")
+    if band_bins < NARROW_BAND_BINS:
+        raise ValueError(
+            f"{count} codes are too short to separate the tone from DC and the band edge: the "
+            f"band holds {band_bins} bins, fewer than {NARROW_BAND_BINS}; use a longer record")
     peak = first + int(np.argmax(power[first:band_bins + 1]))
 
     # The tone's lobe must clear the DC lobe and the band edge, or neither the tone nor
@@ -73,55 +119,129 @@ def sndr_db(codes, fs=512e3, band=2e3, beta=18.0, lobe_bins=6):
     # out-of-band shaped noise cannot leak into it. The frequency is refined off the bin
     # grid, because a tone left behind by a grid frequency reads as noise.
     weight = window ** 2
-    time = np.arange(count)
-
-    def fit(frequency_bins):
-        phase = 2.0 * np.pi * frequency_bins / count * time
-        basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(count)])
-        gram = basis.T @ (weight[:, None] * basis)
-        coefficients = np.linalg.solve(gram, basis.T @ (weight * record))
-        return basis, gram, coefficients
 
     def leftover(frequency_bins):
-        basis, _, coefficients = fit(frequency_bins)
+        basis, _, coefficients = _fit(record, weight, [frequency_bins])
         residual = record - basis @ coefficients
         return float(np.sum(weight * residual ** 2))
 
     search = optimize.minimize_scalar(
         leftover, bounds=(peak - 1.0, peak + 1.0), method="bounded",
         options={"xatol": 1e-7, "maxiter": 200})
-    basis, gram, coefficients = fit(float(search.x))
-    signal_power = float(coefficients[0] ** 2 + coefficients[1] ** 2) / 2.0
+    tone_bins = float(search.x)
+
+    # Check the harmonics asked for
+    for order in orders:
+        if order * tone_bins + lobe_bins > band_bins:
+            raise ValueError(
+                f"harmonic {order} of the tone at bin {tone_bins:.2f} falls at bin "
+                f"{order * tone_bins:.2f}, outside the band of {band_bins} bins with "
+                f"{lobe_bins}-bin lobes")
+
+    # Fit DC, the tone and every harmonic whose lobe is in band
+    in_band = [order for order in HARMONICS if order * tone_bins + lobe_bins <= band_bins]
+    frequencies = [tone_bins] + [order * tone_bins for order in in_band]
+    basis, gram, coefficients = _fit(record, weight, frequencies)
+    clean = np.abs(np.fft.rfft((record - basis @ coefficients) * window)) ** 2
+
+    # Noise taken out by the fit along each component
+    removed = _removed_bins(basis, coefficients, weight)
+    shares = [removed[0], removed[1] + removed[2] + removed[-1]]
+    shares += [removed[1 + 2 * index] + removed[2 + 2 * index]
+               for index in range(1, len(frequencies))]
+
+    # Noise level at each component
+    # Taken from the fully fitted residual over the component's own lobe, with the removed
+    # share added back, so shaped noise is read where it lies and no harmonic or tone
+    # sidelobe enters. Levels are per two-sided bin.
+    span = 2 * lobe_bins + 1
+    levels = [(clean[0] + 2.0 * np.sum(clean[1:lobe_bins + 1])) / (span - shares[0])]
+    for frequency, share in zip(frequencies, shares[1:]):
+        centre = int(round(frequency))
+        lobe = clean[centre - lobe_bins:centre + lobe_bins + 1]
+        levels.append(2.0 * float(np.sum(lobe)) / (2 * span - share))
+
+    # Sum the in-band noise and distortion
+    # The residual of the tone and DC fit keeps the harmonics, which count as distortion.
+    # The noise that this fit took out along the tone and DC is put back at the local level.
+    # Leaving out the lobes' bins instead read 1.5 dB high at 16,384 codes.
+    basis_tone, _, coefficients_tone = _fit(record, weight, [tone_bins])
+    residual = np.abs(np.fft.rfft((record - basis_tone @ coefficients_tone) * window)) ** 2
+    noise_energy = float(residual[0] + 2.0 * np.sum(residual[1:band_bins + 1]))
+    removed_tone = _removed_bins(basis_tone, coefficients_tone, weight)
+    noise_energy += removed_tone[0] * levels[0]
+    noise_energy += (removed_tone[1] + removed_tone[2] + removed_tone[3]) * levels[1]
+
+    signal_power = float(coefficients_tone[1] ** 2 + coefficients_tone[2] ** 2) / 2.0
     if signal_power == 0.0:
         raise ValueError("no signal in band")
-
-    # Sum the residual's in-band noise
-    # Bins 1 to band_bins count twice and DC once, as for a band from -band to +band.
-    residual = record - basis @ coefficients
-    residual_power = np.abs(np.fft.rfft(residual * window)) ** 2
-    noise_energy = float(residual_power[0] + 2.0 * np.sum(residual_power[1:band_bins + 1]))
-
-    # Restore the noise the fit took out
-    # The fit also removes the noise that lies along the tone and DC, about 10 of the 129
-    # bins of a 16,384-code band with this window, which would read 0.35 dB high. The
-    # removed share is exact for white noise, and it is scaled by the level of the nearest
-    # bins outside the lobes in the spectrum before the fit.
-    removed = np.linalg.solve(gram, basis.T @ (weight[:, None] ** 2 * basis))
-    bins_per_dof = count / float(np.sum(weight))
-    removed_tone = bins_per_dof * float(removed[0, 0] + removed[1, 1])
-    removed_dc = bins_per_dof * float(removed[2, 2])
-
-    clear = np.arange(first, band_bins + 1)
-    clear = clear[np.abs(clear - peak) > lobe_bins]
-    near_tone = clear[np.argsort(np.abs(clear - peak), kind="stable")[:2 * lobe_bins]]
-    near_dc = clear[:2 * lobe_bins]
-    noise_energy += removed_tone * float(np.mean(power[near_tone]))
-    noise_energy += removed_dc * float(np.mean(power[near_dc]))
-
     noise_power = noise_energy / (count * float(np.sum(weight)))
     if not noise_power > 0.0:
         raise ValueError("no noise in band; the record is not a modulator output")
-    return 10.0 * math.log10(signal_power / noise_power)
+
+    # Read each harmonic above its own noise
+    # The fitted power of a harmonic holds the noise along it, whose mean follows from the
+    # coefficients' covariance at the local level. That mean is subtracted. A harmonic below
+    # it cannot be told from noise and reads as the noise itself, an upper bound, so a clean
+    # record reads the floor at the harmonic's bin and never minus infinity.
+    fourth = basis.T @ (weight[:, None] ** 2 * basis)
+    covariance = np.linalg.solve(gram, np.linalg.solve(gram, fourth).T)
+    harmonics = {}
+    for index, order in enumerate(in_band, start=1):
+        cosine, sine = 1 + 2 * index, 2 + 2 * index
+        fitted = float(coefficients[cosine] ** 2 + coefficients[sine] ** 2) / 2.0
+        variance = levels[1 + index] / float(np.sum(weight))
+        floor = variance * float(covariance[cosine, cosine] + covariance[sine, sine]) / 2.0
+        harmonics[order] = 10.0 * math.log10(max(fitted - floor, floor) / signal_power)
+
+    return {
+        "sndr_db": 10.0 * math.log10(signal_power / noise_power),
+        "signal_dbfs": 10.0 * math.log10(signal_power / 0.5),
+        "tone_hz": tone_bins * fs / count,
+        "harmonics_dbc": harmonics,
+    }
+
+
+def sndr_db(codes, fs=512e3, band=2e3, beta=None, lobe_bins=None):
+    """SNDR in dB of a three-level code record, from DC to band.
+
+    The window follows the band's width in bins (see WIDE_WINDOW and NARROW_WINDOW)
+    unless beta and lobe_bins are given.
+    """
+    return _read(codes, fs, band, beta, lobe_bins, ())["sndr_db"]
+
+
+def tone_dbfs(codes, fs=512e3, band=2e3, beta=None, lobe_bins=None):
+    """Level of the in-band tone in dBFS (a sine of amplitude 1 code is 0 dBFS)."""
+    return _read(codes, fs, band, beta, lobe_bins, ())["signal_dbfs"]
+
+
+def harmonics_dbc(codes, fs=512e3, band=2e3, beta=None, lobe_bins=None):
+    """Second and third harmonic of the in-band tone in dBc, from the SNDR's spectrum.
+
+    Both must fall in band. A harmonic below the noise in its own bins reads as that
+    noise, so the reading is an upper bound there.
+    """
+    harmonics = _read(codes, fs, band, beta, lobe_bins, HARMONICS)["harmonics_dbc"]
+    return harmonics[2], harmonics[3]
+
+
+def hd2_dbc(codes, fs=512e3, band=2e3, beta=None, lobe_bins=None):
+    """Second harmonic in dBc; see harmonics_dbc."""
+    return _read(codes, fs, band, beta, lobe_bins, (2,))["harmonics_dbc"][2]
+
+
+def hd3_dbc(codes, fs=512e3, band=2e3, beta=None, lobe_bins=None):
+    """Third harmonic in dBc; see harmonics_dbc."""
+    return _read(codes, fs, band, beta, lobe_bins, (3,))["harmonics_dbc"][3]
+
+
+def spectrum_figures(codes, fs=512e3, band=2e3):
+    """SNDR, tone level, tone frequency and both harmonics from one reading."""
+    figures = _read(codes, fs, band, None, None, HARMONICS)
+    harmonics = figures.pop("harmonics_dbc")
+    figures["hd2_dbc"], figures["hd3_dbc"] = harmonics[2], harmonics[3]
+    return figures
 
 
 def mean_code_fs(codes):

@@ -11,7 +11,9 @@ from scipy.signal import windows
 from breve import extract
 
 BAND_HZ = 2e3
-TONE_HZ = 906.25
+# Coherent on bin 9 of 8,192 codes and bin 72 of 65,536, so that the second and third
+# harmonics (1,125 and 1,687.5 Hz) lie in band
+TONE_HZ = 562.5
 LEVELS = (-1, 0, 1)
 
 
@@ -180,7 +182,7 @@ def noise_sequence(params, count, rng):
 # loop delay, the new one for the rest of the period. The charge error of a pulse is
 # added when a unit turns on, so it follows every transition into a nonzero code.
 
-def simulate(params, input_v, seed=1, noise=True):
+def simulate(params, input_v, seed=1, noise=True, initial=None):
     input_v = np.asarray(input_v, dtype=float)
     count = input_v.size
     period = params.period_s
@@ -197,7 +199,7 @@ def simulate(params, input_v, seed=1, noise=True):
     limits = np.array([params.x1_limit_v, params.x1_limit_v,
                        params.x2_limit_v, params.x2_limit_v, np.inf])
 
-    state = np.zeros(5)
+    state = np.zeros(5) if initial is None else np.array(initial, dtype=float)
     codes = np.zeros(count, dtype=int)
     trace = np.zeros((count, 5))
     previous = 0
@@ -233,9 +235,11 @@ def _settle(codes):
     return max(256, codes // 64)
 
 
-def sine_run(params, level_dbfs=-3.0, codes=65536, seed=1, noise=True):
+def sine_run(params, level_dbfs=-3.0, codes=65536, seed=1, noise=True, frequency_hz=TONE_HZ,
+             initial=None):
     skip = _settle(codes)
-    run = simulate(params, sine_input(params, level_dbfs, codes + skip), seed=seed, noise=noise)
+    drive = sine_input(params, level_dbfs, codes + skip, frequency_hz)
+    run = simulate(params, drive, seed=seed, noise=noise, initial=initial)
     return {name: values[skip:] for name, values in run.items()}
 
 
@@ -260,17 +264,42 @@ def sndr_sweep(params, levels_dbfs, codes=16384, seed=1):
     return [sndr_db(params, level, codes, seed) for level in levels_dbfs]
 
 
-def msa_dbfs(params, codes=8192, seed=1):
+def spectrum_figures(params, level_dbfs=-3.0, codes=65536, seed=1, noise=True, initial=None):
+    """SNDR, tone level and both harmonics of one sine run."""
+    run = sine_run(params, level_dbfs, codes, seed, noise, initial=initial)
+    return extract.spectrum_figures(run["codes"], fs=params.fs_hz, band=BAND_HZ)
+
+
+def noiseless_spread(params, level_dbfs=-3.0, codes=8192, runs=10):
+    """Spectrum figures of noiseless runs whose integrators start a few millivolts apart.
+
+    A noiseless loop's SNDR moves by 1 to 2 dB from one record to the next, so a single
+    transistor record is compared against the spread of these runs.
+    """
+    rng = np.random.default_rng(1)
+    results = []
+    for _ in range(runs):
+        initial = np.zeros(5)
+        initial[[0, 2]] = rng.uniform(-5e-3, 5e-3, size=2)
+        results.append(spectrum_figures(params, level_dbfs, codes, noise=False, initial=initial))
+    return results
+
+
+def _inside_limits(params, level_dbfs, codes, seed, frequency_hz):
+    run = sine_run(params, level_dbfs, codes, seed, frequency_hz=frequency_hz)
+    return (np.max(np.abs(run["x1"])) < params.x1_limit_v
+            and np.max(np.abs(run["x2"])) < params.x2_limit_v)
+
+
+def msa_dbfs(params, codes=8192, seed=1, frequency_hz=TONE_HZ, highest_dbfs=1.0):
     """Highest input level at which neither integrator reaches its swing limit, or None."""
     def stable(level):
-        run = sine_run(params, level, codes, seed)
-        return (np.max(np.abs(run["x1"])) < params.x1_limit_v
-                and np.max(np.abs(run["x2"])) < params.x2_limit_v)
+        return _inside_limits(params, level, codes, seed, frequency_hz)
 
     # Rise in 0.5 dB steps from -6 dBFS, or fall in 1 dB steps when -6 dBFS overloads
     if stable(-6.0):
         level = -6.0
-        while level < 1.0 and stable(level + 0.5):
+        while level < highest_dbfs and stable(level + 0.5):
             level += 0.5
         return level
     for level in np.arange(-7.0, -30.5, -1.0):
@@ -326,11 +355,29 @@ def transfer_functions(params, frequency_hz):
     return stf, ntf
 
 
-def stf_peak_db(params, points=400):
+def stf_peak(params, points=400):
+    """Largest STF magnitude in dB above its DC value, and its frequency."""
     frequency = np.logspace(0.0, math.log10(params.fs_hz / 2.0), points)
     stf, _ = transfer_functions(params, frequency)
-    reference = abs(stf[0])
-    return 20.0 * math.log10(float(np.max(np.abs(stf))) / reference)
+    magnitude = np.abs(stf)
+    index = int(np.argmax(magnitude))
+    return 20.0 * math.log10(float(magnitude[index]) / abs(stf[0])), float(frequency[index])
+
+
+def stf_peak_db(params, points=400):
+    return stf_peak(params, points)[0]
+
+
+# Out-of-band tones are searched up to 6 dB above full scale, twice the input pins' range
+OUT_OF_BAND_HIGHEST_DBFS = 6.0
+
+
+def out_of_band_limit_dbfs(params, codes=8192, seed=1):
+    """Largest tone at the STF peak that the loop takes with both integrators inside their
+    swing limits, by the same search as the maximum stable amplitude."""
+    _, frequency = stf_peak(params)
+    return msa_dbfs(params, codes, seed, frequency_hz=frequency,
+                    highest_dbfs=OUT_OF_BAND_HIGHEST_DBFS)
 
 
 def ntf_peak_db(params, points=400):
@@ -372,12 +419,17 @@ def design_weights(g1_fast, g2_fast, vth_v=0.025, full_scale_v=0.5):
 
 def report(params, seed=1, codes=65536):
     run = sine_run(params, -3.0, codes, seed)
-    sndr = extract.sndr_db(run["codes"], fs=params.fs_hz, band=BAND_HZ)
+    spectrum = extract.spectrum_figures(run["codes"], fs=params.fs_hz, band=BAND_HZ)
     first, second = path_coefficients(params)
     shares = {code: float(np.mean(run["codes"] == code)) for code in LEVELS}
+    peak_db, peak_hz = stf_peak(params)
     figures = {
-        "sndr_db": sndr,
-        "stf_peak_db": stf_peak_db(params),
+        "sndr_db": spectrum["sndr_db"],
+        "signal_dbfs": spectrum["signal_dbfs"],
+        "hd2_dbc": spectrum["hd2_dbc"],
+        "hd3_dbc": spectrum["hd3_dbc"],
+        "stf_peak_db": peak_db,
+        "stf_peak_khz": peak_hz * 1e-3,
         "ntf_peak_db": ntf_peak_db(params),
         "pole_magnitude": pole_magnitude(params),
         "x1_peak_v": float(np.max(np.abs(run["x1"]))),
@@ -395,4 +447,7 @@ def report(params, seed=1, codes=65536):
     msa = msa_dbfs(params, seed=seed)
     if msa is not None:
         figures["msa_dbfs"] = msa
+    limit = out_of_band_limit_dbfs(params, seed=seed)
+    if limit is not None:
+        figures["stf_peak_tone_limit_dbfs"] = limit
     return figures

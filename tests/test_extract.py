@@ -7,18 +7,26 @@ import pytest
 from scipy.signal import windows
 
 from breve.extract import (
+    harmonics_dbc,
+    hd2_dbc,
+    hd3_dbc,
     mean_code_fs,
     offset_mv,
     offset_statistic,
     read_codes,
     sndr_db,
+    spectrum_figures,
+    tone_dbfs,
     triangular_mean,
     worst,
 )
-from known_streams import delta_sigma_stream, modulate
+from known_streams import delta_sigma_stream, in_band_noise, modulate
 
 FS = 512e3
 BAND = 2e3
+SHORT_CODES = 8192
+TONE_BIN = 9
+MINUS_3_DBFS = 10 ** (-3 / 20)
 
 
 def reference_sndr_db(codes, frequency):
@@ -105,6 +113,124 @@ def test_sndr_mean_error_on_delta_sigma_streams(count, seeds):
     mean = float(np.mean(errors))
     print(f"{count} codes, {seeds} seeds: mean error {mean:+.3f} dB, sigma {np.std(errors):.3f} dB")
     assert abs(mean) < 0.3
+
+
+@pytest.mark.parametrize("noise_power, order, expected_db", [
+    (3e-8, 2, 70),
+    (3e-9, 3, 80),
+    (0.0, 2, 85),
+    (0.0, 3, 96),
+])
+def test_sndr_mean_error_at_8192_codes_on_bin_9(noise_power, order, expected_db):
+    # Tone at -3 dBFS on bin 9, SNDR from 70 to 96 dB
+    errors, references = [], []
+    for seed in range(80):
+        codes, reference = delta_sigma_stream(
+            SHORT_CODES, noise_power, seed, MINUS_3_DBFS, tone_bin=TONE_BIN, order=order)
+        errors.append(sndr_db(codes, fs=FS, band=BAND) - reference)
+        references.append(reference)
+    mean = float(np.mean(errors))
+    print(f"8192 codes, order {order}, reference {np.mean(references):.1f} dB, 80 seeds: "
+          f"mean error {mean:+.3f} dB, sigma {np.std(errors):.3f} dB")
+    assert abs(np.mean(references) - expected_db) < 2
+    assert abs(mean) < 0.3
+
+
+def harmonic_stream(hd2, hd3, seed, noise_power=1e-10):
+    """Third-order stream of a sine on bin 9 with its 2nd and 3rd harmonics at hd2 and hd3 dBc.
+
+    Dither, differenced twice so that it stays out of band, keeps the modulator's own
+    harmonics below -105 dBc, so the harmonics put in are the harmonics read.
+    """
+    rng = np.random.default_rng(seed)
+    phase = 2 * np.pi * TONE_BIN * np.arange(SHORT_CODES) / SHORT_CODES
+    offsets = rng.uniform(0, 2 * np.pi, 3)
+    inputs = MINUS_3_DBFS * (
+        np.sin(phase + offsets[0])
+        + 10 ** (hd2 / 20) * np.sin(2 * phase + offsets[1])
+        + 10 ** (hd3 / 20) * np.sin(3 * phase + offsets[2]))
+    dither = np.diff(rng.normal(0, 0.1, SHORT_CODES + 2), 2)
+    noise, _ = in_band_noise(SHORT_CODES, noise_power, rng)
+    codes, _ = modulate(inputs + dither + noise, order=3)
+    return codes
+
+
+@pytest.mark.parametrize("hd2, hd3", [(-65.0, -75.0), (-75.0, -65.0), (-60.0, -80.0)])
+def test_harmonics_read_in_both_orders(hd2, hd3):
+    # Noise along each harmonic near -100 dBc, at least 20 dB under it
+    readings = []
+    for seed in range(20):
+        codes = harmonic_stream(hd2, hd3, seed)
+        read2, read3 = harmonics_dbc(codes, fs=FS, band=BAND)
+        assert (read2 > read3) == (hd2 > hd3)
+        readings.append((read2 - hd2, read3 - hd3))
+    errors = np.array(readings)
+    print(f"HD2 {hd2:.0f} dBc, HD3 {hd3:.0f} dBc, 20 seeds: mean error "
+          f"{errors[:, 0].mean():+.2f} / {errors[:, 1].mean():+.2f} dB, worst "
+          f"{np.abs(errors[:, 0]).max():.2f} / {np.abs(errors[:, 1]).max():.2f} dB")
+    assert np.all(np.abs(errors.mean(axis=0)) < 0.2)
+    assert np.all(np.abs(errors) < 1.0)
+
+
+def test_thin_harmonic_readers_agree():
+    codes = harmonic_stream(-70.0, -80.0, seed=5)
+    figures = spectrum_figures(codes, fs=FS, band=BAND)
+    assert hd2_dbc(codes, fs=FS, band=BAND) == pytest.approx(figures["hd2_dbc"])
+    assert hd3_dbc(codes, fs=FS, band=BAND) == pytest.approx(figures["hd3_dbc"])
+    assert sndr_db(codes, fs=FS, band=BAND) == pytest.approx(figures["sndr_db"])
+    assert tone_dbfs(codes, fs=FS, band=BAND) == pytest.approx(-3.0, abs=0.1)
+    assert figures["tone_hz"] == pytest.approx(562.5, abs=0.01)
+
+
+def test_harmonics_count_in_sndr():
+    # Harmonics at -70 dBc pull a stream of about 93 dB down to about 67 dB
+    clean = harmonic_stream(-200.0, -200.0, seed=7)
+    distorted = harmonic_stream(-70.0, -70.0, seed=7)
+    print(f"two harmonics at -70 dBc: SNDR {sndr_db(clean):.1f} to {sndr_db(distorted):.1f} dB")
+    assert sndr_db(clean) - sndr_db(distorted) > 15
+
+
+@pytest.mark.parametrize("seed", range(6))
+def test_buried_harmonic_reads_as_floor(seed):
+    # No harmonic at all, so each reading is the noise in the harmonic's own bins
+    codes = harmonic_stream(-200.0, -200.0, seed)
+    read2, read3 = harmonics_dbc(codes)
+    print(f"seed {seed}: clean stream reads HD2 {read2:.1f} dBc, HD3 {read3:.1f} dBc")
+    assert -115 < read2 < -90
+    assert -115 < read3 < -90
+
+
+def test_harmonics_reject_tone_with_harmonic_out_of_band():
+    # Tone on bin 12 of 8,192 codes puts the 3rd harmonic on bin 36, beyond the band's 32
+    phase = 2 * np.pi * 12 * np.arange(SHORT_CODES) / SHORT_CODES
+    codes, _ = modulate(MINUS_3_DBFS * np.sin(phase))
+    assert math.isfinite(hd2_dbc(codes))
+    for reader in (harmonics_dbc, hd3_dbc):
+        with pytest.raises(ValueError, match="outside the band"):
+            reader(codes)
+
+
+@pytest.mark.parametrize("codes, message", [
+    ([0, 1, 2, -1] * 2048, "not one of"),
+    ([0, 1, float("nan"), -1] * 2048, "NaN"),
+    ([], "empty"),
+    ([1, 0, -1] * 50, "at least 256"),
+])
+@pytest.mark.parametrize("reader", [harmonics_dbc, hd2_dbc, hd3_dbc, tone_dbfs])
+def test_harmonics_reject_bad_records(reader, codes, message):
+    with pytest.raises(ValueError, match=message):
+        reader(codes)
+
+
+def test_garbled_8192_code_record_fails():
+    # A good record with one code lost to NaN and one read as 2
+    codes, _ = delta_sigma_stream(SHORT_CODES, 0.0, 1, MINUS_3_DBFS, tone_bin=TONE_BIN)
+    for value, message in ((float("nan"), "NaN"), (2.0, "not one of")):
+        garbled = codes.copy()
+        garbled[4000] = value
+        for reader in (sndr_db, harmonics_dbc):
+            with pytest.raises(ValueError, match=message):
+                reader(garbled)
 
 
 @pytest.mark.parametrize("noise_a, noise_b", [(2.5e-8, 1.25e-8), (1.25e-8, 2.5e-8)])
