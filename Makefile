@@ -144,6 +144,20 @@ spectrum: netlist $(DRAWN) cosim
 	done
 	$(PYTHON) scripts/spectrum.py --table build/spectrum $(SPECTRUM_CORNER_LIST)
 
+# The same record at ss_cold with Gear integration, to compare with the trapezoidal run
+# (make -j 2 spectrum spectrum-gear runs both at once)
+.PHONY: spectrum-gear
+
+spectrum-gear: netlist $(DRAWN) cosim
+	rm -rf build/spectrum_gear
+	mkdir -p build/spectrum_gear/ss_cold
+	signoff sim benches/long/spectrum.toml spectrum --corner ss_cold -D integration=gear $(SPECTRUM_VIEW) \
+	    -j 1 --out build/spectrum_gear/run \
+	    > build/spectrum_gear/signoff.log 2>&1 || { tail -20 build/spectrum_gear/signoff.log; exit 1; }
+	cp build/spectrum_gear/run/spec/spectrum/ss_cold/codes.txt build/spectrum_gear/ss_cold/
+	cp build/spectrum_gear/run/spec/spectrum/ss_cold/post.log build/spectrum_gear/ss_cold/figures.txt
+	$(PYTHON) scripts/spectrum.py --table build/spectrum_gear ss_cold
+
 # Route the sequencer with the kit's OpenROAD flow and time it at the slow and fast corners
 .PHONY: flow
 

@@ -18,6 +18,7 @@ breve-loop DC conversion for the model agreement, 256 codes after VALID
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
 .include ../spice/quantizer.spice
+.include ../spice/retimer.spice
 .include ../spice/dac.spice
 .include ../spice/breve_loop.spice
 .param vdd=1.8

@@ -17,6 +17,7 @@ breve-loop output spectrum: -3 dBFS coherent sine on bin 9, 8,192 codes after VA
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
 .include ../spice/quantizer.spice
+.include ../spice/retimer.spice
 .include ../spice/dac.spice
 .include ../spice/breve_loop.spice
 .param vdd=1.8

@@ -17,6 +17,7 @@ breve-loop wake-up and conversion at +0.25 FS
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
 .include ../spice/quantizer.spice
+.include ../spice/retimer.spice
 .include ../spice/dac.spice
 .include ../spice/breve_loop.spice
 .param vdd=1.8

@@ -17,9 +17,10 @@ xint1 VDD VSS BIAS_EN BIAS_ENB INT_HOLD INT_HOLDB IB_OTA1 VREF INP INN SUMP SUMN
 + VGP VCP VCN REFD IP IN integrator1
 xint2 VDD VSS BIAS_EN BIAS_ENB INT_HOLD INT_HOLDB IB_OTA2 VREF X1P X1N X2P X2N integrator2
 
-* quantizer and DAC
+* quantizer, retimer and DAC
 xquant VDD VSS BIAS_EN BIAS_ENB IB_CMPH IB_CMPL VREF CLKG X1P X1N X2P X2N H HB L LB quantizer
-xdac VDD VSS BIAS_EN BIAS_ENB IB_DACREF VREF H HB L LB SUMP SUMN VGP VCP VCN REFD IP IN dac
+xretimer VDD VSS CLKG H L HR HRB LR LRB dac_retimer
+xdac VDD VSS BIAS_EN BIAS_ENB IB_DACREF VREF HR HRB LR LRB SUMP SUMN VGP VCP VCN REFD IP IN dac
 
 * estimated wire loads
 cwire_x1p X1P VSS 50f

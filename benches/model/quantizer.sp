@@ -1,5 +1,6 @@
 quantizer thresholds, offsets and decision delay
 .include $ROOT/spice/quantizer.spice
+.include $ROOT/spice/retimer.spice
 
 * y is steered through the adder from x1. It ramps slowly across each threshold, span
 * either side of the nominal, one clock after another, and then steps by overdrive to
@@ -67,13 +68,15 @@ rx1n x1n_src x1n 100
 vx2p x2p 0 0.9
 vx2n x2n 0 0.9
 
-* Quantizer with the DAC switch as the load of H and L
+* Quantizer and retimer with the DAC switch as their load
+* The decisions and their delay are read at the retimer's outputs, which drive the DAC.
 xquant vdd 0 bias_en bias_enb ib_cmph ib_cmpl vref clkg x1p x1n x2p x2n h hb l lb quantizer
+xretimer vdd 0 clkg h l hr hrb lr lrb dac_retimer
 vunitp ip 0 0.9
 vunitn in 0 0.9
 vsump sump 0 0.9
 vsumn sumn 0 0.9
-xswitch vdd 0 h hb l lb ip in sump sumn vref dac_switch
+xswitch vdd 0 hr hrb lr lrb ip in sump sumn vref dac_switch
 
 * Gear integration, because the trapezoidal rule misresolves the latch: at ff_cold with
 * this step it made wrong decisions with 49 mV of overdrive.
@@ -81,10 +84,10 @@ xswitch vdd 0 h hb l lb ip in sump sumn vref dac_switch
 
 .control
 set num_threads=1
-save clkg h l xquant.yp xquant.yn xquant.th xquant.tl
+save clkg hr lr xquant.yp xquant.yn xquant.th xquant.tl
 tran 10n $&stop 0 100n
 let y = v(xquant.yp) - v(xquant.yn)
 let thresholds = v(xquant.th) - v(xquant.tl)
-wrdata quantizer.txt v(clkg) v(h) v(l) y thresholds
+wrdata quantizer.txt v(clkg) v(hr) v(lr) y thresholds
 .endc
 .end
