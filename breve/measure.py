@@ -28,7 +28,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 # Phases of int1_slope.sp and int2_slope.sp, in seconds: each window starts after its
 # step has settled and ends at the next step
 INT1_WINDOWS = {"plus": (2.7e-6, 4.5e-6), "dac_plus": (4.7e-6, 5.0e-6),
-                "dac_minus": (5.3e-6, 5.6e-6), "minus": (5.8e-6, 7.6e-6)}
+                "minus": (5.8e-6, 7.6e-6), "dac_minus": (7.8e-6, 8.1e-6)}
 INT1_INPUT_V = 0.1
 INT2_WINDOWS = {"plus": (2.7e-6, 4.5e-6), "minus": (4.7e-6, 6.5e-6)}
 INT2_INPUT_V = 0.05
@@ -40,6 +40,8 @@ SWING_START_S = 2.1e-6
 # overdrive steps
 QUANTIZER_CLOCKS = 24
 QUANTIZER_SPAN_V = 3e-3
+LARGE_OVERDRIVE_V = 10e-3
+SMALL_OVERDRIVE_V = 1e-3
 Y_BEFORE_EDGE_S = 5e-9
 DECISION_AFTER_EDGE_S = 200e-9
 
@@ -58,6 +60,7 @@ def deck_text(name, header, netlist, values=None):
     """A deck of benches/model with signoff's header and netlist and the project's root."""
     lines = (DECKS / f"{name}.sp").read_text().splitlines()
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    body = body.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "$PDK_ROOT"))
     for parameter, value in (values or {}).items():
         pattern = re.compile(rf"^\.param {parameter}=.*$", re.M)
         if not pattern.search(body):
@@ -316,10 +319,8 @@ def adder(runner, result):
     result["tau_adder_s"] = positive("tau_adder", max(tau_x1, tau_x2) * 1e-9)
 
 
-def quantizer(runner, result, vdd):
-    if result["w1"] <= 0:
-        raise MeasureError(f"quantizer: y cannot be steered from x1 with w1 = {result['w1']:.3g}")
-    runner.run("quantizer", {"w1": result["w1"]})
+def _quantizer_run(runner, w1, vdd, overdrive):
+    runner.run("quantizer", {"w1": w1, "overdrive": overdrive})
     time, columns = read_table(runner.run_dir / "quantizer.txt")
     clock, high, low, y, thresholds = columns.T
 
@@ -328,14 +329,55 @@ def quantizer(runner, result, vdd):
     if edges.size < count:
         raise MeasureError(f"quantizer: {edges.size} clock edges, {count} expected")
     edges = edges[:count]
-    y_edge = np.interp(edges - Y_BEFORE_EDGE_S, time, y)
-    high_edge = np.interp(edges + DECISION_AFTER_EDGE_S, time, high) > vdd / 2
-    low_edge = np.interp(edges + DECISION_AFTER_EDGE_S, time, low) > vdd / 2
+    return {
+        "time": time, "high": high, "low": low, "thresholds": thresholds, "edges": edges,
+        "y_edge": np.interp(edges - Y_BEFORE_EDGE_S, time, y),
+        "high_edge": np.interp(edges + DECISION_AFTER_EDGE_S, time, high) > vdd / 2,
+        "low_edge": np.interp(edges + DECISION_AFTER_EDGE_S, time, low) > vdd / 2,
+    }
+
+
+# Overdrive steps of quantizer.sp: the comparator that moves, the direction of its DAC
+# control, and the H and L it must leave
+DECISIONS = (
+    (0, None, None, False, True),
+    (1, "high", True, True, True),
+    (2, "high", False, False, True),
+    (3, "low", False, False, False),
+    (4, "low", True, False, True),
+)
+
+
+def _decision_delays(run, vdd, high_threshold, low_threshold):
+    """Delay of the DAC control after each overdrive step's clock edge, with its direction
+    and the overdrive against the measured threshold."""
+    steps = 2 * (QUANTIZER_CLOCKS + 1)
+    delays = []
+    for step, name, rising, high_wanted, low_wanted in DECISIONS:
+        edge = steps + step
+        if run["high_edge"][edge] != high_wanted or run["low_edge"][edge] != low_wanted:
+            raise MeasureError(f"quantizer: wrong decision at overdrive step {step}")
+        if name is None:
+            continue
+        threshold = high_threshold if name == "high" else low_threshold
+        crossing = first_crossing(run["time"], run[name], vdd / 2, run["edges"][edge], rising)
+        if crossing is None or crossing > run["edges"][edge] + DECISION_AFTER_EDGE_S:
+            raise MeasureError(f"quantizer: no decision after overdrive step {step}")
+        overdrive = abs(run["y_edge"][edge] - threshold)
+        delays.append((crossing - run["edges"][edge], rising, overdrive))
+    return delays
+
+
+def quantizer(runner, result, vdd):
+    if result["w1"] <= 0:
+        raise MeasureError(f"quantizer: y cannot be steered from x1 with w1 = {result['w1']:.3g}")
+    run = _quantizer_run(runner, result["w1"], vdd, LARGE_OVERDRIVE_V)
+    y_edge, high_edge, low_edge = run["y_edge"], run["high_edge"], run["low_edge"]
 
     # Thresholds from the ladder, offsets from the ramps
     ramp = QUANTIZER_CLOCKS + 1
     result["vth_v"] = positive("vth", float(np.mean(
-        np.interp(edges - Y_BEFORE_EDGE_S, time, thresholds))))
+        np.interp(run["edges"] - Y_BEFORE_EDGE_S, run["time"], run["thresholds"]))))
     high_threshold = ramp_threshold(y_edge[:ramp], high_edge[:ramp], "comparator H")
     low_threshold = ramp_threshold(y_edge[ramp:2 * ramp], low_edge[ramp:2 * ramp], "comparator L")
     result["offset_high_v"] = high_threshold - result["vth_v"]
@@ -344,27 +386,21 @@ def quantizer(runner, result, vdd):
         if abs(value) > QUANTIZER_SPAN_V:
             raise MeasureError(f"quantizer: comparator {what} threshold lies outside the ramp")
 
-    # Decision delay at the overdrive steps, each with the H and L it must leave
-    steps = 2 * ramp
-    decisions = (
-        (0, None, None, False, True),
-        (1, high, True, True, True),
-        (2, high, False, False, True),
-        (3, low, False, False, False),
-        (4, low, True, False, True),
-    )
-    delays = []
-    for step, trace, rising, high_wanted, low_wanted in decisions:
-        edge = steps + step
-        if high_edge[edge] != high_wanted or low_edge[edge] != low_wanted:
-            raise MeasureError(f"quantizer: wrong decision at overdrive step {step}")
-        if trace is None:
-            continue
-        crossing = first_crossing(time, trace, vdd / 2, edges[edge], rising)
-        if crossing is None or crossing > edges[edge] + DECISION_AFTER_EDGE_S:
-            raise MeasureError(f"quantizer: no decision after overdrive step {step}")
-        delays.append(crossing - edges[edge])
-    result["delay_latch_s"] = positive("delay_latch", max(delays))
+    # Decision delay at the large overdrive, the DAC edge's direction skew, and its growth
+    # per e-fold fall of the overdrive from a second run at a small overdrive
+    large = _decision_delays(run, vdd, high_threshold, low_threshold)
+    small_run = _quantizer_run(runner, result["w1"], vdd, SMALL_OVERDRIVE_V)
+    small = _decision_delays(small_run, vdd, high_threshold, low_threshold)
+    result["delay_latch_s"] = positive("delay_latch", max(delay for delay, _, _ in large))
+    result["edge_skew_s"] = (float(np.mean([delay for delay, rising, _ in large if rising]))
+                             - float(np.mean([delay for delay, rising, _ in large if not rising])))
+    slopes = []
+    for (delay_large, _, drive_large), (delay_small, _, drive_small) in zip(large, small):
+        if not 0 < drive_small < drive_large:
+            raise MeasureError(f"quantizer: overdrive {drive_small * 1e3:.3g} mV at the small step "
+                               f"is not below {drive_large * 1e3:.3g} mV")
+        slopes.append((delay_small - delay_large) / math.log(drive_large / drive_small))
+    result["edge_slope_s"] = float(np.mean(slopes))
 
 
 def dac_switch(runner, result):

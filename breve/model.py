@@ -38,6 +38,8 @@ class LoopParameters:
     delay_rhp_zero_s: float
     charge_error_plus_s: float
     charge_error_minus_s: float
+    edge_slope_s: float
+    edge_skew_s: float
     noise_white_v2_hz: float
     noise_flicker_v2_hz: float
     noise_flicker_exponent: float
@@ -160,6 +162,26 @@ def quantize(params, y):
     return 0
 
 
+# DAC edge time
+# A DAC control moves when its comparator has decided, later for a small overdrive and
+# later for a rising than a falling control. Against its time at the reference overdrive,
+# where the loop delay is measured, a toggle moves by
+#   dt = edge_slope ln(V_ref / max(|y - V_th|, V_min)) +/- edge_skew / 2
+# and the old DAC level is held for dt longer, so x1i gains omega1 (new level - old level) dt.
+EDGE_REFERENCE_V = 10e-3
+EDGE_FLOOR_V = 10e-6
+
+
+def edge_delay(params, overdrive, rising):
+    overdrive = max(abs(overdrive), EDGE_FLOOR_V)
+    skew = 0.5 * params.edge_skew_s if rising else -0.5 * params.edge_skew_s
+    return params.edge_slope_s * math.log(EDGE_REFERENCE_V / overdrive) + skew
+
+
+def _level(params, high, low):
+    return dac_level(params, 1 if high and low else (-1 if not high and not low else 0))
+
+
 # Input-referred noise
 # Thermal and flicker density from .noise, drawn as one seeded sequence of clock-period
 # means. A per-clock mean of continuous noise of one-sided density S has variance S fs / 2.
@@ -199,18 +221,33 @@ def simulate(params, input_v, seed=1, noise=True, initial=None):
     limits = np.array([params.x1_limit_v, params.x1_limit_v,
                        params.x2_limit_v, params.x2_limit_v, np.inf])
 
+    threshold_high = params.vth_v + params.offset_high_v
+    threshold_low = -params.vth_v + params.offset_low_v
+
     state = np.zeros(5) if initial is None else np.array(initial, dtype=float)
     codes = np.zeros(count, dtype=int)
     trace = np.zeros((count, 5))
     previous = 0
+    high_before, low_before = False, True
     for index in range(count):
-        code = quantize(params, state[4])
+        y = state[4]
+        code = quantize(params, y)
         codes[index] = code
         trace[index] = state
+        high, low = y > threshold_high, y > threshold_low
 
         state = early_state @ state + early_input @ (drive[index], dac_level(params, previous))
         if code != previous and code != 0:
             state[0] -= omega1 * dac_level(params, code) * charge[code]
+
+        # Move each toggled DAC control by its own edge delay
+        if high != high_before:
+            step = _level(params, high, low_before) - _level(params, high_before, low_before)
+            state[0] += omega1 * step * edge_delay(params, y - threshold_high, high)
+        if low != low_before:
+            step = _level(params, high, low) - _level(params, high, low_before)
+            state[0] += omega1 * step * edge_delay(params, y - threshold_low, low)
+        high_before, low_before = high, low
         state = late_state @ state + late_input @ (drive[index], dac_level(params, code))
         np.clip(state, -limits, limits, out=state)
         previous = code

@@ -21,6 +21,7 @@ PARAMETERS = (
     ("delay_rhp_zero_s", "delay_rhp_zero_ns", 1e9),
     ("charge_error_plus_s", "charge_error_plus_ns", 1e9),
     ("charge_error_minus_s", "charge_error_minus_ns", 1e9),
+    ("edge_slope_s", "edge_slope_ns", 1e9), ("edge_skew_s", "edge_skew_ns", 1e9),
     ("x1_limit_v", "x1_limit_v", 1), ("x2_limit_v", "x2_limit_v", 1),
     ("noise_flicker_exponent", "noise_flicker_exponent", 1),
 )

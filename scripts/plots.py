@@ -19,7 +19,9 @@ import matplotlib.ticker
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from breve.model import BAND_HZ, LoopParameters, output_spectrum, report, sndr_sweep  # noqa: E402
+from breve.model import (  # noqa: E402
+    BAND_HZ, LoopParameters, output_spectrum, path_coefficients, report, sndr_sweep, transfer_functions,
+)
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
 SIZE = (6.4, 4.0)
@@ -178,6 +180,29 @@ def plot_wake(folder, path):
     save(figure, path, "wake bench at tt, wake_waveform.txt")
 
 
+def plot_transfer(runs, path):
+    """STF and NTF magnitude at tt and at the corner of the fastest RC."""
+    fastest = max(CORNERS, key=lambda corner: path_coefficients(runs[corner][0])[0])
+    frequency = np.logspace(1.0, np.log10(256e3), 400)
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner, style in (("tt", "-"), (fastest, "--")):
+        params, figures = runs[corner]
+        stf, ntf = transfer_functions(params, frequency)
+        reference, _ = transfer_functions(params, [1.0])
+        axis.semilogx(frequency, 20 * np.log10(np.abs(stf) / abs(reference[0])), style, color="tab:blue",
+                      label=f"STF {corner}, peak {figures['stf_peak_db']:.1f} dB at {figures['stf_peak_khz']:.0f} kHz")
+        axis.semilogx(frequency, 20 * np.log10(np.abs(ntf)), style, color="tab:orange", label=f"NTF {corner}")
+        print(f"plots: {corner} stf_peak_db = {figures['stf_peak_db']:.2f} at {figures['stf_peak_khz']:.1f} kHz")
+    axis.axvline(BAND_HZ, color="grey", linewidth=0.8)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Magnitude (dB)")
+    axis.set_ylim(-120, 20)
+    axis.set_title("Signal and noise transfer of the linearised loop (model)", fontsize=10)
+    axis.legend(loc="lower right", fontsize=8)
+    axis.grid(True, which="both", linewidth=0.3)
+    save(figure, path, f"model bench parameters at tt and {fastest}, breve.model.transfer_functions")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from bench run folders.")
     parser.add_argument("--model", required=True, type=pathlib.Path,
@@ -202,6 +227,7 @@ def main():
     for level, value in plot_sndr(runs, arguments.out / "sndr_level.png"):
         print(f"plots: tt {level:+.0f} dBFS, sndr_db = {value:.2f}")
     plot_noise(arguments.model / "tt", arguments.out / "noise_density.png")
+    plot_transfer(runs, arguments.out / "transfer.png")
     plot_wake(arguments.wake, arguments.out / "wake.png")
 
 

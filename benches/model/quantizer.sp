@@ -1,6 +1,7 @@
 quantizer thresholds, offsets and decision delay
 .include $ROOT/spice/quantizer.spice
 .include $ROOT/spice/retimer.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * y is steered through the adder from x1. It ramps slowly across each threshold, span
 * either side of the nominal, one clock after another, and then steps by overdrive to
