@@ -27,8 +27,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
 # Phases of int1_slope.sp and int2_slope.sp, in seconds: each window starts after its
 # step has settled and ends at the next step
-INT1_WINDOWS = {"plus": (2.7e-6, 4.5e-6), "dac_plus": (4.7e-6, 5.0e-6),
-                "minus": (5.8e-6, 7.6e-6), "dac_minus": (7.8e-6, 8.1e-6)}
+INT1_WINDOWS = {"plus": (2.7e-6, 4.5e-6), "dac_plus": (4.85e-6, 5.3e-6),
+                "minus": (5.5e-6, 7.3e-6), "dac_minus": (7.65e-6, 8.1e-6)}
 INT1_INPUT_V = 0.1
 INT2_WINDOWS = {"plus": (2.7e-6, 4.5e-6), "minus": (4.7e-6, 6.5e-6)}
 INT2_INPUT_V = 0.05

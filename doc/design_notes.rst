@@ -90,3 +90,39 @@ Latch integration in the whole-circuit decks
 --------------------------------------------
 
 The model bench's quantizer deck made wrong decisions at ff_cold with the trapezoidal rule and now uses Gear. The whole-circuit decks keep the trapezoidal rule. The ``wake`` deck was rerun with ``.options method=gear`` at tt and ff_cold under ``signoff sim``: VALID time and the mean of 128 codes agreed with the trapezoidal runs to five digits, power within 0.005% and the integrator peaks within 0.3%. The ``agreement`` deck has the same solver settings and DC inputs. The spectrum deck, with its sine input, was not rerun with Gear.
+
+Third harmonic: DAC edges taken from the comparators
+-----------------------------------------------------
+
+With a -3 dBFS tone at 562.5 Hz, whose second and third harmonics are in band, the whole circuit showed its third harmonic near -80 dBc at ss_cold and ff_cold, well above the model's. Each hypothesis below was tested with a short bench in ``benches/mechanism/mechanism.toml`` (scripts in ``scripts/mechanism/``) on the extracted core, with the loop parameters of a ``model`` bench run at the same corner. These benches were run from a scratch copy on 2026-12-23 on the tree before the mend, and they were moved into the project afterwards without a rerun. Harmonics of the noiseless model below are read over 65,536 codes (tone on bin 72).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Hypothesis
+     - Bench and figure
+     - Verdict
+   * - The input resistors' voltage coefficient
+     - The kit's ``res_high_po`` model in ngspice has no voltage coefficient (its coefficient lines are commented out in the kit), so a simulated resistor is linear.
+     - Refuted for the simulated circuit. In silicon it remains a possible contributor that no bench here can size.
+   * - OTA1's summing-node excursion at low bias
+     - ``ota1_transfer``: the summing-node voltage against the delivered current has a cubic term of 20 uV/uA³ at ss_cold (8 at tt, 3 at ff_hot), and the output current saturates at ±3.4 uA at ss_cold. Added to the noiseless model as an input error r3·i³, it moves the third harmonic at ss_cold from -88.6 to -87.4 dBc.
+     - Refuted as the main cause.
+   * - The first stage with its DAC switching, summing-node transients included
+     - ``replay``: 4,096 codes of the noiseless model, with the same sine, drive the transistor first integrator and DAC through ideal switch edges at a fixed 3 ns after each clock. A least-squares fit of x1 to the linear integrator (``replay_fit.py``) leaves a third harmonic of -92.5 dBc at ss_cold, -89.9 at ff_cold and -93.2 at tt (fit floor about -105 dBc).
+     - The first stage is linear enough when its DAC edges come at a fixed time.
+   * - The comparators' decision time against overdrive
+     - ``overdrive``: on the comparators alone the decision delay at ss_cold grows from 1.9 ns at 100 mV to 2.5 ns at 1 mV, about 0.12 ns per e-fold. In the whole circuit (``whole_circuit``, 4,096 codes, read by ``stage1_fit.py``) the DAC control edges at ss_cold came 1.9 to 3.3 ns after the clock, 2.68 ns on average below 1 mV of overdrive and 1.99 ns above 30 mV, and a rising control came 0.26 ns later than a falling one (0.17 ns at tt, 0.12 ns at ff_cold). The same fit of x1 leaves a first-stage third harmonic of -73 dBc at ss_cold, -80 at ff_cold and -75 at tt, and -87, -88 and -120 dBc once each edge's measured time is a regressor. The fitted charge per second of edge delay is 0.85 to 1.48 times the DAC step's, as it must be if the edge time is the cause.
+     - Confirmed as the cause.
+   * - The DAC's charge per transition against the previous code
+     - A constant error for each of the six code transitions, fitted in place of the edge times, leaves -80.9 dBc at ss_cold and -84.0 dBc at ff_cold, so a fixed charge per transition explains less than the edge times do. The per-pulse error measured by the ``dac_switch`` bench is at most 0.14 ns·I_unit.
+     - Refuted as a separate cause. The direction part of it belongs to the edge-time mechanism.
+
+The mechanism is this. The DAC switches were driven straight from the comparators' SR latches, so every DAC edge came at the comparator's decision time. That time grows as the overdrive falls and is longer for a rising than for a falling latch output, and both depend on the signal, because the overdrive and the direction of each toggle follow the input. The first integrator integrates the edge time as charge at the full DAC step, unshaped by the loop. It is worst at the cold corners, where the comparators' bias current is lowest and their regeneration slowest.
+
+The model reproduces part of the size with that equation. With an edge slope of 0.17 ns per e-fold and a rising-to-falling skew of 0.26 ns (the in-circuit figures at ss_cold), the noiseless model's third harmonic at ss_cold moves from -88.6 to -83.5 dBc, against about -80 dBc on transistors. At ff_cold (0.08 ns, 0.12 ns) it moves from -85.0 to -84.0 dBc, and at tt from -91.3 to -91.8 dBc.
+
+The mend retimes the DAC. ``spice/retimer.spice`` samples H and L again in two kit flip-flops (``dfxbp``) clocked by the gated clock delayed through twelve delay buffers, and the DAC switches follow the flip-flops' outputs. The delay is about 8 ns at ss_cold, 5 ns at tt and 3.4 ns at the fast corners, against the slowest decisions seen in the whole circuit (3.7, 2.4 and 1.6 ns), so that even a decision on a few microvolts is complete when it is sampled. The retime comes after the rising edge and is counted in the loop delay. The falling edge was not used, because it would add 977 ns. After the mend the ``model`` bench measures the DAC edge slope at the retimed controls as -0.002 to 0.030 ns per e-fold and the skew as 0.04 to 0.11 ns at the five corners.
+
+The retime adds about 6 ns to the loop delay at ss_cold, which is 206 ns there in the model bench against the plan's 195 ns (10% of the period). No row holds the loop delay, and the model carries it in its SNDR.

@@ -5,9 +5,10 @@ first integrator slopes for g1 and the DAC levels
 
 * Phases after the capacitors are released at 2 us: input +va, DAC +1, input -va, DAC -1.
 * Each DAC level starts as its input phase ends, so both levels follow the same step and are
-* read from 200 ns after it. A window starting 100 ns after its step still held the settling
-* and read the levels 7e-4 apart. The order keeps x1 near zero, so a capacitor ten times too
-* small still stays linear.
+* read from 350 ns after it, because windows starting 100 ns after their steps read the
+* levels up to 7e-4 apart and windows starting 200 ns after them still 4e-4 apart at
+* ss_cold. The order keeps x1 near zero, so a capacitor ten times too small still stays
+* linear.
 .param va=0.1
 .param edge=5n
 
@@ -30,7 +31,7 @@ rspare_cmph vdd ib_cmph 900k
 rspare_cmpl vdd ib_cmpl 900k
 
 * Differential input through 10 kOhm per side, current measured into each side
-vdiff diff 0 pwl(0 0 2.5u 0 {2.5u+edge} {va} 4.5u {va} {4.5u+edge} 0 5.6u 0 {5.6u+edge} {-va} 7.6u {-va} {7.6u+edge} 0 8.1u 0)
+vdiff diff 0 pwl(0 0 2.5u 0 {2.5u+edge} {va} 4.5u {va} {4.5u+edge} 0 5.3u 0 {5.3u+edge} {-va} 7.3u {-va} {7.3u+edge} 0 8.1u 0)
 einp inp_src 0 value={0.9+v(diff)/2}
 einn inn_src 0 value={0.9-v(diff)/2}
 rsrcp inp_src inp_meter 10k
@@ -38,11 +39,11 @@ rsrcn inn_src inn_meter 10k
 vmeterp inp_meter inp 0
 vmetern inn_meter inn 0
 
-* DAC at 0, then +1 from 4.5 us to 5 us and -1 from 7.6 us to 8.1 us
-vh h 0 pwl(0 0 4.5u 0 {4.5u+edge} {vdd} 5u {vdd} {5u+edge} 0)
-vhb hb 0 pwl(0 {vdd} 4.5u {vdd} {4.5u+edge} 0 5u 0 {5u+edge} {vdd})
-vl l 0 pwl(0 {vdd} 7.6u {vdd} {7.6u+edge} 0 8.1u 0)
-vlb lb 0 pwl(0 0 7.6u 0 {7.6u+edge} {vdd} 8.1u {vdd})
+* DAC at 0, then +1 from 4.5 us to 5.3 us and -1 from 7.3 us to 8.1 us
+vh h 0 pwl(0 0 4.5u 0 {4.5u+edge} {vdd} 5.3u {vdd} {5.3u+edge} 0)
+vhb hb 0 pwl(0 {vdd} 4.5u {vdd} {4.5u+edge} 0 5.3u 0 {5.3u+edge} {vdd})
+vl l 0 pwl(0 {vdd} 7.3u {vdd} {7.3u+edge} 0 8.1u 0)
+vlb lb 0 pwl(0 0 7.3u 0 {7.3u+edge} {vdd} 8.1u {vdd})
 
 * First integrator and DAC
 xint1 vdd 0 bias_en bias_enb hold holdb ib_ota1 vref inp inn sump sumn x1p x1n

@@ -96,7 +96,7 @@ make model
 make agreement
 ```
 
-To redraw the datasheet's plots from the model at five corners and the `wake` bench at tt, use `make plots` (about 5 minutes). To place and route the sequencer with the kit's OpenROAD flow, use `make flow` (about 90 s). The long transistor spectrum, 16,384 codes at tt with a -3 dBFS sine, is `make spectrum`. It is one ngspice run of several hours, outside CI, and prints its SNDR beside the model's for the same corner, input and record.
+To redraw the datasheet's plots from the model at five corners and the `wake` bench at tt, use `make plots` (about 5 minutes). To place and route the sequencer with the kit's OpenROAD flow, use `make flow` (about 90 s). The transistor spectra, 8,192 codes of a -3 dBFS sine at 562.5 Hz after VALID at each of the five corners, are `make spectrum`. The target runs the five corners in parallel, one core each, for about 80 minutes outside CI, and prints a table of `sndr_db`, tone level, `hd2_dbc`, `hd3_dbc`, both integrators' peaks and the CPU time per clock. `make -j 2 spectrum spectrum-gear` runs the same record at ss_cold with Gear integration beside them. The short benches that split the loop to find the third harmonic are in `benches/mechanism/mechanism.toml` (see `doc/design_notes.rst`).
 
 To draw the core and sign it off on its own, use the commands below. `make layout` writes `build/layout/core.mag` and `core.gds` in a few seconds, and `make doc/core_layout.png` redraws the picture above with KLayout.
 
@@ -117,9 +117,9 @@ bash .ci/run
 |---|---|
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `xschem/` | Leaf cells, one schematic and symbol per cell |
-| `spice/` | Levels above the leaf cells: integrators, quantizer, DAC and `breve_loop` |
+| `spice/` | Levels above the leaf cells: integrators, quantizer, DAC retimer, DAC and `breve_loop` |
 | `layout/` | Magic scripts that draw the core and its two halves |
-| `benches/` | Sign-off benches, the model bench's decks in `benches/model/`, the long spectrum in `benches/long/`, and short cell benches in `benches/cell/` (run with `scripts/run_cell_bench.sh NAME [tt\|ss_cold\|ff_hot]`) |
+| `benches/` | Sign-off benches, the model bench's decks in `benches/model/`, the long spectrum in `benches/long/`, the third-harmonic benches in `benches/mechanism/`, and short cell benches in `benches/cell/` (run with `scripts/run_cell_bench.sh NAME [tt\|ss_cold\|ff_hot]`) |
 | `scripts/` | Netlisting, cell-bench, model, agreement, spectrum and plot scripts |
 | `rtl/` | Sequencer and its d_cosim wrapper |
 | `breve/` | Loop model, its transistor measurements, and code-record measurements (SNDR, mean code, offset) |
