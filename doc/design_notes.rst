@@ -126,3 +126,8 @@ The model reproduces part of the size with that equation. With an edge slope of 
 The mend retimes the DAC. ``spice/retimer.spice`` samples H and L again in two kit flip-flops (``dfxbp``) clocked by the gated clock delayed through twelve delay buffers, and the DAC switches follow the flip-flops' outputs. The delay is about 8 ns at ss_cold, 5 ns at tt and 3.4 ns at the fast corners, against the slowest decisions seen in the whole circuit (3.7, 2.4 and 1.6 ns), so that even a decision on a few microvolts is complete when it is sampled. The retime comes after the rising edge and is counted in the loop delay. The falling edge was not used, because it would add 977 ns. After the mend the ``model`` bench measures the DAC edge slope at the retimed controls as -0.002 to 0.030 ns per e-fold and the skew as 0.04 to 0.11 ns at the five corners.
 
 The retime adds about 6 ns to the loop delay at ss_cold, which is 206 ns there in the model bench against the plan's 195 ns (10% of the period). No row holds the loop delay, and the model carries it in its SNDR.
+
+DAC level mismatch read from the settling
+-----------------------------------------
+
+With the 562.5 Hz tone the model's second harmonic at ss_cold was -81.6 dBc, and the model's SNDR there fell below 80 dB. It came from the measured outer DAC levels, which differed by 434 ppm at ss_cold and 207 ppm at tt, against an Ip - In of 48 ppm. Reading both levels after equal steps left the mismatch unchanged, but starting each window 350 ns after its step instead of 200 ns brought it to 28 ppm at ss_cold and 14 ppm at tt. The OTA's settling after the step had read as a level mismatch. ``benches/model/int1_slope.sp`` now holds each DAC level for 800 ns and reads it from 350 ns. With the first capacitor ten times too small (the ``c1_small`` patch) the deck still reads straight ramps, and the model then gives 45.9 dB at tt and 70.0 dB at ff_cold.
