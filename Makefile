@@ -144,6 +144,15 @@ spectrum: netlist $(DRAWN) cosim
 	done
 	$(PYTHON) scripts/spectrum.py --table build/spectrum $(SPECTRUM_CORNER_LIST)
 
+# The model beside the spectra: the model bench at the spectra's corners and core view, then
+# the noiseless spread of ten model runs and the noisy figure for each corner
+.PHONY: spectrum-model
+
+spectrum-model: netlist $(DRAWN)
+	signoff sim signoff/breve_loop.toml model --corner $(SPECTRUM_CORNERS) $(SPECTRUM_VIEW) -j 2 \
+	    --out build/spectrum_model/run > build/spectrum_model.log 2>&1 || { tail -20 build/spectrum_model.log; exit 1; }
+	$(PYTHON) scripts/spectrum_model.py build/spectrum_model/run/spec/model build/spectrum
+
 # The same record at ss_cold with Gear integration, to compare with the trapezoidal run
 # (make -j 2 spectrum spectrum-gear runs both at once)
 .PHONY: spectrum-gear
