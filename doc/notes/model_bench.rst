@@ -33,16 +33,16 @@ int2_slope         integrator2 loaded by the quantizer, tran           g2
 int2_loop          second integrator from its parts, loop broken       a2, gbw2_hz
 int2_swing         second OTA closed by R2 and 100 MOhm, slow ramp     x2_limit_v
 adder              quantizer level, clock held low, DC and AC          w1, w2, tau_adder_s
-quantizer          quantizer with the DAC switch as load, 512 kHz      vth_v, offsets, delay_latch_s
+quantizer          quantizer and retimer, DAC switch as load, 512 kHz  vth_v, offsets, delay_latch_s, edges
 dac_switch         dac_switch, dac_ref and core, pulses of both signs  delay_driver_s, charge errors
 noise_density      first integrator and DAC at +1 with +FS in, .noise  noise fields
 =================  ==================================================  ===================================
 
 The integrator slopes come from steps of a DC input after the capacitors are
-released: +0.1 V, DAC +1, DAC -1 and -0.1 V for the first integrator, in an
+released: +0.1 V, DAC +1, -0.1 V and DAC -1 for the first integrator, in an
 order that keeps x1 near zero, so a capacitor ten times too small still stays
-in the linear range. Each DAC level steps from zero and is read from 200 ns
-after its step. The slopes are solved against dx1/dt = (g1/T)(vin + vos -
+in the linear range. Each DAC level starts as an input phase ends and is read
+from 350 ns after its step. The slopes are solved against dx1/dt = (g1/T)(vin + vos -
 vdac - x1/a1), with each window's leak taken at its own mean x1, which gives
 g1 with its sign, the offset and both DAC levels. g2 is solved the same way.
 Each slope is a least-squares fit over its window, which is refused when the
@@ -61,8 +61,14 @@ vth_v is the ladder's separation under load. Each threshold is read from the
 count of high decisions along its ramp, which for a clean ramp is the midpoint
 of the last low and the first high decision, and each offset is that threshold
 less ±vth_v. delay_latch_s is the
-longest of the four overdrive steps from CLKG at half supply to H or L at half
-supply at the DAC switch, so it joins the driver delay, which starts there.
+longest of the four overdrive steps from CLKG at half supply to the retimed H or
+L at half supply at the DAC switch, so it holds the retimer's delay and joins the
+driver delay, which starts there. The deck runs a second time with 1 mV of
+overdrive. edge_slope_s is the growth of each step's delay per e-fold fall of its
+overdrive (measured against the ramp's threshold), averaged over the four steps,
+and edge_skew_s is the mean delay of the two rising controls less that of the two
+falling ones at 10 mV. The model moves each DAC toggle by
+edge_slope_s·ln(10 mV/overdrive) ± edge_skew_s/2 against the loop delay.
 
 The charge error per pulse follows the method of the cell bench: 200 ns and
 400 ns pulses of each sign, the difference of their charges giving the unit

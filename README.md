@@ -2,7 +2,7 @@
 
 breve-loop is a hard macro for a wearable biopotential and sensor SoC on SKY130. It is a second-order continuous-time delta-sigma modulator with a three-level quantizer and a three-level NRZ current-steering DAC. It is designed to reach 72 dB SNDR in a 2 kHz band at a 512 kHz clock, from 1.62 to 1.98 V over 0 to 70 C.
 
-The input is a 1.0 Vpp differential signal about a 0.9 V common mode, driven through 10 kOhm per side. Two active-RC integrators with feed-forward paths are summed by a passive resistor adder at the quantizer, two clocked comparators decide the three levels, and the DAC feeds the first integrator only. In the DAC's zero state both unit currents go to a dump node, so the middle level is exact. A SystemVerilog sequencer holds the loop in reset, releases the integrators, counts and raises VALID.
+The input is a 1.0 Vpp differential signal about a 0.9 V common mode, driven through 10 kOhm per side. Two active-RC integrators with feed-forward paths are summed by a passive resistor adder at the quantizer, two clocked comparators decide the three levels, and the DAC feeds the first integrator only. The DAC's controls are sampled again a fixed delay after the clock's rising edge, so that its edges do not follow the comparators' decision time. In the DAC's zero state both unit currents go to a dump node, so the middle level is exact. A SystemVerilog sequencer holds the loop in reset, releases the integrators, counts and raises VALID.
 
 ```
  INP/INN --10k--R_in--+--[ OTA1 / C1 ]--x1--R2--[ OTA2 / C2 ]--x2
@@ -11,7 +11,7 @@ The input is a 1.0 Vpp differential signal about a 0.9 V common mode, driven thr
                       |                          |  y
                       |   [ threshold ladder ]--[ comparator H, L ]<-- CLK & EN
                       |                               | H, L
-                      +<--[ dac_switch ]<-------------+----> sequencer --> CODE[1:0], VALID
+                      +<--[ dac_switch ]<--[ retimer ]+----> sequencer --> CODE[1:0], VALID
                                ^ Ip, In   ^ dump = VREF          |
                         [ dac_units ]<--[ dac_ref ]<-- VREF      +--> BIAS_EN, INT_HOLD
                         [ bias_gen ] --> every block's bias current

@@ -6,6 +6,7 @@ breve-loop is a second-order continuous-time delta-sigma modulator for biopotent
 
 - Two active-RC integrators with feed-forward paths into a passive adder, and a three-level quantizer of two clocked comparators
 - Three-level NRZ current-steering DAC into the first integrator, with an exact middle level (both units go to a dump node)
+- DAC controls retimed at a fixed delay after the clock's rising edge, so the comparators' decision time does not reach the integrator
 - DAC full scale set by VREF across res_high_po matched to the input resistors, so full scale tracks the reference
 - Wake-up sequencer in synthesisable SystemVerilog: holds the integrators in reset, releases them, counts and raises VALID
 - Power-down with EN low: bias off, clock gated at its first stage, integrator capacitors shorted, code 0
@@ -19,7 +20,7 @@ breve-loop is a second-order continuous-time delta-sigma modulator for biopotent
                       |                          |  y
                       |   [ threshold ladder ]--[ comparator H, L ]<-- CLK & EN
                       |                               | H, L
-                      +<--[ dac_switch ]<-------------+----> sequencer --> CODE[1:0], VALID
+                      +<--[ dac_switch ]<--[ retimer ]+----> sequencer --> CODE[1:0], VALID
                                ^ Ip, In   ^ dump = VREF          |
                         [ dac_units ]<--[ dac_ref ]<-- VREF      +--> BIAS_EN, INT_HOLD
                         [ bias_gen ] --> every block's bias current
