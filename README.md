@@ -33,7 +33,7 @@ Each figure comes from one `signoff run signoff/breve_loop.toml` on a clean clon
 | Peak x1, differential (V) | 0.104 | 0.065 | 0.155 | 0.166 | 0.064 | printed only | extracted core | `wake` |
 | Peak x2, differential (V) | 0.079 | 0.077 | 0.126 | 0.145 | 0.077 | printed only | extracted core | `wake` |
 | Power-down current at 70 C (uA) | 0.016 | 0.005 | 0.138 | 0.003 | 0.141 | at most 1 | extracted core | `powerdown` |
-| Input-referred noise, 1 Hz to 2 kHz (uVrms, .noise estimate) | 11.77 | 11.97 | 11.66 | 11.86 | 11.74 | at most 15 | extracted core | `noise` |
+| Input-referred noise, 1 Hz to 2 kHz (uVrms, .noise at 400 points a decade) | 11.48 | 11.65 | 11.39 | 11.60 | 11.42 | at most 15 | extracted core | `noise` |
 | Offset, \|mean\| + 3 sigma of 30 samples (mV) | 1.09 | 1.20 | not held | 1.06 | not held | at most 6 | extracted core | `offset` |
 | First integrator phase margin (deg) | 62.6 | 62.9 | 62.3 | 62.0 | 63.2 | at least 55 | extracted core | `int1_loop`, also in `signoff/core.toml` |
 | First integrator CMFB phase margin (deg) | 51.5 | 55.2 | 48.6 | 52.9 | 50.1 | at least 45 | extracted core | `int1_loop` |
@@ -44,14 +44,14 @@ Each figure comes from one `signoff run signoff/breve_loop.toml` on a clean clon
 | Bias settling after a supply ramp (us) | 5.15 | 5.74 | 4.54 | 6.10 | 5.02 | at most 20 | schematic | `startup` |
 | Sequencer bench, failed checks | 0 | | | | | 0 | RTL | `logic` (Verilator) |
 | Sequencer outputs unknown after reset | 0 | | | | | 0 | RTL | `logic` (Icarus) |
-| SNDR at -3 dBFS in 2 kHz (dB) | 85.0 | 80.4 | 85.5 | 85.9 | 84.8 | at least 72 | model, parameters from transistor runs with the extracted core | `model` |
+| SNDR at -3 dBFS at 562.5 Hz in 2 kHz (dB) | 84.6 | 83.1 | 83.8 | 82.8 | 83.1 | at least 72 | model, parameters from transistor runs with the extracted core and the retimed DAC (`make plots` run at 0a7173a) | `model` |
 | Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | 0.061 | 0.054 | 0.036 | 0.061 | 0.030 | at most 0.5 | extracted core and model | `agreement` |
 | Sequencer layout, DRC and routing violations | 0 | | | | | 0 | routed layout | `flow` |
 | Sequencer worst slack, slow and fast corner, 5% derate (ns) | 0.625, 0.155 | | | | | at least 0 | routed layout | `flow` |
 
 The offset row is held at tt, ss_cold and ss_hot only. The mean code at ff_hot reads one code below 0.25 FS, because at the fast-RC corners the loop moves through all three codes and a 128-code mean is good to one code. The `model` bench measures the DAC's charge error per pulse at each corner on the extracted core, at most 0.143 ns·I_unit (+1 pulse at ff_cold), against the plan's budget of 0.5 ns·I_unit. The crossing runs of every cell bench, the first integrator's common-mode margin on schematic and layout, and the simulator settings are given in `doc/notes/corners.rst`.
 
-A whole-circuit transient costs 0.84 s of one core per clock period with the extracted core (144 s for the tt `wake` deck, one ngspice run timed with `/usr/bin/time`), above the plan's 0.5 s target, and 0.49 s on the schematic.
+A whole-circuit transient costs 0.496 s of one core per clock period with the extracted core once its identical parallel fingers are merged and its shorted dummies dropped (`doc/notes/extraction_cost.rst`), against 0.84 s as Magic writes it and 0.49 s on the schematic.
 
 ## Core layout
 

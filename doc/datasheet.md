@@ -58,8 +58,10 @@ Each figure comes from one `signoff run signoff/breve_loop.toml` on a clean clon
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold | Min | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|---|---|---|
-| SNDR at -3 dBFS in 2 kHz (dB) | 85.0 | 80.4 | 85.5 | 85.9 | 84.8 | 80.4 | 85.9 | at least 72 (stretch 80) | model, parameters from transistor runs with the extracted core | `model` |
-| Input-referred noise, 1 Hz to 2 kHz, .noise (uVrms) | 11.77 | 11.97 | 11.66 | 11.86 | 11.74 | 11.66 | 11.97 | at most 15 | extracted core | `noise` |
+| SNDR at -3 dBFS at 562.5 Hz in 2 kHz (dB) | 84.6 | 83.1 | 83.8 | 82.8 | 83.1 | 82.8 | 84.6 | at least 72 (stretch 80) | model, parameters from transistor runs with the extracted core and the retimed DAC | `model` (`make plots` run at 0a7173a) |
+| Second and third harmonic at -3 dBFS (dBc) | -105.6, -89.7 | -105.9, -88.5 | -101.6, -87.8 | -99.8, -85.7 | -103.4, -86.4 | | | printed only | same model run | `model` |
+| Largest tone at the STF peak with both integrators inside their swing limits (dBFS) | 6 or more | 6 or more | 6 or more | 5 | 6 or more | | | printed only, searched to +6 dBFS | same model run | `model` |
+| Input-referred noise, 1 Hz to 2 kHz, .noise at 400 points a decade (uVrms) | 11.48 | 11.65 | 11.39 | 11.60 | 11.42 | 11.39 | 11.65 | at most 15 | extracted core | `noise` |
 | Offset, \|mean\| + 3 sigma of 30 samples (mV) | 1.09 | 1.20 | not held | 1.06 | not held | 1.06 | 1.20 | at most 6 (stretch 3), tt and slow corners | extracted core, kit mismatch | `offset` |
 | VALID after EN (us) | 65.27 | 65.27 | 65.27 | 65.27 | 65.27 | 65.27 | 65.27 | at most 100 | whole circuit, extracted core | `wake` |
 | Mean of 128 codes at +0.25 FS (FS) | 0.250 | 0.250 | 0.242 | 0.250 | 0.250 | 0.242 | 0.250 | 0.20 to 0.30 | whole circuit, extracted core | `wake` |
@@ -102,29 +104,23 @@ The maximum stable amplitude is the highest input level, in 0.5 dB steps, at whi
 
 ![Model output spectrum](plots/spectrum.png)
 
-The SNDR row is the loop model's, over 65,536 codes of a -3 dBFS sine at 906.25 Hz, read by the product extractor, with every parameter measured on transistors at the corner and the core extracted. It is 85.0 dB at tt and 80.4 dB at ss_cold, the worst corner (sign-off run at 7d68df1). The spectra above are the model's at those two corners (`make plots` at 89f0cb7). The in-band floor is set by the input-referred thermal and flicker noise, and the tone's second harmonic comes from the small asymmetry of the DAC's outer levels and its charge error per pulse.
+The SNDR row is the loop model's, over 65,536 codes of a -3 dBFS sine at 562.5 Hz (bin 72), whose second and third harmonics lie in band, read by the product extractor with every parameter measured on transistors at the corner, the core extracted and the DAC retimed. It is 84.6 dB at tt and 82.8 dB at ss_hot, the worst corner (`make plots` run at 0a7173a on 2026-12-23; the sign-off figures come from the same bench). The model's DAC edge time against overdrive and direction, which set the third harmonic before the DAC was retimed, is measured at the retimed controls as -0.002 to 0.030 ns per e-fold of overdrive and 0.03 to 0.11 ns from rising to falling (see the design notes).
 
 ![SNDR against input level](plots/sndr_level.png)
 
 SNDR rises with input level up to about -4 dBFS, stays within 2 dB of its peak of about 86 dB up to -0.5 dBFS, the maximum stable amplitude at every corner, and falls by more than 20 dB at 0 dBFS, where the loop overloads (model at tt, 16,384 codes a level, same `make plots` run).
 
-The whole circuit was also run on transistors once, with `make spectrum SPECTRUM_VIEW=--schematic` at tt: a -3 dBFS sine at 906.25 Hz, 16,384 codes after VALID, read by the same extractor. It ran on 2026-12-23 at commit 17ed388 and took 157 minutes of one core. The core was its schematic in this run, because the extracted core costs about twice as much per clock and would have needed about five hours. The transient holds no device noise, so the model is given beside it both without and with its noise, on parameters measured on the same schematic core:
+The transistor spectra of the mended circuit (`make spectrum`, 8,192 codes of the same tone after VALID at all five corners in parallel, extracted core) were started on 2026-12-23 at 5e60c69 and had not finished when this datasheet was written, so no transistor SNDR of the mended circuit is given here. Before the mend, the same kind of run (a -3 dBFS tone at 562.5 Hz, 8,192 codes) gave 78.3 dB at ss_cold (third harmonic -79.9 dBc), 76.3 dB at ff_cold (-77.9 dBc), 79.0 dB at ss_hot and ff_hot and 86.9 dB at tt, as recorded in the design review. `make spectrum-model` prints each corner's transistor figures beside the noiseless model's spread over ten initial states and the noisy model.
 
-| Run, tt, -3 dBFS, 906.25 Hz, 16,384 codes | SNDR (dB) |
-|---|---|
-| Whole circuit on transistors, schematic core, no device noise | 90.0 |
-| Model, schematic-core parameters, no device noise | 95.1 |
-| Model, schematic-core parameters, with device noise, 8 seeds | 86.1 (84.8 to 87.8) |
-| Model, extracted-core parameters, no device noise | 87.2 |
-| Model, extracted-core parameters, with device noise, 8 seeds | 85.0 (83.8 to 87.6) |
+![STF and NTF](plots/transfer.png)
 
-Without noise the model and the transistors differ by 5.1 dB. Near 90 dB the noiseless loop is limited by the DAC's even-order error, and the model's figure moves by several dB with changes of 1e-4 in the outer DAC levels or of 10 ps in the charge error per pulse, which is the resolution of their measurement. Taking the extracted core's DAC levels alone moves the noiseless figure from 95.1 to 88.1 dB. With device noise, which sets the figure a real part gives, the model reads 85 to 86 dB and is insensitive to those errors. The design notes give the comparison.
+The STF peaks at 6.6 dB near 100 kHz at tt and at 10.1 dB near 141 kHz at ss_hot, the corner of the fastest RC (`make plots` run above). A tone at the STF peak keeps both integrators inside their swing limits up to +6 dBFS at four corners and +5 dBFS at ss_hot in the model. A whole-circuit transistor run with a tone at the STF peak has not been made.
 
 ## Noise
 
 ![Input-referred noise density](plots/noise_density.png)
 
-The input-referred noise of the first integrator and DAC is 11.8 uVrms from 1 Hz to 2 kHz at tt and 12.0 uVrms at ss_cold (`noise` bench, extracted core). The density above, from the `model` bench's `.noise` deck at tt (`make plots` at 89f0cb7), is 208 nV/√Hz white with a flicker corner near 140 Hz. The model draws its noise from this fit at each corner.
+The input-referred noise of the first integrator and DAC is 11.5 uVrms from 1 Hz to 2 kHz at tt and 11.7 uVrms at ss_cold, integrated at 400 points a decade (`noise` bench, extracted core). The density above, from the `model` bench's `.noise` deck at tt (`make plots` at 89f0cb7), is 208 nV/√Hz white with a flicker corner near 140 Hz. The model draws its noise from this fit at each corner.
 
 ## Power-down and wake-up
 
@@ -153,9 +149,8 @@ Every row of the specification is met at every corner it is held at, including b
 
 | Item | Figure | Reason |
 |---|---|---|
-| CPU cost of a whole-circuit transient | 0.84 s of one core per clock with the extracted core, 0.49 s on the schematic | The plan's target is 0.5 s. Evaluating the extracted core's 275 MOSFETs and 79 resistors at each time point takes most of the run |
-| `c1_small` fault at ff_cold | model SNDR 78.7 dB | The faulty loop runs bounded against the second integrator's swing limit, see above |
-| Loop delay at ss_cold | 200 ns, 10.3% of T | Just over the plan's 10% budget, not a row of the specification; the model includes it |
+| Loop delay at ss_cold | 206 ns, 10.5% of T, with the DAC retimed | Just over the plan's 10% budget, not a row of the specification; the model includes it |
+| Third harmonic on transistors after the mend | not yet measured | The five-corner transistor spectra of the retimed circuit had not finished when this was written |
 | Core area | 19,570 um² | The plan budgeted 10,000 um², not a row of the specification. Most of it is gate and resistor area that the noise and offset sizing set |
 
 The long transistor spectrum was run on the schematic core, not the extracted one, because the extracted run needs about five hours of one core, and its noiseless SNDR (90.0 dB) differs from the noiseless model's (95.1 dB) by 5.1 dB, as explained above.
