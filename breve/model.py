@@ -152,14 +152,16 @@ def dac_level(params, code):
 # H decides y > +vth and L decides y > -vth, each with its own offset. H without L
 # maps to zero, as the sequencer does.
 
-def quantize(params, y):
-    high = y > params.vth_v + params.offset_high_v
-    low = y > -params.vth_v + params.offset_low_v
+def _code(high, low):
     if high and low:
         return 1
     if not high and not low:
         return -1
     return 0
+
+
+def quantize(params, y):
+    return _code(y > params.vth_v + params.offset_high_v, y > -params.vth_v + params.offset_low_v)
 
 
 # DAC edge time
@@ -179,7 +181,7 @@ def edge_delay(params, overdrive, rising):
 
 
 def _level(params, high, low):
-    return dac_level(params, 1 if high and low else (-1 if not high and not low else 0))
+    return dac_level(params, _code(high, low))
 
 
 # Input-referred noise
@@ -231,10 +233,10 @@ def simulate(params, input_v, seed=1, noise=True, initial=None):
     high_before, low_before = False, True
     for index in range(count):
         y = state[4]
-        code = quantize(params, y)
+        high, low = y > threshold_high, y > threshold_low
+        code = _code(high, low)
         codes[index] = code
         trace[index] = state
-        high, low = y > threshold_high, y > threshold_low
 
         state = early_state @ state + early_input @ (drive[index], dac_level(params, previous))
         if code != previous and code != 0:
