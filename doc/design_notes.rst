@@ -123,7 +123,7 @@ The mechanism is this. The DAC switches were driven straight from the comparator
 
 The model reproduces part of the size with that equation. With an edge slope of 0.17 ns per e-fold and a rising-to-falling skew of 0.26 ns (the in-circuit figures at ss_cold), the noiseless model's third harmonic at ss_cold moves from -88.6 to -83.5 dBc, against about -80 dBc on transistors. At ff_cold (0.08 ns, 0.12 ns) it moves from -85.0 to -84.0 dBc, and at tt from -91.3 to -91.8 dBc.
 
-The mend retimes the DAC. ``spice/retimer.spice`` samples H and L again in two kit flip-flops (``dfxbp``) clocked by the gated clock delayed through twelve delay buffers, and the DAC switches follow the flip-flops' outputs. The delay is about 8 ns at ss_cold, 5 ns at tt and 3.4 ns at the fast corners, against the slowest decisions seen in the whole circuit (3.7, 2.4 and 1.6 ns), so that even a decision on a few microvolts is complete when it is sampled. The retime comes after the rising edge and is counted in the loop delay. The falling edge was not used, because it would add 977 ns. After the mend the ``model`` bench measures the DAC edge slope at the retimed controls as -0.002 to 0.030 ns per e-fold and the skew as 0.04 to 0.11 ns at the five corners.
+The mend retimes the DAC. ``spice/retimer.spice`` samples H and L again in two kit flip-flops (``dfxbp``) clocked by the gated clock delayed through four inverters, each loaded by a MIM capacitor, and a buffer; the DAC switches follow the flip-flops' outputs. The delay to the retimed controls is 7.9 ns at ss_cold, 4.3 ns at tt, 5.8 ns at ss_hot, 3.6 ns at ff_cold and 2.9 ns at ff_hot (``benches/cell/retimer.sp``), against the slowest decisions seen in the whole circuit (3.7, 2.4 and 1.6 ns), so that even a decision on a few microvolts is complete when it is sampled. The retime comes after the rising edge and is counted in the loop delay. The falling edge was not used, because it would add 977 ns. After the mend the ``model`` bench measures the DAC edge slope at the retimed controls as -0.005 to 0.006 ns per e-fold and the skew as 0.03 to 0.10 ns at the five corners (run of 23 December 2026). The first retimer's delay, twelve kit delay buffers, gave the same edges but made every whole-circuit run 5.4 times as costly as before the retimer, and a single RC section, tried next, was mis-simulated by ngspice with its step capped at 100 ns; ``doc/notes/retimer.rst`` has both failures and their figures.
 
 The retime adds about 6 ns to the loop delay at ss_cold, which is 206 ns there in the model bench against the plan's 195 ns (10% of the period). No row holds the loop delay, and the model carries it in its SNDR.
 

@@ -3,24 +3,35 @@
 * and a falling latch, so DAC edges taken straight from the SR latches carry a signal-
 * dependent delay into the first integrator. Both codes are sampled again at a fixed delay
 * after the rising clock edge, and the DAC switches follow the flip-flops instead.
+*
+* The delay is four inverters, each loaded by a MIM capacitor, and a buffer that gives the
+* flip-flops a sharp clock edge. The benches/cell/retimer.sp bench gives the delay to the
+* retimed codes at each corner; the design notes hold its figures against the slowest
+* decisions seen in the whole circuit (3.7 ns at ss_cold, 2.4 ns at tt, 1.6 ns at the ff
+* corners).
+* Two other delays were tried and dropped. Twelve kit delay buffers in a chain did the same
+* job but tripled the whole-circuit simulation time, because their slow inner stages keep
+* the solver's step at tens of picoseconds for the whole delay, at both clock edges. One RC
+* section of about 10 ns into an inverter was cheap, but with the solver's step capped at
+* 100 ns ngspice let the flip-flops change state before their clock edge: the slow ramp
+* let the step grow while the flip-flops were about to switch. Edges of about 2 ns, as
+* here, keep the step short enough at the flip-flops and gave the same retimed edges with
+* the step capped at 100 ns as at 50 ps, with both integration methods.
 
 .subckt dac_retimer VDD VSS CLKG H L HR HRB LR LRB
 
-* delay line, twelve delay buffers
-* About 8 ns at ss_cold, 5 ns at tt and 3.4 ns at the ff corners, against a slowest decision
-* of 3.7, 2.4 and 1.6 ns seen in the whole-circuit runs at those corners.
-xdelay1 CLKG VSS VSS VDD VDD clk_1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay2 clk_1 VSS VSS VDD VDD clk_2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay3 clk_2 VSS VSS VDD VDD clk_3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay4 clk_3 VSS VSS VDD VDD clk_4 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay5 clk_4 VSS VSS VDD VDD clk_5 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay6 clk_5 VSS VSS VDD VDD clk_6 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay7 clk_6 VSS VSS VDD VDD clk_7 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay8 clk_7 VSS VSS VDD VDD clk_8 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay9 clk_8 VSS VSS VDD VDD clk_9 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay10 clk_9 VSS VSS VDD VDD clk_10 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay11 clk_10 VSS VSS VDD VDD clk_11 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay12 clk_11 VSS VSS VDD VDD CLKD sky130_fd_sc_hd__clkdlybuf4s50_1
+* delay: four loaded inverters, even in number so that CLKD rises after CLKG rises
+* 7.5 um by 7.5 um MIM on each, about 120 fF: about 1.9 ns a stage at ss_cold
+xdelay1 CLKG VSS VSS VDD VDD clk_1 sky130_fd_sc_hd__inv_1
+xcdelay1 clk_1 VSS sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 MF=1 m=1
+xdelay2 clk_1 VSS VSS VDD VDD clk_2 sky130_fd_sc_hd__inv_1
+xcdelay2 clk_2 VSS sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 MF=1 m=1
+xdelay3 clk_2 VSS VSS VDD VDD clk_3 sky130_fd_sc_hd__inv_1
+xcdelay3 clk_3 VSS sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 MF=1 m=1
+xdelay4 clk_3 VSS VSS VDD VDD clk_4 sky130_fd_sc_hd__inv_1
+xcdelay4 clk_4 VSS sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 MF=1 m=1
+* buffer: a clock edge of a fraction of a nanosecond at both flip-flops
+xsharpen clk_4 VSS VSS VDD VDD CLKD sky130_fd_sc_hd__buf_1
 
 * retiming flip-flops
 xhigh CLKD H VSS VSS VDD VDD HR HRB sky130_fd_sc_hd__dfxbp_1
