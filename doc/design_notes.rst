@@ -79,7 +79,7 @@ The model bench first read the DAC levels from integrator slopes that began 100 
 First-capacitor fault at ff_cold
 --------------------------------
 
-With ``tests/faults/c1_small.patch`` applied, the model bench measures g1 ten times its own value at every corner, and the model's SNDR falls to 46.2 dB at tt, 59.8 dB at ss_cold, 43.9 dB at ff_hot and 40.8 dB at ss_hot. At ff_cold g1 is 1.86 and the model still gives 78.7 dB. The linearised loop is unstable there (a pole of magnitude 8.7 at the quantizer's nominal gain), but the three-level quantizer's gain falls with the large y, and the loop runs bounded with the second integrator held at its 1.46 V swing limit, so the model's maximum stable amplitude is below -3 dBFS. The fault is listed as missed at ff_cold in ``signoff/pending``. Whether a saturated OTA2 recovers as fast as the model's clip is not known from the measured parameters.
+With ``tests/faults/c1_small.patch`` applied, the model bench measures g1 ten times its own value at every corner. In the sign-off run at c1a47f9 (23 December 2026) the model's SNDR falls to 46.2 dB at tt, 55.8 dB at ss_cold, 29.2 dB at ff_hot, 26.5 dB at ss_hot and 69.5 dB at ff_cold, so the fault fails the SNDR row at every corner. At ff_cold the linearised loop is unstable, but the three-level quantizer's gain falls with the large y, and the loop runs bounded with the second integrator held at its swing limit. An earlier tree gave 78.7 dB there, a miss that is no longer listed. Whether a saturated OTA2 recovers as fast as the model's clip is not known from the measured parameters.
 
 Transistor spectrum against the model
 -------------------------------------

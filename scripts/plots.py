@@ -20,6 +20,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from breve.model import (  # noqa: E402
+    TONE_HZ,
     BAND_HZ, LoopParameters, output_spectrum, path_coefficients, report, sndr_sweep, transfer_functions,
 )
 
@@ -101,7 +102,7 @@ def plot_spectrum(runs, worst, path):
     axis.text(BAND_HZ * 0.9, -170, "2 kHz band", ha="right", fontsize=8)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("PSD (dBFS per bin)")
-    axis.set_title("Model output spectrum, -3 dBFS at 906.25 Hz, 65,536 codes", fontsize=10)
+    axis.set_title(f"Model output spectrum, -3 dBFS at {TONE_HZ:g} Hz, 65,536 codes", fontsize=10)
     axis.legend(loc="upper left", fontsize=8)
     axis.grid(True, which="major", linewidth=0.3)
     corners = "tt" if worst == "tt" else f"tt and {worst}"

@@ -19,22 +19,22 @@ The input is a 1.0 Vpp differential signal about a 0.9 V common mode, driven thr
 
 ## State of the design
 
-Every analog block is built at transistor level as an xschem schematic on the kit's devices, with the levels above in hand-written SPICE, and the whole circuit converts at all five corners with the sequencer acting in the run through d_cosim. The core (the first OTA with the DAC unit sources and their references) is drawn in Magic, passes DRC in KLayout and Magic and LVS, and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are simulated from their schematics with estimated wire loads. A loop model in Python takes every parameter from transistor runs at each corner and gives the SNDR, and it agrees with the whole circuit on transistors within 0.061% FS at three DC inputs. The sequencer is placed and routed by the kit's OpenROAD flow. Every row of the specification is met. What is not met, and the one corner at which a planted fault is missed, are listed in `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.md`, gives every figure with the run that made it.
+Every analog block is built at transistor level as an xschem schematic on the kit's devices, with the levels above in hand-written SPICE, and the whole circuit converts at all five corners with the sequencer acting in the run through d_cosim. The core (the first OTA with the DAC unit sources and their references) is drawn in Magic, passes DRC in KLayout and Magic and LVS, and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are simulated from their schematics with estimated wire loads. A loop model in Python takes every parameter from transistor runs at each corner and gives the SNDR, and it agrees with the whole circuit on transistors within 0.061% FS at three DC inputs. The sequencer is placed and routed by the kit's OpenROAD flow. Every row of the specification is met. What is not met or not yet run is listed in `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.md`, gives every figure with the run that made it.
 
 ## Results
 
-Each figure comes from one `signoff run signoff/breve_loop.toml` on a clean clone at commit 7d68df1, run on 2026-12-23, which ended in SIGNOFF PASS. Where the Source column says extracted core, the core is its extracted layout and every other block its schematic. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C, low), and the crossings ss_hot (ss, 1.62 V, 70 C, low) and ff_cold (ff, 1.98 V, 0 C, high).
+Each figure comes from one `signoff run signoff/breve_loop.toml` of the design at commit c1a47f9, run on 2026-12-23 in a working tree whose agreement bench still ran its three inputs side by side, which ended in SIGNOFF PASS (spec group 1,099 s, whole run 22 minutes on 8 cores). Where the Source column says extracted core, the core is its extracted layout and every other block its schematic. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C, low), and the crossings ss_hot (ss, 1.62 V, 70 C, low) and ff_cold (ff, 1.98 V, 0 C, high).
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
 | VALID after EN (us) | 65.27 | 65.27 | 65.27 | 65.27 | 65.27 | at most 100 | extracted core | `wake` |
-| Mean of 128 codes at +0.25 FS (FS) | 0.250 | 0.250 | 0.242 | 0.250 | 0.250 | 0.20 to 0.30 | extracted core | `wake` |
-| Active power (uW) | 89.4 | 61.0 | 134.7 | 97.8 | 86.5 | at most 160 at tt | extracted core | `wake` |
-| Peak x1, differential (V) | 0.104 | 0.065 | 0.155 | 0.166 | 0.064 | printed only | extracted core | `wake` |
-| Peak x2, differential (V) | 0.079 | 0.077 | 0.126 | 0.145 | 0.077 | printed only | extracted core | `wake` |
-| Power-down current at 70 C (uA) | 0.016 | 0.005 | 0.138 | 0.003 | 0.141 | at most 1 | extracted core | `powerdown` |
+| Mean of 128 codes at +0.25 FS (FS) | 0.250 | 0.250 | 0.250 | 0.258 | 0.250 | 0.20 to 0.30 | extracted core | `wake` |
+| Active power (uW) | 90.2 | 61.8 | 135.7 | 98.4 | 87.7 | at most 160 at tt | extracted core | `wake` |
+| Peak x1, differential (V) | 0.105 | 0.065 | 0.154 | 0.166 | 0.065 | printed only | extracted core | `wake` |
+| Peak x2, differential (V) | 0.082 | 0.075 | 0.129 | 0.144 | 0.079 | printed only | extracted core | `wake` |
+| Power-down current at 70 C (uA) | 0.016 | 0.005 | 0.138 | 0.003 | 0.142 | at most 1 | extracted core | `powerdown` |
 | Input-referred noise, 1 Hz to 2 kHz (uVrms, .noise at 400 points a decade) | 11.48 | 11.65 | 11.39 | 11.60 | 11.42 | at most 15 | extracted core | `noise` |
-| Offset, \|mean\| + 3 sigma of 30 samples (mV) | 1.09 | 1.20 | not held | 1.06 | not held | at most 6 | extracted core | `offset` |
+| Offset, \|mean\| + 3 sigma of 30 samples (mV) | 1.23 | 1.34 | not held | 1.22 | not held | at most 6 | extracted core | `offset` |
 | First integrator phase margin (deg) | 62.6 | 62.9 | 62.3 | 62.0 | 63.2 | at least 55 | extracted core | `int1_loop`, also in `signoff/core.toml` |
 | First integrator CMFB phase margin (deg) | 51.5 | 55.2 | 48.6 | 52.9 | 50.1 | at least 45 | extracted core | `int1_loop` |
 | Second integrator phase margin (deg) | 79.5 | 80.6 | 78.2 | 78.2 | 80.6 | at least 55 | schematic | `int2_loop` |
@@ -44,14 +44,14 @@ Each figure comes from one `signoff run signoff/breve_loop.toml` on a clean clon
 | Bias settling after a supply ramp (us) | 5.15 | 5.74 | 4.54 | 6.10 | 5.02 | at most 20 | schematic | `startup` |
 | Sequencer bench, failed checks | 0 | | | | | 0 | RTL | `logic` (Verilator) |
 | Sequencer outputs unknown after reset | 0 | | | | | 0 | RTL | `logic` (Icarus) |
-| SNDR at -3 dBFS at 562.5 Hz in 2 kHz (dB) | 84.6 | 83.1 | 83.8 | 82.8 | 83.1 | at least 72 | model, parameters from transistor runs with the extracted core and the retimed DAC (`make plots` run at 0a7173a) | `model` |
-| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | 0.061 | 0.054 | 0.036 | 0.061 | 0.030 | at most 0.5 | extracted core and model | `agreement` |
+| SNDR at -3 dBFS at 562.5 Hz in 2 kHz (dB) | 84.5 | 83.3 | 83.8 | 83.3 | 82.9 | at least 72 | model, parameters from transistor runs with the extracted core and the retimed DAC | `model` |
+| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | 0.036 | 0.030 | 0.048 | 0.048 | 0.024 | at most 0.5 | extracted core and model | `agreement` |
 | Sequencer layout, DRC and routing violations | 0 | | | | | 0 | routed layout | `flow` |
 | Sequencer worst slack, slow and fast corner, 5% derate (ns) | 0.625, 0.155 | | | | | at least 0 | routed layout | `flow` |
 
-The offset row is held at tt, ss_cold and ss_hot only. The mean code at ff_hot reads one code below 0.25 FS, because at the fast-RC corners the loop moves through all three codes and a 128-code mean is good to one code. The `model` bench measures the DAC's charge error per pulse at each corner on the extracted core, at most 0.143 ns·I_unit (+1 pulse at ff_cold), against the plan's budget of 0.5 ns·I_unit. The crossing runs of every cell bench, the first integrator's common-mode margin on schematic and layout, and the simulator settings are given in `doc/notes/corners.rst`.
+The offset row is held at tt, ss_cold and ss_hot only. The mean code at ss_hot reads one code above 0.25 FS, because at the fast-RC corners the loop moves through all three codes and a 128-code mean is good to one code. The `model` bench measures the DAC's charge error per pulse at each corner on the extracted core, at most 0.143 ns·I_unit (+1 pulse at ff_cold), against the plan's budget of 0.5 ns·I_unit. The crossing runs of every cell bench, the first integrator's common-mode margin on schematic and layout, and the simulator settings are given in `doc/notes/corners.rst`.
 
-A whole-circuit transient costs 0.496 s of one core per clock period with the extracted core once its identical parallel fingers are merged and its shorted dummies dropped (`doc/notes/extraction_cost.rst`), against 0.84 s as Magic writes it and 0.49 s on the schematic.
+A whole-circuit transient costs 1.12 s of one core per clock period at tt with the extracted core and the retimed DAC (`signoff sim signoff/breve_loop.toml wake --corner tt` under `/usr/bin/time -v`, 193.9 s for 172.5 clocks, at c1a47f9). Before the retimer it was 0.496 s with the core's identical parallel fingers merged and its shorted dummies dropped (`doc/notes/extraction_cost.rst`), against 0.84 s as Magic writes it. The retimer's first delay line, twelve delay buffers, made it 2.69 s (`doc/notes/retimer.rst`).
 
 ## Core layout
 
@@ -96,7 +96,7 @@ make model
 make agreement
 ```
 
-To redraw the datasheet's plots from the model at five corners and the `wake` bench at tt, use `make plots` (about 5 minutes). To place and route the sequencer with the kit's OpenROAD flow, use `make flow` (about 90 s). The transistor spectra, 8,192 codes of a -3 dBFS sine at 562.5 Hz after VALID at each of the five corners, are `make spectrum`. The target runs the five corners in parallel, one core each, for about 80 minutes outside CI, and prints a table of `sndr_db`, tone level, `hd2_dbc`, `hd3_dbc`, both integrators' peaks and the CPU time per clock. `make -j 2 spectrum spectrum-gear` runs the same record at ss_cold with Gear integration beside them. The short benches that split the loop to find the third harmonic are in `benches/mechanism/mechanism.toml` (see `doc/design_notes.rst`).
+To redraw the datasheet's plots from the model at five corners and the `wake` bench at tt, use `make plots` (about 5 minutes). To place and route the sequencer with the kit's OpenROAD flow, use `make flow` (about 90 s). The transistor spectra, 8,192 codes of a -3 dBFS sine at 562.5 Hz after VALID at each of the five corners, are `make spectrum`. The target runs the five corners in parallel, one core each, for about 2.6 hours outside CI, and prints a table of `sndr_db`, tone level, `hd2_dbc`, `hd3_dbc`, both integrators' peaks and the CPU time per clock. `make -j 2 spectrum spectrum-gear` runs the same record at ss_cold with Gear integration beside them. The short benches that split the loop to find the third harmonic are in `benches/mechanism/mechanism.toml` (see `doc/design_notes.rst`).
 
 To draw the core and sign it off on its own, use the commands below. `make layout` writes `build/layout/core.mag` and `core.gds` in a few seconds, and `make doc/core_layout.png` redraws the picture above with KLayout.
 

@@ -54,20 +54,20 @@ Every figure below was simulated at five corners: tt (1.8 V, 27 C), ss_cold (ss,
 
 ## Performance
 
-Each figure comes from one `signoff run signoff/breve_loop.toml` on a clean clone at commit 7d68df1, run on 2026-12-23, which ended in SIGNOFF PASS. Where the Source column says extracted core, the core (the first OTA with the DAC unit sources and their references) is its extracted layout, capacitance only, and every other block is its schematic with estimated wire loads. The SNDR row is the loop model's, with every parameter measured on transistors at the corner. The sequencer rows come from its RTL and from its routed layout, at one corner of their own.
+Each figure comes from one `signoff run signoff/breve_loop.toml` of the design at commit c1a47f9, run on 2026-12-23 in a working tree whose agreement bench still ran its three inputs side by side, which ended in SIGNOFF PASS. Where the Source column says extracted core, the core (the first OTA with the DAC unit sources and their references) is its extracted layout, capacitance only, and every other block is its schematic with estimated wire loads. The SNDR row is the loop model's, with every parameter measured on transistors at the corner. The sequencer rows come from its RTL and from its routed layout, at one corner of their own.
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold | Min | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|---|---|---|
-| SNDR at -3 dBFS at 562.5 Hz in 2 kHz (dB) | 84.6 | 83.1 | 83.8 | 82.8 | 83.1 | 82.8 | 84.6 | at least 72 (stretch 80) | model, parameters from transistor runs with the extracted core and the retimed DAC | `model` (`make plots` run at 0a7173a) |
-| Second and third harmonic at -3 dBFS (dBc) | -105.6, -89.7 | -105.9, -88.5 | -101.6, -87.8 | -99.8, -85.7 | -103.4, -86.4 | | | printed only | same model run | `model` |
-| Largest tone at the STF peak with both integrators inside their swing limits (dBFS) | 6 or more | 6 or more | 6 or more | 5 | 6 or more | | | printed only, searched to +6 dBFS | same model run | `model` |
+| SNDR at -3 dBFS at 562.5 Hz in 2 kHz (dB) | 84.5 | 83.3 | 83.8 | 83.3 | 82.9 | 82.9 | 84.5 | at least 72 (stretch 80) | model, parameters from transistor runs with the extracted core and the retimed DAC | `model` |
+| Second and third harmonic at -3 dBFS (dBc) | -106.5, -88.7 | -104.1, -87.9 | -105.8, -88.2 | -105.1, -86.5 | -104.4, -86.2 | | | printed only | same model run | `model` |
+| Largest tone at the STF peak with both integrators inside their swing limits (dBFS) | 6 or more | 6 or more | 6 or more | 5.5 | 6 or more | | | printed only, searched to +6 dBFS | same model run | `model` |
 | Input-referred noise, 1 Hz to 2 kHz, .noise at 400 points a decade (uVrms) | 11.48 | 11.65 | 11.39 | 11.60 | 11.42 | 11.39 | 11.65 | at most 15 | extracted core | `noise` |
-| Offset, \|mean\| + 3 sigma of 30 samples (mV) | 1.09 | 1.20 | not held | 1.06 | not held | 1.06 | 1.20 | at most 6 (stretch 3), tt and slow corners | extracted core, kit mismatch | `offset` |
+| Offset, \|mean\| + 3 sigma of 30 samples (mV) | 1.23 | 1.34 | not held | 1.22 | not held | 1.22 | 1.34 | at most 6 (stretch 3), tt and slow corners | extracted core, kit mismatch | `offset` |
 | VALID after EN (us) | 65.27 | 65.27 | 65.27 | 65.27 | 65.27 | 65.27 | 65.27 | at most 100 | whole circuit, extracted core | `wake` |
-| Mean of 128 codes at +0.25 FS (FS) | 0.250 | 0.250 | 0.242 | 0.250 | 0.250 | 0.242 | 0.250 | 0.20 to 0.30 | whole circuit, extracted core | `wake` |
-| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | 0.061 | 0.054 | 0.036 | 0.061 | 0.030 | 0.030 | 0.061 | at most 0.5 | whole circuit, extracted core, and model | `agreement` |
-| Active power (uW) | 89.4 | 61.0 | 134.7 | 97.8 | 86.5 | 61.0 | 134.7 | at most 160 at tt, 1.8 V | whole circuit, extracted core | `wake` |
-| Supply current with EN low, 70 C (uA) | 0.015 | 0.005 | 0.138 | 0.003 | 0.141 | 0.003 | 0.141 | at most 1 | whole circuit, extracted core | `powerdown` |
+| Mean of 128 codes at +0.25 FS (FS) | 0.250 | 0.250 | 0.250 | 0.258 | 0.250 | 0.250 | 0.258 | 0.20 to 0.30 | whole circuit, extracted core | `wake` |
+| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | 0.036 | 0.030 | 0.048 | 0.048 | 0.024 | 0.024 | 0.048 | at most 0.5 | whole circuit, extracted core, and model | `agreement` |
+| Active power (uW) | 90.2 | 61.8 | 135.7 | 98.4 | 87.7 | 61.8 | 135.7 | at most 160 at tt, 1.8 V | whole circuit, extracted core | `wake` |
+| Supply current with EN low, 70 C (uA) | 0.016 | 0.005 | 0.138 | 0.003 | 0.142 | 0.003 | 0.142 | at most 1 | whole circuit, extracted core | `powerdown` |
 | First integrator phase margin (deg) | 62.6 | 62.9 | 62.3 | 62.0 | 63.2 | 62.0 | 63.2 | at least 55 | extracted core | `int1_loop` |
 | First integrator CMFB phase margin (deg) | 51.5 | 55.2 | 48.6 | 52.9 | 50.1 | 48.6 | 55.2 | at least 45 | extracted core | `int1_loop` |
 | Second integrator phase margin (deg) | 79.5 | 80.6 | 78.2 | 78.2 | 80.6 | 78.2 | 80.6 | at least 55 | schematic | `int2_loop` |
@@ -104,23 +104,23 @@ The maximum stable amplitude is the highest input level, in 0.5 dB steps, at whi
 
 ![Model output spectrum](plots/spectrum.png)
 
-The SNDR row is the loop model's, over 65,536 codes of a -3 dBFS sine at 562.5 Hz (bin 72), whose second and third harmonics lie in band, read by the product extractor with every parameter measured on transistors at the corner, the core extracted and the DAC retimed. It is 84.6 dB at tt and 82.8 dB at ss_hot, the worst corner (`make plots` run at 0a7173a on 2026-12-23; the sign-off figures come from the same bench). The model's DAC edge time against overdrive and direction, which set the third harmonic before the DAC was retimed, is measured at the retimed controls as -0.002 to 0.030 ns per e-fold of overdrive and 0.03 to 0.11 ns from rising to falling (see the design notes).
+The SNDR row is the loop model's, over 65,536 codes of a -3 dBFS sine at 562.5 Hz (bin 72), whose second and third harmonics lie in band, read by the product extractor with every parameter measured on transistors at the corner, the core extracted and the DAC retimed. It is 84.5 dB at tt and 82.9 dB at ff_cold, the worst corner (the sign-off run above). The model's DAC edge time against overdrive and direction, which set the third harmonic before the DAC was retimed, is measured at the retimed controls as -0.005 to 0.006 ns per e-fold of overdrive and 0.03 to 0.10 ns from rising to falling (see the design notes).
 
 ![SNDR against input level](plots/sndr_level.png)
 
-SNDR rises with input level up to about -4 dBFS, stays within 2 dB of its peak of about 86 dB up to -0.5 dBFS, the maximum stable amplitude at every corner, and falls by more than 20 dB at 0 dBFS, where the loop overloads (model at tt, 16,384 codes a level, same `make plots` run).
+SNDR rises with input level up to about -4 dBFS, stays within 2 dB of its peak of about 86 dB up to -0.5 dBFS, the maximum stable amplitude at every corner, and falls by more than 20 dB at 0 dBFS, where the loop overloads (model at tt, 16,384 codes a level, `make plots` at c1a47f9).
 
-The transistor spectra of the mended circuit (`make spectrum`, 8,192 codes of the same tone after VALID at all five corners in parallel, extracted core) were started on 2026-12-23 at 5e60c69 and had not finished when this datasheet was written, so no transistor SNDR of the mended circuit is given here. Before the mend, the same kind of run (a -3 dBFS tone at 562.5 Hz, 8,192 codes) gave 78.3 dB at ss_cold (third harmonic -79.9 dBc), 76.3 dB at ff_cold (-77.9 dBc), 79.0 dB at ss_hot and ff_hot and 86.9 dB at tt, as recorded in the design review. `make spectrum-model` prints each corner's transistor figures beside the noiseless model's spread over ten initial states and the noisy model.
+No transistor spectrum of the mended circuit is given here. `make spectrum` (8,192 codes of the same tone after VALID at all five corners in parallel, extracted core) has not been run on the retimed circuit as it now stands, because at 1.12 s of one core per clock a corner takes about 2.6 hours; it is listed in `signoff/pending`. Before the mend, the same kind of run (a -3 dBFS tone at 562.5 Hz, 8,192 codes) gave 78.3 dB at ss_cold (third harmonic -79.9 dBc), 76.3 dB at ff_cold (-77.9 dBc), 79.0 dB at ss_hot and ff_hot and 86.9 dB at tt, as recorded in the design review. `make spectrum-model` prints each corner's transistor figures beside the noiseless model's spread over ten initial states and the noisy model.
 
 ![STF and NTF](plots/transfer.png)
 
-The STF peaks at 6.6 dB near 100 kHz at tt and at 10.1 dB near 141 kHz at ss_hot, the corner of the fastest RC (`make plots` run above). A tone at the STF peak keeps both integrators inside their swing limits up to +6 dBFS at four corners and +5 dBFS at ss_hot in the model. A whole-circuit transistor run with a tone at the STF peak has not been made.
+The STF peaks at 6.6 dB near 100 kHz at tt and at 10.0 dB near 141 kHz at ss_hot, the corner of the fastest RC (the `model` bench of the sign-off run above; `make plots` draws it). A tone at the STF peak keeps both integrators inside their swing limits up to +6 dBFS at four corners and +5.5 dBFS at ss_hot in the model. A whole-circuit transistor run with a tone at the STF peak has not been made.
 
 ## Noise
 
 ![Input-referred noise density](plots/noise_density.png)
 
-The input-referred noise of the first integrator and DAC is 11.5 uVrms from 1 Hz to 2 kHz at tt and 11.7 uVrms at ss_cold, integrated at 400 points a decade (`noise` bench, extracted core). The density above, from the `model` bench's `.noise` deck at tt (`make plots` at 89f0cb7), is 208 nV/√Hz white with a flicker corner near 140 Hz. The model draws its noise from this fit at each corner.
+The input-referred noise of the first integrator and DAC is 11.5 uVrms from 1 Hz to 2 kHz at tt and 11.7 uVrms at ss_cold, integrated at 400 points a decade (`noise` bench, extracted core). The density above, from the `model` bench's `.noise` deck at tt (`make plots` at c1a47f9), is 208 nV/√Hz white with a flicker corner near 140 Hz. The model draws its noise from this fit at each corner.
 
 ## Power-down and wake-up
 
@@ -128,7 +128,7 @@ The input-referred noise of the first integrator and DAC is 11.5 uVrms from 1 Hz
 
 With EN low the bias is off, the clock is stopped at its first gate, the integrator capacitors are shorted, CODE is 00 and VALID is low. The supply current is then at most 0.141 uA at 70 C (ff_cold, `powerdown` bench, with CLK running). EN must be low while VDD ramps.
 
-When EN rises, the sequencer synchronises it in two clocks and raises BIAS_EN, releases the integrators 16 clocks later (INT_HOLD falls) and raises VALID 16 clocks after that, 65.27 us after EN at every corner. The first code after VALID already tracks the input: the mean of the 128 codes after VALID at +0.25 FS is 0.242 to 0.250 FS over the five corners. The waveform above is the `wake` bench at tt with the extracted core (`make plots` at 89f0cb7). Once the bias is up, the reset switches hold x1 and x2 near zero until INT_HOLD falls, and then they carry the loop's shaped quantization noise.
+When EN rises, the sequencer synchronises it in two clocks and raises BIAS_EN, releases the integrators 16 clocks later (INT_HOLD falls) and raises VALID 16 clocks after that, 65.27 us after EN at every corner. The first code after VALID already tracks the input: the mean of the 128 codes after VALID at +0.25 FS is 0.250 to 0.258 FS over the five corners. The waveform above is the `wake` bench at tt with the extracted core (`make plots` at c1a47f9). Once the bias is up, the reset switches hold x1 and x2 near zero until INT_HOLD falls, and then they carry the loop's shaped quantization noise.
 
 ## Planted faults
 
@@ -138,19 +138,19 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 |---|---|---|---|
 | `startup_injector` | Ties the beta multiplier's start-up injector so that it never fires | `bias_startup_enable` at every corner | caught |
 | `early_valid` | VALID compares against the wrong count and rises while INT_HOLD is high | `logic_bench` | caught |
-| `c1_small` | Writes the first integrator's capacitors ten times too small | `sndr`, through the model's measured g1 | caught at tt, ss_cold, ff_hot and ss_hot (46.2, 59.8, 43.9 and 40.8 dB); missed at ff_cold (78.7 dB) |
+| `c1_small` | Writes the first integrator's capacitors ten times too small | `sndr`, through the model's measured g1 | caught at every corner (46.2, 55.8, 29.2, 26.5 and 69.5 dB at tt, ss_cold, ff_hot, ss_hot and ff_cold, in the sign-off run above) |
 | `core_gate_contact` | Leaves out a gate contact of one input-pair unit in the core layout | LVS in `signoff run signoff/core.toml` | caught |
 
-At ff_cold the faulty loop is unstable when linearised, but the three-level quantizer's gain falls with the large y, and the model runs it bounded with the second integrator held at its swing limit. Its maximum stable amplitude is then -5 dBFS, below the test level. The miss is listed in `signoff/pending`.
+At ff_cold the faulty loop is unstable when linearised, but the three-level quantizer's gain falls with the large y, and the model runs it bounded with the second integrator held at its swing limit; its SNDR there, 69.5 dB, is the closest to the limit.
 
 ## What is not met
 
-Every row of the specification is met at every corner it is held at, including both stretch rows (SNDR at least 80 dB, 80.4 dB worst at ss_cold; offset at most 3 mV, 1.20 mV worst). These are not met:
+Every row of the specification is met at every corner it is held at, including both stretch rows (SNDR at least 80 dB, 82.9 dB worst at ff_cold in the model; offset at most 3 mV, 1.34 mV worst at ss_cold). These are not met:
 
 | Item | Figure | Reason |
 |---|---|---|
 | Loop delay at ss_cold | 206 ns, 10.5% of T, with the DAC retimed | Just over the plan's 10% budget, not a row of the specification; the model includes it |
-| Third harmonic on transistors after the mend | not yet measured | The five-corner transistor spectra of the retimed circuit had not finished when this was written |
+| Third harmonic and SNDR on transistors after the mend | not yet measured | The five-corner transistor spectra of the retimed circuit have not been run; listed in `signoff/pending` |
 | Core area | 19,570 um² | The plan budgeted 10,000 um², not a row of the specification. Most of it is gate and resistor area that the noise and offset sizing set |
 
-The long transistor spectrum was run on the schematic core, not the extracted one, because the extracted run needs about five hours of one core, and its noiseless SNDR (90.0 dB) differs from the noiseless model's (95.1 dB) by 5.1 dB, as explained above.
+A whole-circuit transient with the retimed DAC costs 1.12 s of one core per clock at tt with the extracted core (`wake` deck under `/usr/bin/time -v` at c1a47f9), against 0.496 s before the retimer (`doc/notes/retimer.rst`).
