@@ -98,7 +98,7 @@ The `model` bench also prints the loop's linear figures and the integrators' swi
 | Charge error per +1 and -1 pulse (ns·I_unit) | -0.043, 0.036 | 0.042, 0.013 | -0.118, 0.010 | 0.048, 0.017 | -0.143, 0.010 |
 | Ip + In (uA), Ip - In (nA) | 1.249, 0.011 | 1.118, 0.027 | 1.421, 0.008 | 1.441, 0.038 | 1.103, 0.007 |
 
-The maximum stable amplitude is the highest input level, in 0.5 dB steps, at which neither integrator output reaches its swing limit (where its OTA's loaded gain has halved). Both integrators stay within ±0.4 V differential at -3 dBFS at every corner. The loop delay at ss_cold, 200 ns, is 10.3% of the clock period, just over the plan's 10% budget, because C1/gm (125 ns) and the adder pole (72 ns) are both slowest there. The model includes it, and ss_cold is also the corner of the lowest SNDR.
+The maximum stable amplitude is the highest input level, in 0.5 dB steps, at which neither integrator output reaches its swing limit (where its OTA's loaded gain has halved). Both integrators stay within ±0.4 V differential at -3 dBFS at every corner. The loop delay at ss_cold, 206 ns in the sign-off run's `model` bench, is 10.5% of the clock period, just over the plan's 10% budget, because C1/gm, the adder pole and the retimer's delay (7.9 ns) are all slowest there. The model includes it.
 
 ## Spectrum and SNDR
 
@@ -114,7 +114,7 @@ No transistor spectrum of the mended circuit is given here. `make spectrum` (8,1
 
 ![STF and NTF](plots/transfer.png)
 
-The STF peaks at 6.6 dB near 100 kHz at tt and at 10.0 dB near 141 kHz at ss_hot, the corner of the fastest RC (the `model` bench of the sign-off run above; `make plots` draws it). A tone at the STF peak keeps both integrators inside their swing limits up to +6 dBFS at four corners and +5.5 dBFS at ss_hot in the model. A whole-circuit transistor run with a tone at the STF peak has not been made.
+The STF peaks at 6.6 dB near 100 kHz at tt and at 10.0 dB near 141 kHz at ss_hot, the corner of the fastest RC (the `model` bench of the sign-off run above; `make plots` draws it). A tone at the STF peak keeps both integrators inside their swing limits up to +6 dBFS at four corners and +5.5 dBFS at ss_hot in the model. One whole-circuit transistor run at ss_hot with that tone, +5.5 dBFS at 141.5 kHz (`signoff sim benches/long/spectrum.toml stf_tone --corner ss_hot` at 29e6276, 512 codes after VALID, extracted core), converts it without overload: the integrators peak at 0.531 V (x1) and 0.695 V (x2) differential against swing limits of 0.585 V and 1.042 V measured by the `model` bench at ss_hot, and the mean code stays at 0.002 FS. The run printed VALID's absolute time under the name `valid_us`; the deck now prints it as `valid_at_us`.
 
 ## Noise
 
