@@ -70,16 +70,15 @@ def write_deck(template, path, input_fs, root, header, netlist):
 
 
 def run_transistors(work, root, header, netlist, vdd):
-    """Run the three inputs one after another and return each one's triangular mean.
+    """Run the three inputs in parallel and return each one's triangular mean.
 
-    One ngspice run at a time, so that the bench takes the one core that signoff counts it
-    as; run side by side, the three runs of each of five corners overloaded the cores
-    beside the other benches."""
+    Side by side, one thread each: run one after another, they made this bench the longest
+    path of a sign-off run on 8 cores (spec group 1,480 s against 1,099 s)."""
     with open(os.path.join(root, DECK), encoding="utf-8") as handle:
         template = handle.read()
 
+    # Write and start the three runs
     runs = {}
-    status = {}
     for name, input_fs in INPUTS:
         folder = os.path.join(work, name)
         os.makedirs(folder, exist_ok=True)
@@ -88,13 +87,21 @@ def run_transistors(work, root, header, netlist, vdd):
                 os.remove(os.path.join(folder, stale))
         deck = os.path.join(folder, "agreement.sp")
         write_deck(template, deck, input_fs, root, header, netlist)
-        start = time.monotonic()
-        with open(os.path.join(folder, "run.log"), "w", encoding="utf-8") as log:
-            process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT)
-            progress(f"{name}: ngspice started at {input_fs:+g} FS")
-            _, code, usage = os.wait4(process.pid, 0)
-        runs[name] = (name, folder)
+        log = open(os.path.join(folder, "run.log"), "w", encoding="utf-8")
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        runs[process.pid] = (name, folder, process, log)
+        progress(f"{name}: ngspice started at {input_fs:+g} FS")
+
+    # Wait for each and keep its CPU time
+    start = time.monotonic()
+    status = {}
+    while len(status) < len(runs):
+        pid, code, usage = os.wait4(-1, 0)
+        if pid not in runs:
+            continue
+        name, _, _, log = runs[pid]
+        log.close()
         status[name] = os.waitstatus_to_exitcode(code)
         progress(f"{name}: ngspice exited {status[name]} after {time.monotonic() - start:.0f} s, "
                  f"{usage.ru_utime + usage.ru_stime:.0f} s of CPU")
@@ -102,7 +109,7 @@ def run_transistors(work, root, header, netlist, vdd):
     # Check each run and read its codes
     means = {}
     failures = []
-    for name, folder in runs.values():
+    for name, folder, _, _ in runs.values():
         with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as handle:
             text = handle.read()
         error = ERROR_LINE.search(text)

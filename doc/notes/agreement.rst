@@ -17,8 +17,7 @@ How it runs
 in the run folder), with signoff's header and cell netlist in place of the
 deck's library and leaf netlists, the kit's standard cells and the levels in
 ``spice/`` by absolute path, and the sequencer's d_cosim library under the
-project's root. The three ngspice runs go one after another, one thread each, so that
-the bench uses the one core that signoff counts it as. Then
+project's root. The three ngspice runs go in parallel, one thread each. Then
 the loop parameters are measured by ``breve.measure.measure_parameters`` in the
 ``parameters`` folder and written to ``parameters.json``, and
 ``breve.model.dc_mean`` gives the model's means with 16 release clocks and
@@ -102,9 +101,11 @@ the loop out of its zero code.
 Before the DAC was retimed, each corner took about 6 minutes of wall time and 15 to 17
 minutes of CPU with the three runs in parallel: the three ngspice runs cost 260 to 345 s
 each, about 1 s of one core per clock, and the eleven decks of the loop parameters about
-35 s. The retimer raised the cost per clock (``doc/notes/retimer.rst``), and five corners
-of three parallel runs beside the other benches overloaded the cores, so the runs now go
-one after another.
+35 s. The retimer raised the cost per clock (``doc/notes/retimer.rst``). Run one after
+another, the three runs made this bench the longest path of a sign-off run on 8 cores:
+the spec group took 1,480 s in CI's command on a clean clone at 29e6276, against 1,099 s
+with the three side by side on the design of c1a47f9 (23 December 2026), so they stay
+side by side.
 
 Failures met
 ------------

@@ -23,7 +23,7 @@ Every analog block is built at transistor level as an xschem schematic on the ki
 
 ## Results
 
-Each figure comes from one `signoff run signoff/breve_loop.toml` of the design at commit c1a47f9, run on 2026-12-23 in a working tree whose agreement bench still ran its three inputs side by side, which ended in SIGNOFF PASS (spec group 1,099 s, whole run 22 minutes on 8 cores). Where the Source column says extracted core, the core is its extracted layout and every other block its schematic. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C, low), and the crossings ss_hot (ss, 1.62 V, 70 C, low) and ff_cold (ff, 1.98 V, 0 C, high).
+Each figure comes from one `signoff run signoff/breve_loop.toml` of the design at commit c1a47f9, run on 2026-12-23 with the agreement bench's three inputs side by side as they are now, which ended in SIGNOFF PASS (spec group 1,099 s, whole run 22 minutes on 8 cores). Where the Source column says extracted core, the core is its extracted layout and every other block its schematic. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C, low), and the crossings ss_hot (ss, 1.62 V, 70 C, low) and ff_cold (ff, 1.98 V, 0 C, high).
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|---|

@@ -54,7 +54,7 @@ Every figure below was simulated at five corners: tt (1.8 V, 27 C), ss_cold (ss,
 
 ## Performance
 
-Each figure comes from one `signoff run signoff/breve_loop.toml` of the design at commit c1a47f9, run on 2026-12-23 in a working tree whose agreement bench still ran its three inputs side by side, which ended in SIGNOFF PASS. Where the Source column says extracted core, the core (the first OTA with the DAC unit sources and their references) is its extracted layout, capacitance only, and every other block is its schematic with estimated wire loads. The SNDR row is the loop model's, with every parameter measured on transistors at the corner. The sequencer rows come from its RTL and from its routed layout, at one corner of their own.
+Each figure comes from one `signoff run signoff/breve_loop.toml` of the design at commit c1a47f9, run on 2026-12-23 with the agreement bench's three inputs side by side as they are now, which ended in SIGNOFF PASS. Where the Source column says extracted core, the core (the first OTA with the DAC unit sources and their references) is its extracted layout, capacitance only, and every other block is its schematic with estimated wire loads. The SNDR row is the loop model's, with every parameter measured on transistors at the corner. The sequencer rows come from its RTL and from its routed layout, at one corner of their own.
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold | Min | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|---|---|---|
