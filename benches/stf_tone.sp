@@ -82,7 +82,8 @@ let x1_peak_v = (x1_high - x1_low + abs(x1_high + x1_low))/2
 let x2_peak_v = (x2_high - x2_low + abs(x2_high + x2_low))/2
 
 * Mean code after VALID, which stays near zero while the loop converts the tone
-let start = valid_time + 1.5/512k
+let period = 1/512e3
+let start = valid_time + 1.5*period
 meas tran code0_mean avg v(code0) from=$&start
 meas tran code1_mean avg v(code1) from=$&start
 let mean_fs = (code0_mean - 2*code1_mean)/vdd_value

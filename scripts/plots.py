@@ -20,8 +20,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from breve.model import (  # noqa: E402
-    TONE_HZ,
-    BAND_HZ, LoopParameters, output_spectrum, path_coefficients, report, sndr_sweep, transfer_functions,
+    BAND_HZ, TONE_HZ, LoopParameters, output_spectrum, path_coefficients, report, sndr_sweep, transfer_functions,
 )
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")

@@ -9,14 +9,9 @@
 * retimed codes at each corner; the design notes hold its figures against the slowest
 * decisions seen in the whole circuit (3.7 ns at ss_cold, 2.4 ns at tt, 1.6 ns at the ff
 * corners).
-* Two other delays were tried and dropped. Twelve kit delay buffers in a chain did the same
-* job but tripled the whole-circuit simulation time, because their slow inner stages keep
-* the solver's step at tens of picoseconds for the whole delay, at both clock edges. One RC
-* section of about 10 ns into an inverter was cheap, but with the solver's step capped at
-* 100 ns ngspice let the flip-flops change state before their clock edge: the slow ramp
-* let the step grow while the flip-flops were about to switch. Edges of about 2 ns, as
-* here, keep the step short enough at the flip-flops and gave the same retimed edges with
-* the step capped at 100 ns as at 50 ps, with both integration methods.
+* Its edges of about 2 ns keep ngspice's step short at the flip-flops; a chain of twelve
+* delay buffers made whole-circuit runs 2.4 times as costly, and one slow RC section was
+* mis-simulated with a 100 ns step cap (doc/notes/retimer.rst).
 
 .subckt dac_retimer VDD VSS CLKG H L HR HRB LR LRB
 
