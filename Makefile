@@ -18,14 +18,16 @@ DRAWN := lvs layout extracted
 
 all: rtl synth netlist lvs layout extracted cosim
 
-# Lint the sequencer
+# Lint the sequencer and the decimator
 rtl:
 	verilator --lint-only -Wall rtl/breve_seq.sv rtl/breve_seq_cosim.sv --top-module breve_seq_cosim
+	verilator --lint-only -Wall rtl/breve_decimator.sv --top-module breve_decimator
 
-# Synthesise the sequencer to check it maps without latches
+# Synthesise the sequencer and the decimator to check they map without latches
 synth:
 	mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -p "read_slang rtl/breve_seq.sv; synth -top breve_seq; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat" > build/synth/stat.txt
+	yosys -q -l build/synth/decimator_yosys.log -p "read_slang rtl/breve_decimator.sv; synth -top breve_decimator; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat" > build/synth/decimator_stat.txt
 
 # Netlist every leaf cell from its schematic
 netlist: $(NETLISTS)
@@ -167,11 +169,21 @@ spectrum-gear: netlist $(DRAWN) cosim
 	cp build/spectrum_gear/run/spec/spectrum/ss_cold/post.log build/spectrum_gear/ss_cold/figures.txt
 	$(PYTHON) scripts/spectrum.py --table build/spectrum_gear ss_cold
 
-# Route the sequencer with the kit's OpenROAD flow and time it at the slow and fast corners
+# Loop parameters of the worst model corner, which the decimator bench's code records use
+# The file is written by the model bench at ff_cold and committed; run this to renew it.
+.PHONY: decimator-parameters
+
+decimator-parameters: netlist $(DRAWN)
+	signoff sim signoff/breve_loop.toml model --corner ff_cold --out build/decimator_parameters
+	cp build/decimator_parameters/spec/model/ff_cold/parameters.json tests/cases/loop_parameters_ff_cold.json
+
+# Route the sequencer and the decimator with the kit's OpenROAD flow and time each at the
+# slow and fast corners
 .PHONY: flow
 
 flow:
-	bash flow/run.sh
+	bash flow/run.sh breve_seq
+	bash flow/run.sh breve_decimator
 
 # Datasheet plots from the model runs at all five corners and the wake bench at tt
 # The spectrum plot needs the corner with the lowest model SNDR, so every corner is run.

@@ -6,7 +6,7 @@ export PLATFORM    = sky130hd
 FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 
 export VERILOG_FILES = $(FLOW_DIR)../rtl/breve_seq.sv
-export SDC_FILE      = $(FLOW_DIR)constraint.sdc
+export SDC_FILE      = $(FLOW_DIR)breve_seq.sdc
 
 # Floorplan
 # A 49 um square core holds two met4 and two met5 stripes of the stock grid (27 um pitch)

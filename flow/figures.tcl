@@ -1,8 +1,9 @@
-# Breve sequencer figures
+# Breve digital timing figures
 
 set here [file dirname [file normalize [info script]]]
 set work $::env(FLOW_WORK)
-set results $work/results/sky130hd/breve_seq/base
+set design $::env(FLOW_DESIGN)
+set results $work/results/sky130hd/$design/base
 set libraries $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 set rules $::env(PDK_ROOT)/sky130A/libs.tech/openlane
 set corner $::env(FIGURE_CORNER)
@@ -19,7 +20,7 @@ lassign [dict get $views $corner] liberty rc
 read_db $results/6_final.odb
 read_liberty $libraries/$liberty
 set ::clock_tree_built 1
-read_sdc $here/constraint.sdc
+read_sdc $here/$design.sdc
 set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -30,7 +31,7 @@ define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $rules/rules.openrcx.sky130A.$rc.calibre
 write_spef $results/6_final_$corner.spef
 read_spef $results/6_final_$corner.spef
-file delete -force breve_seq.totCap
+file delete -force $design.totCap
 
 # Report the worst paths and slack
 report_checks -path_delay min_max -format full_clock_expanded

@@ -1,11 +1,11 @@
-# Breve sequencer layout check in Magic
+# Breve digital layout check in Magic
 
 if {![file exists $::env(FLOW_GDS)]} {
     puts "magic_drc: no $::env(FLOW_GDS)"
     quit -noprompt
 }
 gds read $::env(FLOW_GDS)
-load breve_seq
+load $::env(FLOW_DESIGN)
 select top cell
 drc euclidean on
 drc style drc(full)

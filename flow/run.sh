@@ -1,15 +1,21 @@
 #!/usr/bin/env bash
-# Breve sequencer flow and figures
+# Breve digital flow and figures
 set -euo pipefail
 
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 root=$(dirname "$here")
 : "${FLOW_HOME:?set FLOW_HOME to the OpenROAD flow folder}"
 : "${PDK_ROOT:?set PDK_ROOT to the kit folder}"
-out="$root/build/flow"
+
+# Pick the design
+design=${1:-}
+[[ -n "$design" ]] || { echo "usage: flow/run.sh DESIGN (breve_seq or breve_decimator)" >&2; exit 1; }
+[[ -f "$here/$design.mk" && -f "$here/$design.sdc" ]] || { echo "flow: no $here/$design.mk or .sdc" >&2; exit 1; }
+export FLOW_DESIGN=$design
+out="$root/build/flow/$design"
 work="$out/work"
-reports="$work/reports/sky130hd/breve_seq/base"
-results="$work/results/sky130hd/breve_seq/base"
+reports="$work/reports/sky130hd/$design/base"
+results="$work/results/sky130hd/$design/base"
 
 fail() {
     echo "flow: $*" >&2
@@ -17,7 +23,7 @@ fail() {
 }
 
 # Start from an empty work folder
-# ORFS does not rebuild when config.mk changes, so old results would pass for new ones.
+# ORFS does not rebuild when its configuration changes, so old results would pass for new ones.
 rm -rf "$out"
 mkdir -p "$out"
 
@@ -28,7 +34,7 @@ cd "$out"
 start=$(date +%s)
 for target in finish drc; do
     echo "flow: make $target"
-    make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES=2 \
+    make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/$design.mk" WORK_HOME="$work" NUM_CORES=2 \
         "$target" > "$out/flow_$target.log" 2>&1 || {
         tail -20 "$out/flow_$target.log" >&2
         fail "make $target failed, log in $out/flow_$target.log"
@@ -36,7 +42,7 @@ for target in finish drc; do
 done
 echo "flow: took $(( $(date +%s) - start )) s"
 
-logs="$work/logs/sky130hd/breve_seq/base"
+logs="$work/logs/sky130hd/$design/base"
 for file in "$results/6_final.odb" "$results/6_final.gds" "$reports/6_drc.lyrdb" "$logs/5_2_route.log"; do
     [[ -s "$file" ]] || fail "missing $file"
 done
@@ -60,7 +66,7 @@ drc_violations=$(grep -c '<item>' "$reports/6_drc.lyrdb" || true)
 # Check the final GDS in Magic too
 # The flow's KLayout deck checks metal and via rules only, so Magic's full deck covers the
 # cells' own layers.
-# It runs in an empty folder, so that no stray breve_seq.mag can stand in for the GDS.
+# It runs in an empty folder, so that no stray .mag of the design can stand in for the GDS.
 magic_log="$out/magic_drc.log"
 mkdir -p "$out/magic"
 cd "$out/magic"

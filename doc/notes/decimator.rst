@@ -1,0 +1,244 @@
+Decimation filter
+=================
+
+The decimation filter (``rtl/breve_decimator.sv``) turns the modulator's three-level codes at
+512 kHz into 24-bit words at 8 kS/s for the 2 kHz band (mode 0) or at 1 kS/s for the 250 Hz
+ECG band (mode 1). It runs on the modulator clock. A sinc^4 CIC takes the codes down to
+32 kHz, two half-bands take them to 8 kHz and a three-tap corrector flattens the CIC's droop.
+In mode 1, three more half-bands take the words down to 1 kHz. One multiplier and one
+accumulator compute every FIR stage in turn, from a fixed schedule.
+
+=========================  ==============  ============================  ===================
+Stage                      Rate            Taps                          Folding band it stops
+=========================  ==============  ============================  ===================
+CIC, sinc^4                512 to 32 kHz   61 (four integrators, combs)  32 kHz ± 2 kHz and up
+First half-band            32 to 16 kHz    11 (7 not zero)               14 to 18 kHz
+Second half-band           16 to 8 kHz     23 (13 not zero)              6 to 10 kHz
+Droop corrector            8 kHz           3, [-a, 1 + 2a, -a]           none
+ECG1 (first half-band)     8 to 4 kHz      11                            3.75 to 4.25 kHz
+ECG2 (first half-band)     4 to 2 kHz      11                            1.75 to 2.25 kHz
+ECG3 (second half-band)    2 to 1 kHz      23                            0.75 to 1.25 kHz
+=========================  ==============  ============================  ===================
+
+The ECG stages reuse the two half-band shapes, because their edges scale with the rate.
+ECG1 and ECG2 pass 250 Hz and stop from 3.75 kHz at 8 kHz and from 1.75 kHz at 4 kHz, the
+first half-band's edges (2 and 14 kHz at 32 kHz). ECG3 passes 250 Hz and stops from 750 Hz
+at 2 kHz, the second half-band's shape (2 and 6 kHz at 16 kHz).
+
+Ports
+-----
+
+==========  =========  ==========================================================================
+Port        Direction  Description
+==========  =========  ==========================================================================
+clk         in         Modulator clock, 512 kHz. Every flop runs on its rising edge
+en          in         Enable. Low clears every state asynchronously, dout = 0, dvalid = 0
+valid       in         VALID from the sequencer. The filter starts at the first edge with it high
+code[1:0]   in         Code from the sequencer (01 = +1, 00 = 0, 11 = -1), sampled on the rising edge
+mode        in         0: 8 kS/s, 2 kHz band. 1: 1 kS/s, 250 Hz band. Taken only while en is low
+dout[23:0]  out        Word, two's complement. A code mean of +1 gives +2^22
+dvalid      out        High for one clock with each new word
+==========  =========  ==========================================================================
+
+Operation
+---------
+
+While en is low, every register is cleared and mode is loaded on each clock edge. The clock
+must run for at least one edge with en low after mode changes, and mode must be held for a
+clock before en rises. A change of mode while en is high is ignored until en is next low.
+The code 10, which the sequencer never gives, is read as zero.
+
+Nothing runs after en rises until valid is high at a rising edge. That edge samples the
+first code and starts the filter's decimation phase. From then on a code is taken on every
+edge until en falls, as the sequencer holds valid high until then. Word m holds the codes up
+to 64 m + 63 (mode 0) or 512 m + 511 (mode 1), counted from that edge as code 0. The first
+16 words are held back in both modes, because the whole chain's response is 1,053 codes
+long in mode 0 and 8,605 in mode 1, and word 16 is the first whose codes all came after
+valid. dout keeps the last word between dvalid pulses. dvalid rises after edge
+64 m + 90 in mode 0 and 512 m + 630 in mode 1, so the first word comes 1,114 clocks
+(2.18 ms) after valid in mode 0 and 8,822 clocks (17.2 ms) in mode 1.
+
+Full scale and headroom
+-----------------------
+
+A code mean of +1 (every code +1) gives exactly +2^22 once the filter has filled, and a
+mean of -1 gives -2^22, because every stage's DC gain is exactly one. The words have 6 dB of
+headroom to ±2^23. The sum of the magnitudes of the whole chain's response is 1.47 in
+mode 0 and 1.49 in mode 1 (and at most 1.49 at every stage's output), so no code record can
+drive any word past 1.49 · 2^22. Each stage still saturates its result at ±(2^23 - 1), which
+no code record reaches.
+
+Fixed point
+-----------
+
+=================  ===========  =================================================================
+Quantity           Width        Reason
+=================  ===========  =================================================================
+CIC registers      18 bits      2 bits of code and 4 · log2(16) of growth. They wrap, and the
+                                combs undo the wrap because the output (at most 2^16) fits
+Half-band lines    18 bits      The first half-band stores the CIC's samples (gain 2^16)
+Other lines        24 bits      Words at 2^22 full scale with the headroom above
+Coefficients       19 bits      Half-band taps scaled by 2^18 (centre 2^17). The corrector's
+                                centre, 1.025 · 2^17, takes a scale of 2^17
+Product            43 bits      24 by 19 bits
+Accumulator        43 bits      Largest sum is 2^23 times the second half-band's tap magnitudes,
+                                1.37 · 2^18, which is 2^41.5
+=================  ===========  =================================================================
+
+Each stage rounds half up by its own shift: 12 bits for the first half-band (2^18 less the
+2^6 that takes the CIC's 2^16 to 2^22), 17 for the corrector and 18 for the others. The
+rounding noise of each stage is near -140 dBFS, far below the modulator's own.
+
+Coefficients
+------------
+
+The coefficients are generated by ``scripts/decimator_coefficients.py``, which prints them
+for ``breve/decimator.py`` and the RTL. Each half-band is an equiripple design (scipy remez
+with bands symmetric about a quarter of its rate). Its outer taps are rounded to 2^-18 and
+then moved by up to three LSB (first) or two (second), with the DC gain held at exactly
+one, to keep the deepest stopband.
+
+==================  ============================================================  ==============
+Stage               Outer taps h[0], h[2], ... (centre 131072)                    Stopband alone
+==================  ============================================================  ==============
+First half-band     1862, -13712, 77386                                           90.9 dB
+Second half-band    -90, 657, -2661, 8009, -21492, 81113                          100.9 dB
+Droop corrector     a = 1634 / 2^17 = 0.01247                                     none
+==================  ============================================================  ==============
+
+The stopband figures are those of the integer taps in floating point, from the script's
+search, over 14 to 16 kHz at 32 kHz and 6 to 8 kHz at 16 kHz.
+
+The sinc^4 CIC loses 0.22 dB at 2 kHz. A half-band cannot take that back, because
+H(f) + H(fs/2 - f) = 1 would turn a 0.22 dB lift at 2 kHz into about -32 dB at 6 kHz, the
+start of its stopband. The three-tap corrector at 8 kHz gives 1 + 4a sin^2(pi f / 8 kHz),
+which lifts 2 kHz by 2a. a = 0.013 lifts 2 kHz by exactly the droop, and the script picks
+a = 0.01247 instead, which gives the flattest chain up to 2 kHz (0.0088 dB against 0.0134 dB,
+floating-point design of the script). The corrector lifts 4 kHz by 0.42 dB, which the ECG
+stages' margins cover.
+
+Targets
+-------
+
+The passband must stay within ±0.05 dB up to the band edge (2 kHz in mode 0, 250 Hz in
+mode 1). Every band that folds into the passband at the output rate, k · fout ± the band edge
+for every k ≥ 1 up to 256 kHz, must be at least 90 dB down. At 8 kS/s these are 6 to 10 kHz,
+14 to 18 kHz and so on; at 1 kS/s, 750 Hz to 1.25 kHz and so on. The tightest in mode 0 is
+30 kHz, where only the CIC stops the noise that the modulator's second-order shaping raises,
+and sinc^4 gives 93.9 dB there (sinc^3, one order above the loop's, would give 70 dB). With
+the model's -3 dBFS code stream at the worst corner, the words must keep the codes' SNDR in
+2 kHz within 0.3 dB.
+
+Schedule
+--------
+
+A frame is 64 clocks, one word at 8 kS/s. The counter that numbers the frame's clocks and
+the frame number modulo 8 start at the first valid edge. A job takes one clock for each tap
+that is not zero, then one to round and write its result into the next stage's line. The
+first half-band's line shifts on every 16th clock, between its two jobs.
+
+=========  ================================  =====================================
+Clocks     Job                               Runs in
+=========  ================================  =====================================
+1 to 8     First half-band, odd output       every frame from the second
+9 to 22    Second half-band                  every frame from the second
+23 to 26   Droop corrector, word in mode 0   every frame from the second
+33 to 40   First half-band, even output      every frame
+41 to 48   ECG1                              mode 1, even frames from the third
+49 to 56   ECG2                              mode 1, every fourth frame from the fifth
+41 to 54   ECG3, word in mode 1              mode 1, every eighth frame from the tenth
+=========  ================================  =====================================
+
+At most 50 of the 64 clocks are used in any frame. Each half-band keeps its odd inputs in
+one shift register and its even inputs in another, because the centre is the only even tap
+that is not zero. This stores 9 words for an 11-tap half-band and 18 for a 23-tap one.
+
+Yosys (``synth -top breve_decimator``, generic cells, 24 December 2026) maps the design to
+9,129 cells, of which 1,759 are flip-flops. Most of the flip-flops are the delay lines
+(1,530 bits), which the ECG band needs whatever the arithmetic. One multiplier serves all
+six FIR stages, where separate multipliers would take six.
+
+Verification
+------------
+
+``bash tests/decimator/run_decimator.sh`` builds the RTL with Verilator on one core,
+feeds it one stimulus of 5.0 million clocks and compares every word (11,821 of them), its value
+and the edge that raised dvalid, with the bit-exact model ``breve/decimator.py``. The testbench also
+fails any dvalid before valid or wider than one clock. An Icarus test then checks that
+dout and dvalid are never unknown from en low through a run past the first words in each
+mode. The stimulus holds these records, separated by en low:
+
+==================  ====  ==================================================================
+Record              Mode  Purpose
+==================  ====  ==================================================================
+tone_mode0          0     Loop model codes, -3 dBFS at 562.5 Hz, 1,024 words. mode goes to 1
+                          halfway while en is high, which must be ignored
+tone_mode1          1     Loop model codes, -3 dBFS at 50.78 Hz (bin 13 of 256 words), taken
+                          at the next en low
+impulse_mode0       0     One +1 code at each of the 64 input phases. mode goes 1 then 0
+                          while en is low
+impulse_mode1       1     One +1 code at each of the 512 input phases, valid with en
+step_mode0_cut      0     Steps to +1 and -1, en falling 29 clocks into a frame
+random_mode1_cut    1     Random codes, mode goes to 0 while en is high, en falling mid-record
+short_mode0         0     300 codes, en falling before the first word
+==================  ====  ==================================================================
+
+The code records come from ``breve.model.sine_run`` with seeds 1 (mode 0) and 2 (mode 1) and
+the parameters of ``tests/cases/loop_parameters_ff_cold.json``, the corner with the lowest
+model SNDR. The frequency response is the FFT of the full-rate impulse response pieced
+together from the 64 (or 512) impulse records, each word giving one tap. Its floor is the
+largest difference from the floating-point response of the same coefficients. SNDR is read
+by the reading of ``breve.extract``, which is repeated in ``breve/decimator.py`` because
+``breve.extract`` refuses any value other than a code. On the same code record both give the
+same figures to 1e-9 dB (``tests/test_decimator.py``). The codes are read over the 65,536
+codes that the 1,024 words cover, shifted by the filter's delay of 526 codes.
+
+Results, all from the RTL, ``signoff sim signoff/breve_loop.toml decimator`` on
+24 December 2026 (17.7 s of one core, wall clock):
+
+=========================================  ==========  ==========  ===========
+Figure                                     Mode 0      Mode 1      Limit
+=========================================  ==========  ==========  ===========
+Failures, words differing from the model   0           0           0
+Outputs unknown after reset (Icarus)       0                       0
+Passband deviation, largest (dB)           0.0088      0.0004      0.05
+Folding-band attenuation, smallest (dB)    93.48       87.62       90 (mode 0)
+  at                                       30.0 kHz    3.86 kHz
+Floor of the impulse measurement (dB)      -98.5       -88.6
+Group delay, code to dvalid                1,080 us    8,635 us
+SNDR of the codes, 2 kHz (dB)              82.89
+SNDR of the words (dB)                     82.89       92.16
+SNDR loss (dB)                             -0.003                  ±0.3
+Noise in 250 Hz without harmonics (dBFS)               -95.7
+Third harmonic in 250 Hz (dBc)                         -102.9
+Gain at the tone against the codes (dB)    0.003
+=========================================  ==========  ==========  ===========
+
+The group delays are measured from each impulse's edge to the edge that raised dvalid,
+weighted by the words. They are the filter's own 526 and 4,302 codes plus 27 and 119 clocks
+of schedule. In mode 1 the SNDR in 250 Hz is set by the noise, which lies 10 dB above the
+third harmonic (-105.9 dBFS). The floating-point design of the same coefficients gives 93.9 dB (mode 0, at
+30 kHz) and 94.4 dB (mode 1, at 1.78 kHz) of folding-band attenuation and 0.0088 and
+0.0006 dB of deviation (floating-point design of the script, not the RTL).
+
+The mode 1 attenuation is not shown on the RTL. The impulse measurement resolves only to
+-88.6 dB in mode 1. The pieced-together response of 8,605 taps differs from the
+floating-point one by 0.29 LSB rms, the rounding of one word, but the spectrum of that error
+peaks at 2.7 kHz, 15 dB above its mean, most likely because neighbouring phases round nearly
+equal values alike. The 87.6 dB read at 3.86 kHz is that floor, not the filter. Mode 0's floor of
+-98.5 dB does resolve its 93.5 dB. The mode 1 figures are printed by the bench without a
+row. Showing 90 dB in mode 1 needs a finer measurement, for example impulses on a random
+code background less the background alone, or tones in the folding bands.
+
+``pytest tests/test_decimator.py`` checks the model against a floating-point chain written
+with the noble identities: impulses at every phase and a step within 2 LSB, steps settling
+at exactly ±2^22 and 0, and a 1 kHz square wave whose fundamental must be 4/pi times the
+designed gain to 2e-5. Doubling one of the first half-band's taps or swapping the sign of
+one of the second's moves the impulse response by more than 100 LSB, and the tests show
+the impulse test catches both. The tests also check that the model and the RTL hold the
+generated coefficients, and that an empty record, a code outside -1, 0, +1 or a record of
+the wrong shape is refused.
+
+The planted fault ``tests/faults/decimator_truncated.patch`` makes the second half-band and
+the ECG stages truncate in place of rounding. Applied to a copy of the tree, the bench gave
+6,588 failures and the row ``decimator_bench`` missed, while every other row was still met.

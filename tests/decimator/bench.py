@@ -1,0 +1,341 @@
+#!/usr/bin/env python3
+# Decimator bench against the bit-exact model
+
+import argparse
+import json
+import math
+import os
+import pathlib
+import subprocess
+import sys
+import time
+
+# Keep numpy's BLAS on one core, because the bench runs beside long simulations.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from breve import decimator, extract, model  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+WORST_CORNER = CASES / "loop_parameters_ff_cold.json"
+
+LEVEL_DBFS = -3.0
+TONE_WORDS = {0: 1024, 1: 256}
+# Mode 1 tone on bin 13 of 256 words, so that its third harmonic lies inside 250 Hz
+TONE_HZ = {0: model.TONE_HZ, 1: 13 * 1e3 / 256}
+TONE_SEEDS = {0: 1, 1: 2}
+FFT_POINTS = 1 << 20
+CODE_RATE_HZ = 512e3
+WAIT_CLOCKS = 34
+
+# Impulse records: one impulse at each input phase, spaced by more than the response
+IMPULSE_SPACING_WORDS = {0: 20, 1: 18}
+RESPONSE_LENGTHS = {0: 1053, 1: 8605}
+
+
+def say(text):
+    print(f"bench: {text}", flush=True)
+
+
+class Stimulus:
+    """One character for each clock period, with the segments that the model must match."""
+
+    def __init__(self):
+        self.parts = []
+        self.edges = 0
+        self.pin = 0
+        self.captured = 0
+        self.segments = []
+        self.open = None
+
+    def set_mode(self, value):
+        self.parts.append("M" if value else "m")
+        self.pin = value
+
+    def en_low(self, clocks, mode=None, mode_after=None):
+        self._close()
+        if mode is not None:
+            self.set_mode(mode)
+        self.parts.append("_" * clocks)
+        self.edges += clocks
+        if mode_after is not None:
+            self.set_mode(mode_after)
+            self.parts.append("_" * clocks)
+            self.edges += clocks
+        self.captured = self.pin
+
+    def record(self, name, codes, wait=WAIT_CLOCKS, mode_change=None):
+        """Codes after a wait with en high and valid low; mode_change is (index, pin)."""
+        self.parts.append("." * wait)
+        self.edges += wait
+        segment = {"name": name, "mode": self.captured, "first": self.edges,
+                   "codes": np.asarray(codes, dtype=np.int64)}
+        text = np.array(["-", "0", "+"])[segment["codes"] + 1]
+        if mode_change is None:
+            self.parts.append("".join(text))
+        else:
+            index, pin = mode_change
+            self.parts.append("".join(text[:index]))
+            self.set_mode(pin)
+            self.parts.append("".join(text[index:]))
+        self.edges += len(codes)
+        self.segments.append(segment)
+        self.open = segment
+
+    def _close(self):
+        if self.open is not None:
+            self.open["end"] = self.edges
+            self.open = None
+
+    def text(self):
+        self._close()
+        return "".join(self.parts)
+
+
+def expected_words(segment):
+    """Words and edges that the RTL must give for a segment, cut where en falls."""
+    words = decimator.decimate(segment["codes"], segment["mode"])
+    edges = segment["first"] + decimator.dvalid_edges(words.size, segment["mode"])
+    keep = edges + 1 < segment["end"]
+    return edges[keep], words[keep]
+
+
+def record_length(words, mode):
+    # Codes up to the edge after which the last wanted word is seen
+    ratio = decimator.RATIOS[mode]
+    return ratio * (decimator.HELD_BACK_WORDS + words - 1) + decimator.DVALID_OFFSETS[mode] + 2
+
+
+def tone_codes(params, mode):
+    count = record_length(TONE_WORDS[mode], mode)
+    run = model.sine_run(params, LEVEL_DBFS, count, seed=TONE_SEEDS[mode], frequency_hz=TONE_HZ[mode])
+    return run["codes"]
+
+
+def impulse_codes(mode):
+    ratio = decimator.RATIOS[mode]
+    spacing = ratio * IMPULSE_SPACING_WORDS[mode] + 1
+    start = ratio * (decimator.HELD_BACK_WORDS + 2)
+    places = start + spacing * np.arange(ratio)
+    last_word = (places[-1] + RESPONSE_LENGTHS[mode] - 1 - (ratio - 1)) // ratio
+    count = ratio * last_word + decimator.DVALID_OFFSETS[mode] + 2
+    codes = np.zeros(count, dtype=np.int64)
+    codes[places] = 1
+    return codes, places
+
+
+def step_codes():
+    return np.concatenate([np.zeros(300), np.ones(1500), -np.ones(1200), np.zeros(37)]).astype(np.int64)
+
+
+def random_codes(count, seed):
+    return np.random.default_rng(seed).integers(-1, 2, size=count)
+
+
+# Figures from the RTL's impulse responses
+
+def reconstruct(segment, rtl_edges, rtl_words, places):
+    """Full-rate impulse response from one impulse at each input phase."""
+    mode = segment["mode"]
+    ratio = decimator.RATIOS[mode]
+    length = RESPONSE_LENGTHS[mode]
+    index = (rtl_edges - segment["first"] - decimator.DVALID_OFFSETS[mode]) // ratio
+    by_index = dict(zip(index.tolist(), zip(rtl_edges.tolist(), rtl_words.tolist())))
+    response = np.zeros(length)
+    filled = np.zeros(length, dtype=bool)
+    delays, weights = [], []
+    for place in places:
+        for word in range(place // ratio, (place + length - ratio) // ratio + 1):
+            tap = ratio * word + ratio - 1 - place
+            if 0 <= tap < length and word in by_index:
+                edge, value = by_index[word]
+                response[tap] = value
+                filled[tap] = True
+                delays.append(edge - segment["first"] - place)
+                weights.append(value)
+    if not np.all(filled):
+        raise RuntimeError(f"{segment['name']}: {np.count_nonzero(~filled)} taps of the response "
+                           "have no word")
+
+    # Delay from each impulse's edge to the edge that raised dvalid, weighted by the words
+    delays, weights = np.array(delays, dtype=float), np.array(weights, dtype=float)
+    return response, float(np.sum(delays * weights) / np.sum(weights))
+
+
+def ideal_response(mode):
+    """Full-rate response of the stages in floating point, from the same coefficients."""
+    def spread(taps, factor):
+        out = np.zeros((len(taps) - 1) * factor + 1)
+        out[::factor] = taps
+        return out
+
+    first = decimator.halfband_taps(decimator.FIRST_HALFBAND) / 2.0 ** decimator.COEFFICIENT_BITS
+    second = decimator.halfband_taps(decimator.SECOND_HALFBAND) / 2.0 ** decimator.COEFFICIENT_BITS
+    droop = decimator.droop_taps() / 2.0 ** decimator.DROOP_BITS
+    response = np.ones(1)
+    for _ in range(decimator.CIC_ORDER):
+        response = np.convolve(response, np.ones(decimator.CIC_RATIO))
+    stages = [(first, 16), (second, 32), (droop, 64)]
+    if mode == 1:
+        stages += [(first, 64), (first, 128), (second, 256)]
+    for taps, factor in stages:
+        response = np.convolve(response, spread(taps, factor))
+    return response * decimator.FULL_SCALE / decimator.CIC_RATIO ** decimator.CIC_ORDER
+
+
+def response_figures(response, mode):
+    spectrum = np.abs(np.fft.rfft(response, FFT_POINTS)) / decimator.FULL_SCALE
+    frequency = np.fft.rfftfreq(FFT_POINTS, 1.0 / CODE_RATE_HZ)
+    band = decimator.BANDS_HZ[mode]
+    rate = decimator.OUTPUT_RATES_HZ[mode]
+    passband = frequency <= band
+    order = np.round(frequency / rate)
+    folding = (order >= 1) & (np.abs(frequency - order * rate) <= band)
+    worst = int(np.argmax(np.where(folding, spectrum, 0.0)))
+    return {
+        "ripple_db": float(np.max(np.abs(20.0 * np.log10(spectrum[passband])))),
+        "alias_db": float(-20.0 * np.log10(spectrum[worst])),
+        "alias_hz": float(frequency[worst]),
+    }
+
+
+def floor_db(response, mode):
+    error = np.abs(np.fft.rfft(response - ideal_response(mode), FFT_POINTS)) / decimator.FULL_SCALE
+    return float(20.0 * np.log10(np.max(error)))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--simulator", required=True, type=pathlib.Path)
+    parser.add_argument("--work", required=True, type=pathlib.Path)
+    arguments = parser.parse_args()
+    started = time.monotonic()
+
+    # Loop parameters at the worst corner
+    params = model.LoopParameters.from_dict(json.loads(WORST_CORNER.read_text()))
+    say(f"loop parameters from {WORST_CORNER.relative_to(ROOT)}")
+
+    # Build the stimulus
+    say("running the loop model for the tone records")
+    stimulus = Stimulus()
+    stimulus.en_low(8, mode=0)
+    tone = tone_codes(params, 0)
+    stimulus.record("tone_mode0", tone, mode_change=(tone.size // 2, 1))
+    stimulus.en_low(6)
+    stimulus.record("tone_mode1", tone_codes(params, 1))
+    stimulus.en_low(4, mode=1, mode_after=0)
+    impulses0, places0 = impulse_codes(0)
+    stimulus.record("impulse_mode0", impulses0)
+    stimulus.en_low(5, mode=1)
+    impulses1, places1 = impulse_codes(1)
+    stimulus.record("impulse_mode1", impulses1, wait=0)
+    stimulus.en_low(3, mode=0)
+    stimulus.record("step_mode0_cut", step_codes(), wait=7)
+    stimulus.en_low(4, mode=1)
+    stimulus.record("random_mode1_cut", random_codes(512 * 30 + 301, 5), mode_change=(4000, 0))
+    stimulus.en_low(4)
+    stimulus.record("short_mode0", random_codes(300, 6))
+    stimulus.en_low(4)
+
+    arguments.work.mkdir(parents=True, exist_ok=True)
+    stimulus_path = arguments.work / "stimulus.txt"
+    words_path = arguments.work / "words.txt"
+    stimulus_path.write_text(stimulus.text())
+    say(f"{stimulus.edges} clocks in {len(stimulus.segments)} records written to {stimulus_path}")
+
+    # Run the RTL
+    say("running the RTL")
+    log_path = arguments.work / "tb.log"
+    with open(log_path, "w") as log:
+        run = subprocess.run([str(arguments.simulator), f"+stimulus={stimulus_path}",
+                              f"+words={words_path}"], stdout=log, stderr=subprocess.STDOUT)
+    log_text = log_path.read_text()
+    for line in log_text.splitlines():
+        if line.startswith(("tb_breve_decimator", "  ")):
+            print(line)
+    if run.returncode != 0:
+        say(f"the testbench exited with {run.returncode}")
+        return 1
+    results = dict(line.split()[1:3] for line in log_text.splitlines() if line.startswith("RESULT "))
+    if "failures" not in results or "clocks" not in results:
+        say("no result from the testbench")
+        return 1
+    if int(results["clocks"]) != stimulus.edges:
+        say(f"the testbench ran {results['clocks']} clocks of {stimulus.edges}")
+        return 1
+    table = np.loadtxt(words_path, dtype=np.int64, ndmin=2)
+    rtl_edges, rtl_words = table[:, 0], table[:, 1]
+
+    # Compare every word, its value and its edge
+    failures = int(results["failures"])
+    expected = [expected_words(segment) for segment in stimulus.segments]
+    model_edges = np.concatenate([edges for edges, _ in expected])
+    model_words = np.concatenate([words for _, words in expected])
+    say(f"RTL gave {rtl_words.size} words, the model {model_words.size}")
+    if rtl_words.size != model_words.size:
+        failures += abs(rtl_words.size - model_words.size)
+    common = min(rtl_words.size, model_words.size)
+    wrong = (rtl_words[:common] != model_words[:common]) | (rtl_edges[:common] != model_edges[:common])
+    failures += int(np.count_nonzero(wrong))
+    if np.any(wrong):
+        first = int(np.flatnonzero(wrong)[0])
+        say(f"first mismatch at word {first}: RTL {rtl_words[first]} at edge {rtl_edges[first]}, "
+            f"model {model_words[first]} at edge {model_edges[first]}")
+    for segment, (edges, words) in zip(stimulus.segments, expected):
+        inside = (rtl_edges >= segment["first"]) & (rtl_edges < segment["end"])
+        segment["rtl_edges"], segment["rtl_words"] = rtl_edges[inside], rtl_words[inside]
+        say(f"{segment['name']}: mode {segment['mode']}, {segment['codes'].size} codes, "
+            f"{np.count_nonzero(inside)} RTL words, {words.size} model words")
+
+    by_name = {segment["name"]: segment for segment in stimulus.segments}
+    figures = {"failures": failures}
+    centres = {}
+
+    # Impulse responses at every phase
+    for mode, name, places, suffix in ((0, "impulse_mode0", places0, ""), (1, "impulse_mode1", places1, "_ecg")):
+        segment = by_name[name]
+        response, group_clocks = reconstruct(segment, segment["rtl_edges"], segment["rtl_words"], places)
+        measured = response_figures(response, mode)
+        figures[f"ripple{suffix}_db"] = measured["ripple_db"]
+        figures[f"alias{suffix}_db"] = measured["alias_db"]
+        figures[f"alias{suffix}_worst_khz"] = measured["alias_hz"] * 1e-3
+        figures[f"impulse_floor{suffix}_db"] = floor_db(response, mode)
+        figures[f"group_delay{suffix}_us"] = group_clocks / CODE_RATE_HZ * 1e6
+        figures[f"dc_gain{suffix}"] = float(np.sum(response) / decimator.FULL_SCALE)
+        centres[mode] = int(round(np.sum(np.arange(response.size) * response) / np.sum(response)))
+
+    # Tone in 2 kHz at 8 kS/s against the codes, taken one filter delay before the words
+    segment = by_name["tone_mode0"]
+    start = 64 * decimator.HELD_BACK_WORDS + 63 - centres[0]
+    codes = segment["codes"][start:start + 64 * TONE_WORDS[0]]
+    words_read = decimator.word_figures(segment["rtl_words"][-TONE_WORDS[0]:], 0)
+    figures["sndr_codes_db"] = extract.sndr_db(codes, fs=CODE_RATE_HZ, band=decimator.BANDS_HZ[0])
+    figures["sndr_words_db"] = words_read["sndr_db"]
+    figures["sndr_loss_db"] = figures["sndr_codes_db"] - figures["sndr_words_db"]
+    figures["tone_gain_db"] = words_read["signal_dbfs"] - extract.tone_dbfs(
+        codes, fs=CODE_RATE_HZ, band=decimator.BANDS_HZ[0])
+
+    # Tone in 250 Hz at 1 kS/s
+    segment = by_name["tone_mode1"]
+    ecg = decimator.word_figures(segment["rtl_words"][-TONE_WORDS[1]:], 1)
+    figures["sndr_ecg_db"] = ecg["sndr_db"]
+    figures["noise_ecg_dbfs"] = ecg["noise_dbfs"]
+    figures["hd3_ecg_dbc"] = ecg["hd3_dbc"]
+    figures["tone_ecg_hz"] = ecg["tone_hz"]
+
+    say(f"finished in {time.monotonic() - started:.1f} s")
+    for name, value in figures.items():
+        if not (isinstance(value, int) or math.isfinite(value)):
+            say(f"{name} is not finite")
+            return 1
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
