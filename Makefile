@@ -169,6 +169,15 @@ spectrum-gear: netlist $(DRAWN) cosim
 	cp build/spectrum_gear/run/spec/spectrum/ss_cold/post.log build/spectrum_gear/ss_cold/figures.txt
 	$(PYTHON) scripts/spectrum.py --table build/spectrum_gear ss_cold
 
+# Every corner's transistor codes through the decimator RTL, codes and words read alike
+.PHONY: spectrum-decimator
+
+spectrum-decimator:
+	@set -e; found=0; for codes in build/spectrum/*/codes.txt; do \
+	  [ -f "$$codes" ] || continue; found=1; echo "$$codes"; \
+	  $(PYTHON) scripts/decimator_record.py "$$codes"; \
+	done; [ $$found = 1 ] || { echo "spectrum-decimator: no codes.txt under build/spectrum" >&2; exit 1; }
+
 # Loop parameters of the worst model corner, which the decimator bench's code records use
 # The file is written by the model bench at ff_cold and committed; run this to renew it.
 .PHONY: decimator-parameters
@@ -196,3 +205,4 @@ plots: netlist $(DRAWN) cosim doc/core_layout.png
 	signoff sim signoff/breve_loop.toml wake --corner tt --out build/plots/wake -j 2
 	$(PYTHON) scripts/plots.py --model build/plots/model/spec/model --wake build/plots/wake/spec/wake/tt \
 	    --out doc/plots
+	bash tests/decimator/run_decimator.sh --response build/plots/decimator_response.txt > build/plots/decimator.log && $(PYTHON) scripts/decimator_plot.py build/plots/decimator_response.txt doc/plots/decimator_response.png

@@ -96,7 +96,8 @@ bench.
 
 The figures below are from one run of ``tests/behavioural/run_behavioural.sh``
 with its default options on the uncommitted tree on 24 December 2026, which took
-18.7 s of one core for both simulators and the model.
+18.7 s of one core for both simulators and the model. The same figures came out
+of the run described below.
 
 .. list-table::
    :header-rows: 1
@@ -134,6 +135,38 @@ between 88.72 and 87.50 dB is expected. Only the run on the same inputs is a
 like-for-like comparison. With the parameter set that the ``model`` bench
 measured at tt in the ``make plots`` run, whose DAC edge terms are not zero, the
 view again matched the model code for code (88.43 dB, Icarus only).
+
+The runner then connects the view to the decimator (``rtl/breve_decimator.sv``) as
+an SoC does, with CLK, EN, CODE and VALID from the view and mode 0, and runs the
+same sine with Icarus, the cheaper of the two for this record. The testbench
+records DOUT on every DVALID (1,040 words) and the code that the decimator takes
+on every VALID edge, and fails a DVALID wider than one clock or an unknown DOUT.
+The runner checks every word and its edge against the bit-exact decimator model
+on those codes, reads the last 1,024 words in 2 kHz and sets them beside the
+noiseless loop model's codes at the same parameters run through the decimator
+model. It fails on a missing tool, a failed build or run, a failed check, a word
+that differs or a figure it cannot read. The figures below are from one run of
+the runner with its default options on the uncommitted tree on 24 December 2026,
+which took 30.1 s of one core in all, the decimator run included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - SNDR of the words in 2 kHz (``sndr_words_behavioural_db``)
+     - 88.68 dB
+     - behavioural view and decimator RTL, Icarus
+   * - Words differing from the decimator model
+     - 0 of 1,040
+     - behavioural view and decimator RTL
+   * - SNDR of the words in 2 kHz (``sndr_words_model_db``)
+     - 87.48 dB
+     - loop model, noiseless, through the decimator model
+
+The words keep the view's SNDR (88.68 dB over the 65,536 codes that they cover),
+and the 1.2 dB to the model is that of the codes alone, explained above.
 
 The bench is not yet called by ``make test`` or CI. The view was not run against
 transistors. Its faithfulness to the circuit rests on the model's agreement with

@@ -162,7 +162,7 @@ Verification
 ------------
 
 ``bash tests/decimator/run_decimator.sh`` builds the RTL with Verilator on one core,
-feeds it one stimulus of 5.0 million clocks and compares every word (11,821 of them), its value
+feeds it one stimulus of 8.4 million clocks and compares every word (17,965 of them), its value
 and the edge that raised dvalid, with the bit-exact model ``breve/decimator.py``. The testbench also
 fails any dvalid before valid or wider than one clock. An Icarus test then checks that
 dout and dvalid are never unknown from en low through a run past the first words in each
@@ -181,6 +181,8 @@ impulse_mode1       1     One +1 code at each of the 512 input phases, valid wit
 step_mode0_cut      0     Steps to +1 and -1, en falling 29 clocks into a frame
 random_mode1_cut    1     Random codes, mode goes to 0 while en is high, en falling mid-record
 short_mode0         0     300 codes, en falling before the first word
+alias_mode1_0 to    1     Tones in the folding bands, 276 in 24 records of 256 words, read
+alias_mode1_23            as described under ECG folding bands
 ==================  ====  ==================================================================
 
 The code records come from ``breve.model.sine_run`` with seeds 1 (mode 0) and 2 (mode 1) and
@@ -193,8 +195,8 @@ by the reading of ``breve.extract``, which is repeated in ``breve/decimator.py``
 same figures to 1e-9 dB (``tests/test_decimator.py``). The codes are read over the 65,536
 codes that the 1,024 words cover, shifted by the filter's delay of 526 codes.
 
-Results, all from the RTL, ``signoff sim signoff/breve_loop.toml decimator`` on
-24 December 2026 (17.7 s of one core, wall clock):
+Results, all from the RTL, ``signoff sim signoff/breve_loop.toml decimator`` on the
+uncommitted tree on 24 December 2026 (22.7 s of one core, wall clock):
 
 =========================================  ==========  ==========  ===========
 Figure                                     Mode 0      Mode 1      Limit
@@ -202,8 +204,10 @@ Figure                                     Mode 0      Mode 1      Limit
 Failures, words differing from the model   0           0           0
 Outputs unknown after reset (Icarus)       0                       0
 Passband deviation, largest (dB)           0.0088      0.0004      0.05
-Folding-band attenuation, smallest (dB)    93.48       87.62       90 (mode 0)
-  at                                       30.0 kHz    3.86 kHz
+Folding-band attenuation, smallest (dB)    93.48       94.12       90
+  at                                       30.0 kHz    1.781 kHz
+  read by                                  impulses    tones
+Floor of that reading (dB)                 -98.5       -121.5
 Floor of the impulse measurement (dB)      -98.5       -88.6
 Group delay, code to dvalid                1,080 us    8,635 us
 SNDR of the codes, 2 kHz (dB)              82.89
@@ -221,14 +225,72 @@ third harmonic (-105.9 dBFS). The floating-point design of the same coefficients
 30 kHz) and 94.4 dB (mode 1, at 1.78 kHz) of folding-band attenuation and 0.0088 and
 0.0006 dB of deviation (floating-point design of the script, not the RTL).
 
-The mode 1 attenuation is not shown on the RTL. The impulse measurement resolves only to
--88.6 dB in mode 1. The pieced-together response of 8,605 taps differs from the
-floating-point one by 0.29 LSB rms, the rounding of one word, but the spectrum of that error
-peaks at 2.7 kHz, 15 dB above its mean, most likely because neighbouring phases round nearly
-equal values alike. The 87.6 dB read at 3.86 kHz is that floor, not the filter. Mode 0's floor of
--98.5 dB does resolve its 93.5 dB. The mode 1 figures are printed by the bench without a
-row. Showing 90 dB in mode 1 needs a finer measurement, for example impulses on a random
-code background less the background alone, or tones in the folding bands.
+ECG folding bands
+~~~~~~~~~~~~~~~~~
+
+The impulse reading cannot show mode 1's attenuation. It resolves only to -88.6 dB, because
+the pieced-together response of 8,605 taps carries the rounding of every word (0.29 LSB rms),
+and the spectrum of that error peaks at 2.7 kHz, 15 dB above its mean. It reads 87.6 dB at
+3.86 kHz, which is its floor and not the filter. The bench still prints that reading as
+``alias_ecg_impulse_db`` beside ``impulse_floor_ecg_db``, and mode 1's passband deviation and
+group delay still come from the impulses.
+
+Mode 1's ``alias_ecg_db`` is read from tones instead. Each tone record is 256 words long
+(131,072 codes after the 16 held-back words), and every tone lies on a bin of that record, so
+both the codes and the words are read by a plain FFT without a window. The tones are placed
+from the floating-point design of the integer taps on the same bin grid:
+
+- In each of the 256 bands k · 1 kHz ± 250 Hz, one tone on the design's worst bin. Where that
+  bin's alias is taken in every record, the next worst bin within 6 dB of it is used.
+- In the bands that the design stops by less than 120 dB (k = 1, 2, 4 and 8), a tone on each
+  local peak of the response and on both band edges as well.
+
+Bins within one bin of k · 1 kHz are left out, because they alias onto DC. This gives 276
+tones. They are packed into 24 records of at most 12 tones, with every alias at least two
+bins from the others in its record. Each tone has an amplitude of 0.5/12 (-27.6 dBFS) and a
+seeded random phase, so no record exceeds half of full scale. The codes come from a
+second-order error-feedback modulator in the bench, NTF (1 - z^-1)^2, with uniform dither of
+±0.2 inside the loop (seed 7). A tone's attenuation is its level in the codes over its
+alias's level in the words. The floor of a record is its largest word bin in 250 Hz outside
+the aliases and DC, taken against the tone. A tone counts as resolved when its alias lies at
+least 6 dB above that floor, and the others read only as "at least the floor".
+
+====================================================  ======================
+Figure (mode 1, RTL, same run as above)               Value
+====================================================  ======================
+Smallest attenuation, ``alias_ecg_db``                94.12 dB at 1.781 kHz
+Design at the same bin (floating point)               94.46 dB
+Floor of that tone's record, ``alias_ecg_floor_db``   -121.5 dB
+Highest floor of any record, ``tone_floor_ecg_db``    -108.2 dB
+Tones, resolved                                       276, 20
+Largest difference from the design, resolved          2.5 dB
+====================================================  ======================
+
+Every record's floor lies at least 18 dB below -90 dB, so the reading resolves 90 dB in
+every band. The 20 resolved tones all lie in the bands k = 1, 2, 4 and 8. Every tone in the
+higher bands reads under its floor, in agreement with the design's 121.8 dB or more there. The floor rises
+from about -122 dB in the records of low bands to -108 dB in the last records, which hold the
+tones near 256 kHz, where the modulator's own noise is largest. The largest difference from
+the design (2.5 dB) belongs to a tone only 6 to 10 dB above its floor. The worst tone, 27 dB
+above its floor, reads 0.34 dB from the design. Mode 1 therefore meets 90 dB on the RTL by
+4.1 dB. The sign-off configuration holds a row for mode 0's figure only, so mode 1's is
+printed by the bench without a row and is not yet checked against its limit by sign-off.
+Mode 0's ``alias_db`` keeps the impulse reading, which resolves its 93.5 dB and costs
+no extra records.
+
+Response plot
+~~~~~~~~~~~~~
+
+``bash tests/decimator/run_decimator.sh --response FILE`` has the bench write both modes'
+measured responses (the impulse reconstructions and the tone points) to FILE, and
+``scripts/decimator_plot.py FILE PNG`` draws them. ``make plots`` does both. The figure below
+was made this way from the RTL, on the uncommitted tree on 24 December 2026.
+
+.. figure:: ../plots/decimator_response.png
+
+   Magnitude response measured on the RTL by the decimator bench (Verilator). Mode 0 to
+   256 kHz from the impulses, mode 1 to 4.5 kHz from the impulses and the folding-band tones.
+   The impulse floor, the -90 dB line and the bands that fold into the passband are marked.
 
 ``pytest tests/test_decimator.py`` checks the model against a floating-point chain written
 with the noble identities: impulses at every phase and a step within 2 LSB, steps settling
@@ -242,3 +304,64 @@ the wrong shape is refused.
 The planted fault ``tests/faults/decimator_truncated.patch`` makes the second half-band and
 the ECG stages truncate in place of rounding. Applied to a copy of the tree, the bench gave
 6,588 failures and the row ``decimator_bench`` missed, while every other row was still met.
+
+Behavioural view through the decimator
+--------------------------------------
+
+``tests/behavioural/run_behavioural.sh`` also connects the behavioural view to the decimator
+as an SoC does (CLK, EN, CODE and VALID from the view, mode 0) and drives the -3 dBFS sine at
+562.5 Hz. The testbench records DOUT on every DVALID and the code that the decimator takes on
+every VALID edge, and the runner checks each word and its edge against the bit-exact model on
+those codes. The words' SNDR in 2 kHz is read over the last 1,024 of 1,040 words. Beside it,
+the noiseless loop model at the same parameters is run through the decimator model and read
+alike. The run is described with its figures under Behavioural view, How it was
+checked.
+
+=========================================  ==========  ==========================================
+Figure (2 kHz, 1,024 words)                Value       Source
+=========================================  ==========  ==========================================
+SNDR of the words                          88.68 dB    behavioural view and RTL, Icarus
+SNDR of the codes that the words cover     88.68 dB    behavioural view
+Words differing from the decimator model   0 of 1,040  behavioural view and RTL
+SNDR of the words                          87.48 dB    loop model, noiseless, through the
+                                                       decimator model
+=========================================  ==========  ==========================================
+
+The 1.2 dB between the view and the model is that of the codes alone (88.72 and 87.50 dB over
+65,536 codes), because the model's own sine starts at another phase of the loop.
+
+Transistor code records
+-----------------------
+
+``scripts/decimator_record.py CODES`` runs one corner's codes of the long transistor spectrum
+(``build/spectrum/<corner>/codes.txt``, 8,192 codes after VALID, -3 dBFS on bin 9) through the
+RTL and prints the SNDR in 2 kHz of the codes and of the words. ``make spectrum-decimator``
+runs it for every corner folder that holds codes. It builds the decimator bench's Verilator
+testbench once in ``build/decimator_record`` and checks every word against the model.
+
+8,192 codes give only 128 words at 8 kS/s, too few to settle the filter and still read a
+record. The record is therefore run three times in a row, so that from the second copy on the
+words are those of the record's periodic extension, and the tone stays coherent because it
+lies on bin 9. The 128 words whose centres (the filter's delay of 526 codes taken off) fall
+on the second copy's codes 0 to 8,191 are read as one coherent record, with the tone on bin 9
+and the band on 32 bins, as the codes are read. Aligning the words with the codes in this way
+matters. Shifted by eight words either way, the same record loses 0.07 and 0.18 dB.
+
+The reading was checked on a loop model record in the same format,
+``tests/cases/decimator_record_model.txt`` (typical parameters, seed 1, written by the script
+with ``--write-model``). ``pytest tests/test_decimator_record.py`` runs it through the RTL and
+checks the reading against the long record, whose answer is known. The model's 65,536-code
+record at the same parameters and seed loses 0.002 dB from codes to words (84.72 against
+84.72 dB).
+
+==============================================  ==========  ==========================
+Figure (model record, 8,192 codes)              Value       Source
+==============================================  ==========  ==========================
+SNDR of the codes (product extractor)           84.62 dB    loop model
+SNDR of the words, 128 words, three copies      84.63 dB    RTL, Verilator
+Loss, codes less words                          -0.005 dB   RTL
+==============================================  ==========  ==========================
+
+No transistor record has been read yet, because the long spectrum runs had not finished.
+Run ``make spectrum-decimator`` after ``make spectrum``. It fails when no corner folder holds
+``codes.txt``.

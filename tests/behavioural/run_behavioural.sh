@@ -31,7 +31,7 @@ esac
 export OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1
 
 # Check the tools
-tools=(python3)
+tools=(python3 iverilog vvp)
 for name in "${simulators[@]}"; do
     case "$name" in
         icarus) tools+=(iverilog vvp) ;;
@@ -112,6 +112,32 @@ for field in sndr_db hd3_dbc model_sndr_db replay_sndr_db agreement; do
     grep -q "^$field = " "$figures" || { echo "run_behavioural: no $field in the figures" >&2; exit 1; }
 done
 
+# Run the view into the decimator with Icarus, as an SoC connects them
+echo "run_behavioural: building tb_behavioural_decimator with Icarus in $run"
+log="$run/build_decimator.log"
+iverilog -g2012 -o "$run/tb_decimator.vvp" "$root/tests/behavioural/tb_behavioural_decimator.sv" \
+    "$view" "$root/rtl/breve_seq.sv" "$root/rtl/breve_decimator.sv" > "$log" 2>&1 || {
+    cat "$log"; echo "run_behavioural: Icarus build of the decimator testbench failed" >&2; exit 1; }
+echo "run_behavioural: running the view into the decimator"
+log="$run/run_decimator.log"
+vvp -n "$run/tb_decimator.vvp" "+codes_file=$run/decimator_codes.txt" \
+    "+words_file=$run/decimator_words.txt" > "$log" 2>&1 || {
+    cat "$log"; echo "run_behavioural: decimator testbench run failed" >&2; exit 1; }
+grep -E '^(tb_behavioural_decimator|  )' "$log" || true
+decimator_failures="$(sed -n 's/^RESULT failures \([0-9][0-9]*\)$/\1/p' "$log")"
+if [[ -z "$decimator_failures" ]]; then
+    echo "run_behavioural: no failures count from the decimator run" >&2
+    exit 1
+fi
+decimator_figures="$run/decimator_figures.txt"
+python3 "$root/tests/behavioural/decimator_figures.py" "$parameters" "$run/decimator_codes.txt" \
+    "$run/decimator_words.txt" > "$decimator_figures" || {
+    cat "$decimator_figures"; echo "run_behavioural: decimator figures failed" >&2; exit 1; }
+for field in words_differing sndr_words_behavioural_db sndr_words_model_db; do
+    grep -qE "^$field = -?[0-9]" "$decimator_figures" || {
+        echo "run_behavioural: no $field in the decimator figures" >&2; exit 1; }
+done
+
 # Report
 failures=0
 for name in "${simulators[@]}"; do
@@ -124,6 +150,9 @@ for name in "${simulators[@]}"; do
     failures=$((failures + ${!count}))
 done
 grep ' = ' "$figures"
+echo "decimator_failures = $decimator_failures"
+grep ' = ' "$decimator_figures"
+failures=$((failures + decimator_failures))
 echo "codes_file = $run/codes_$reference.txt"
 if [[ $failures -ne 0 ]]; then
     echo "run_behavioural: $failures testbench checks failed" >&2

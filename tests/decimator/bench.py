@@ -37,6 +37,16 @@ WAIT_CLOCKS = 34
 IMPULSE_SPACING_WORDS = {0: 20, 1: 18}
 RESPONSE_LENGTHS = {0: 1053, 1: 8605}
 
+# Mode 1 tone records in the folding bands, each read over 256 words on its own bin grid
+ALIAS_WORDS = 256
+ALIAS_TONES = 12
+ALIAS_AMPLITUDE = 0.5 / ALIAS_TONES
+ALIAS_SEED = 7
+ALIAS_DITHER = 0.2
+TIGHT_BAND_DB = 120.0
+SHIFT_LIMIT_DB = 6.0
+RESOLVED_MARGIN_DB = 6.0
+
 
 def say(text):
     print(f"bench: {text}", flush=True)
@@ -137,6 +147,113 @@ def random_codes(count, seed):
     return np.random.default_rng(seed).integers(-1, 2, size=count)
 
 
+# Folding-band tones in mode 1
+
+def alias_bin(point):
+    return abs(point - ALIAS_WORDS * round(point / ALIAS_WORDS))
+
+
+def folding_points():
+    """Tone choices in the records' bin grid (ALIAS_WORDS * 512 codes), each a list of code bins
+    in order of preference. A band k * 1 kHz +- 250 Hz that the design stops by less than
+    TIGHT_BAND_DB gets a tone at each local peak and both edges. Every other band gets one
+    tone, at its worst bin or, where that alias is taken, at the next worst within
+    SHIFT_LIMIT_DB of it. Bins within one of k * 1 kHz are left out, because they alias onto DC."""
+    count = ALIAS_WORDS * decimator.RATIOS[1]
+    design = np.abs(np.fft.rfft(ideal_response(1), count)) / decimator.FULL_SCALE
+    half = ALIAS_WORDS // 4
+    fixed, movable = [], []
+    for order in range(1, count // (2 * ALIAS_WORDS) + 1):
+        bins = order * ALIAS_WORDS + np.arange(-half, half + 1)
+        bins = bins[(bins <= count // 2) & (np.abs(bins - order * ALIAS_WORDS) >= 2)]
+        level = design[bins]
+        if -20.0 * np.log10(level.max()) < TIGHT_BAND_DB:
+            peaks = (level[1:-1] >= level[:-2]) & (level[1:-1] >= level[2:])
+            chosen = set(bins[1:-1][peaks].tolist()) | {int(bins[0]), int(bins[-1])}
+            fixed += [[point] for point in sorted(chosen)]
+        else:
+            ranked = np.argsort(-level)
+            near = level[ranked] >= level.max() * 10.0 ** (-SHIFT_LIMIT_DB / 20.0)
+            movable.append(bins[ranked[near]].tolist())
+    return fixed + movable, design
+
+
+def tone_sets(choices):
+    """Tones grouped into records of at most ALIAS_TONES, their aliases two bins apart or more."""
+    sets = []
+
+    def fits(point, tones):
+        return len(tones) < ALIAS_TONES and all(abs(alias_bin(point) - alias_bin(other)) >= 2
+                                                for other in tones)
+
+    for candidates in choices:
+        placed = next(((point, tones) for point in candidates for tones in sets if fits(point, tones)),
+                      None)
+        if placed is None:
+            sets.append([candidates[0]])
+        else:
+            placed[1].append(placed[0])
+    return sets
+
+
+def noise_shaped_codes(signals, seed):
+    """Three-level codes of each row from a second-order error-feedback modulator."""
+    # Dither is added inside the loop so that the quantization error stays free of tones,
+    # and the loop shapes it with the error.
+    signals = np.ascontiguousarray(np.asarray(signals, dtype=float).T)
+    dither = np.random.default_rng(seed).uniform(-ALIAS_DITHER, ALIAS_DITHER, size=signals.shape)
+    codes = np.zeros(signals.shape, dtype=np.int64)
+    last = np.zeros(signals.shape[1])
+    before = np.zeros(signals.shape[1])
+    for index in range(signals.shape[0]):
+        wanted = signals[index] - 2.0 * last + before
+        code = np.clip(np.rint(wanted + dither[index]), -1.0, 1.0)
+        codes[index] = code
+        before, last = last, code - wanted
+    return codes.T
+
+
+def alias_records(sets):
+    count = record_length(ALIAS_WORDS, 1)
+    period = ALIAS_WORDS * decimator.RATIOS[1]
+    rng = np.random.default_rng(ALIAS_SEED)
+    time_index = np.arange(count)
+    signals = np.zeros((len(sets), count))
+    for row, tones in enumerate(sets):
+        for point in tones:
+            phase = rng.uniform(0.0, 2.0 * np.pi)
+            signals[row] += ALIAS_AMPLITUDE * np.cos(2.0 * np.pi * point * time_index / period + phase)
+    return noise_shaped_codes(signals, ALIAS_SEED)
+
+
+def read_aliases(segment, tones, design):
+    """Each tone's attenuation from its level in the codes and its alias in the words, and the
+    record's floor, the largest noise bin in 250 Hz against the weakest tone."""
+    ratio = decimator.RATIOS[1]
+    first = ratio * decimator.HELD_BACK_WORDS
+    codes = segment["codes"][first:first + ALIAS_WORDS * ratio]
+    words = segment["rtl_words"][:ALIAS_WORDS] / decimator.FULL_SCALE
+    if words.size != ALIAS_WORDS:
+        raise RuntimeError(f"{segment['name']}: {words.size} words, expected {ALIAS_WORDS}")
+    code_spectrum = np.abs(np.fft.rfft(codes)) * 2.0 / codes.size
+    word_spectrum = np.abs(np.fft.rfft(words)) * 2.0 / words.size
+    aliases = [alias_bin(point) for point in tones]
+    tone_levels = code_spectrum[tones]
+    noise = np.ones(ALIAS_WORDS // 4 + 1, dtype=bool)
+    noise[:2] = False
+    noise[aliases] = False
+    noise_peak = float(np.max(word_spectrum[:noise.size][noise]))
+    rows = []
+    for point, alias, level in zip(tones, aliases, tone_levels):
+        rows.append({
+            "hz": point * CODE_RATE_HZ / codes.size,
+            "attenuation_db": float(20.0 * np.log10(level / max(word_spectrum[alias], 1e-15))),
+            "design_db": float(-20.0 * np.log10(design[point])),
+            "floor_db": float(20.0 * np.log10(noise_peak / level)),
+        })
+    return rows
+
+
 # Figures from the RTL's impulse responses
 
 def reconstruct(segment, rtl_edges, rtl_words, places):
@@ -209,10 +326,36 @@ def floor_db(response, mode):
     return float(20.0 * np.log10(np.max(error)))
 
 
+# Measured responses for the plot
+# Mode 0 is sampled every 62.5 Hz to 256 kHz, and mode 1 every 1.95 Hz to 4.5 kHz.
+RESPONSE_POINTS = {0: 8192, 1: 1 << 18}
+RESPONSE_TOP_HZ = {0: CODE_RATE_HZ / 2, 1: 4.5e3}
+
+
+def write_response(path, responses, tones, figures):
+    lines = ["# Decimator magnitude response measured on the RTL by tests/decimator/bench.py",
+             "# impulse rows: FFT of the impulse reconstruction; tone rows: folding-band tone records",
+             f"# impulse_floor_db 0 {figures['impulse_floor_db']:.2f}",
+             f"# impulse_floor_db 1 {figures['impulse_floor_ecg_db']:.2f}",
+             "# source mode frequency_hz magnitude_db floor_db"]
+    for mode, response in responses.items():
+        magnitude = np.abs(np.fft.rfft(response, RESPONSE_POINTS[mode])) / decimator.FULL_SCALE
+        frequency = np.fft.rfftfreq(RESPONSE_POINTS[mode], 1.0 / CODE_RATE_HZ)
+        floor = figures["impulse_floor_db" if mode == 0 else "impulse_floor_ecg_db"]
+        for hz, value in zip(frequency, magnitude):
+            if hz <= RESPONSE_TOP_HZ[mode]:
+                lines.append(f"impulse {mode} {hz:.3f} {20.0 * np.log10(max(value, 1e-12)):.3f} {floor:.2f}")
+    for row in tones:
+        lines.append(f"tone 1 {row['hz']:.3f} {-row['attenuation_db']:.3f} {row['floor_db']:.2f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--simulator", required=True, type=pathlib.Path)
     parser.add_argument("--work", required=True, type=pathlib.Path)
+    parser.add_argument("--response", action="store_true",
+                        help="write the measured responses to response.txt in the work folder")
     arguments = parser.parse_args()
     started = time.monotonic()
 
@@ -240,6 +383,14 @@ def main():
     stimulus.record("random_mode1_cut", random_codes(512 * 30 + 301, 5), mode_change=(4000, 0))
     stimulus.en_low(4)
     stimulus.record("short_mode0", random_codes(300, 6))
+
+    # Folding-band tones in mode 1
+    points, design = folding_points()
+    sets = tone_sets(points)
+    say(f"modulating {len(points)} folding-band tones in {len(sets)} mode 1 records")
+    for index, codes in enumerate(alias_records(sets)):
+        stimulus.en_low(4, mode=1)
+        stimulus.record(f"alias_mode1_{index}", codes)
     stimulus.en_low(4)
 
     arguments.work.mkdir(parents=True, exist_ok=True)
@@ -295,11 +446,13 @@ def main():
     by_name = {segment["name"]: segment for segment in stimulus.segments}
     figures = {"failures": failures}
     centres = {}
+    responses = {}
 
     # Impulse responses at every phase
     for mode, name, places, suffix in ((0, "impulse_mode0", places0, ""), (1, "impulse_mode1", places1, "_ecg")):
         segment = by_name[name]
         response, group_clocks = reconstruct(segment, segment["rtl_edges"], segment["rtl_words"], places)
+        responses[mode] = response
         measured = response_figures(response, mode)
         figures[f"ripple{suffix}_db"] = measured["ripple_db"]
         figures[f"alias{suffix}_db"] = measured["alias_db"]
@@ -308,6 +461,23 @@ def main():
         figures[f"group_delay{suffix}_us"] = group_clocks / CODE_RATE_HZ * 1e6
         figures[f"dc_gain{suffix}"] = float(np.sum(response) / decimator.FULL_SCALE)
         centres[mode] = int(round(np.sum(np.arange(response.size) * response) / np.sum(response)))
+
+    # Folding-band tones in mode 1
+    tones = []
+    for index, points_in_set in enumerate(sets):
+        tones += read_aliases(by_name[f"alias_mode1_{index}"], points_in_set, design)
+    figures["alias_ecg_impulse_db"] = figures.pop("alias_ecg_db")
+    figures["alias_ecg_impulse_worst_khz"] = figures.pop("alias_ecg_worst_khz")
+    worst = min(tones, key=lambda row: row["attenuation_db"])
+    resolved = [row for row in tones if row["attenuation_db"] + RESOLVED_MARGIN_DB < -row["floor_db"]]
+    figures["alias_ecg_db"] = worst["attenuation_db"]
+    figures["alias_ecg_worst_khz"] = worst["hz"] * 1e-3
+    figures["alias_ecg_design_db"] = worst["design_db"]
+    figures["alias_ecg_floor_db"] = worst["floor_db"]
+    figures["tone_floor_ecg_db"] = max(row["floor_db"] for row in tones)
+    figures["alias_ecg_tones"] = len(tones)
+    figures["alias_ecg_resolved"] = len(resolved)
+    figures["alias_ecg_error_db"] = max(abs(row["attenuation_db"] - row["design_db"]) for row in resolved)
 
     # Tone in 2 kHz at 8 kS/s against the codes, taken one filter delay before the words
     segment = by_name["tone_mode0"]
@@ -327,6 +497,11 @@ def main():
     figures["noise_ecg_dbfs"] = ecg["noise_dbfs"]
     figures["hd3_ecg_dbc"] = ecg["hd3_dbc"]
     figures["tone_ecg_hz"] = ecg["tone_hz"]
+
+    if arguments.response:
+        path = arguments.work / "response.txt"
+        write_response(path, responses, tones, figures)
+        say(f"responses written to {path}")
 
     say(f"finished in {time.monotonic() - started:.1f} s")
     for name, value in figures.items():

@@ -3,6 +3,15 @@
 set -euo pipefail
 
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)"
+usage="usage: run_decimator.sh [--response FILE]"
+response=""
+while [[ $# -gt 0 ]]; do
+    case "$1" in
+        --response) response="${2:?$usage}"; shift 2 ;;
+        -h|--help) echo "$usage"; exit 0 ;;
+        *) echo "$usage" >&2; exit 2 ;;
+    esac
+done
 work="$(mktemp -d)"
 trap 'rm -rf "$work"' EXIT
 export OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1
@@ -23,13 +32,20 @@ verilator --binary --timing -j 1 --timescale 1ns/1ps -Wno-fatal -Wno-lint -Wno-s
 }
 
 # Run the records and compare every word with the model
+bench_options=()
+[[ -n "$response" ]] && bench_options+=(--response)
 python3 "$root/tests/decimator/bench.py" --simulator "$work/verilator/tb_breve_decimator" \
-    --work "$work/bench" > "$work/bench.log" 2>&1 || {
+    --work "$work/bench" "${bench_options[@]}" > "$work/bench.log" 2>&1 || {
     cat "$work/bench.log"
     echo "run_decimator: bench failed" >&2
     exit 1
 }
 grep -v ' = ' "$work/bench.log" || true
+if [[ -n "$response" ]]; then
+    mkdir -p "$(dirname "$response")"
+    cp "$work/bench/response.txt" "$response"
+    echo "run_decimator: responses copied to $response"
+fi
 
 # Build and run the Icarus reset test
 echo "run_decimator: building reset_test with Icarus"
@@ -53,8 +69,9 @@ if [[ -z "$x_outputs" ]]; then
 fi
 
 # Every figure the bench must print
-figures=(failures ripple_db alias_db sndr_loss_db ripple_ecg_db alias_ecg_db sndr_ecg_db
-         sndr_words_db sndr_codes_db group_delay_us group_delay_ecg_us)
+figures=(failures ripple_db alias_db sndr_loss_db ripple_ecg_db alias_ecg_db tone_floor_ecg_db
+         alias_ecg_impulse_db impulse_floor_ecg_db sndr_ecg_db sndr_words_db sndr_codes_db
+         group_delay_us group_delay_ecg_us)
 for name in "${figures[@]}"; do
     grep -qE "^$name = -?[0-9]" "$work/bench.log" || {
         echo "run_decimator: no figure $name from the bench" >&2
