@@ -18,7 +18,9 @@ while [[ $# -gt 0 ]]; do
         *) run="$1"; shift ;;
     esac
 done
-run="$(mkdir -p "${run:-$root/build/behavioural}" && cd "${run:-$root/build/behavioural}" && pwd)"
+# Run in signoff's folder when signoff runs it
+run="${run:-${SIGNOFF_DIR:-$root/build/behavioural}}"
+run="$(mkdir -p "$run" && cd "$run" && pwd)"
 view="$root/behavioural/breve_loop_behavioural.sv"
 case "$simulator" in
     icarus) simulators=(icarus) ;;
