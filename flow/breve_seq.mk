@@ -15,6 +15,9 @@ export DIE_AREA      = 0 0 60 60
 export CORE_AREA     = 5.52 5.44 54.74 54.4
 export PLACE_DENSITY = 0.60
 
+# Threads
+export NUM_CORES = 2
+
 # Corners for repair
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib

@@ -33,7 +33,8 @@ write_spef $results/6_final_$corner.spef
 read_spef $results/6_final_$corner.spef
 file delete -force $design.totCap
 
-# Report the worst paths and slack
+# Report the area and the worst paths and slack
+report_design_area
 report_checks -path_delay min_max -format full_clock_expanded
 set setup [worst_slack -max]
 set hold [worst_slack -min]

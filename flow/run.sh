@@ -34,7 +34,7 @@ cd "$out"
 start=$(date +%s)
 for target in finish drc; do
     echo "flow: make $target"
-    make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/$design.mk" WORK_HOME="$work" NUM_CORES=2 \
+    make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/$design.mk" WORK_HOME="$work" \
         "$target" > "$out/flow_$target.log" 2>&1 || {
         tail -20 "$out/flow_$target.log" >&2
         fail "make $target failed, log in $out/flow_$target.log"
@@ -98,3 +98,9 @@ for corner in slow fast; do
         echo "$line"
     done
 done
+
+# Report the routed area
+area=$(sed -n 's/^Design area \([0-9.]*\) um^2 \([0-9.]*\)% utilization\.$/\1 \2/p' "$out/figures_slow.log" | tail -1)
+[[ -n "$area" ]] || fail "no design area in $out/figures_slow.log"
+echo "area_um2 = ${area% *}"
+echo "utilization_percent = ${area#* }"
