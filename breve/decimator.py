@@ -16,14 +16,13 @@ DROOP_OUTER = 1634
 
 COEFFICIENT_BITS = 18
 DROOP_BITS = 17
-CIC_RATIO = 16
 CIC_ORDER = 4
-CIC_WIDTH = 18
+CIC_WIDTH = 30
 WORD_WIDTH = 24
 FULL_SCALE = 1 << 22
-FIRST_SHIFT = COEFFICIENT_BITS - (22 - CIC_ORDER * 4)
 
 MODES = (0, 1)
+CIC_RATIOS = {0: 16, 1: 128}
 RATIOS = {0: 64, 1: 512}
 OUTPUT_RATES_HZ = {0: 8e3, 1: 1e3}
 BANDS_HZ = {0: 2e3, 1: 250.0}
@@ -31,7 +30,7 @@ HELD_BACK_WORDS = 16
 
 # Edge that raises dvalid for word m (held-back words counted), with the first valid clock's
 # edge as 0, is ratio * m + offset. dvalid falls at the next edge.
-DVALID_OFFSETS = {0: 90, 1: 630}
+DVALID_OFFSETS = {0: 90, 1: 538}
 
 
 def check_codes(codes):
@@ -90,16 +89,27 @@ def droop_taps(outer=DROOP_OUTER):
 
 # Stages
 
-def cic(codes):
-    """Sinc^4 by 16: four integrators at the code rate, four combs at 32 kHz, all wrapping
-    at CIC_WIDTH bits. Sample j holds codes up to 16 j + 15."""
+def cic(codes, mode):
+    """Sinc^4 by 16 (mode 0) or 128 (mode 1): four integrators at the code rate and four combs
+    at 32 or 4 kHz, all wrapping at CIC_WIDTH bits. Sample j holds codes up to ratio j +
+    ratio - 1."""
+    ratio = CIC_RATIOS[mode]
     value = np.asarray(codes, dtype=np.int64)
     for _ in range(CIC_ORDER):
         value = wrap(np.cumsum(value), CIC_WIDTH)
-    value = value[CIC_RATIO - 1::CIC_RATIO]
+    value = value[ratio - 1::ratio]
     for _ in range(CIC_ORDER):
         value = wrap(value - np.concatenate(([0], value[:-1])), CIC_WIDTH)
     return value
+
+
+def cic_scale(samples, mode):
+    """CIC gain (2^16 or 2^28) taken to the words' 2^22, exactly in mode 0 and rounded half up
+    by 6 bits in mode 1."""
+    samples = np.asarray(samples, dtype=np.int64)
+    if mode == 0:
+        return samples << 6
+    return (samples + (1 << 5)) >> 6
 
 
 def halfband(samples, outer, shift=COEFFICIENT_BITS):
@@ -118,7 +128,7 @@ def halfband(samples, outer, shift=COEFFICIENT_BITS):
 
 
 def droop(samples, outer=DROOP_OUTER):
-    """Three taps [-a, 1 + 2a, -a] at 8 kHz, one output for each input."""
+    """Three taps [-a, 1 + 2a, -a] at 8 or 1 kHz, one output for each input."""
     taps = droop_taps(outer)
     samples = np.asarray(samples, dtype=np.int64)
     padded = np.concatenate((np.zeros(2, dtype=np.int64), samples))
@@ -133,18 +143,11 @@ def all_words(codes, mode, first=FIRST_HALFBAND, second=SECOND_HALFBAND, outer=D
     record = check_codes(codes)
     mode = check_mode(mode)
 
-    # 512 kHz to 8 kHz
-    words = cic(record)
-    words = halfband(words, first, FIRST_SHIFT)
+    # 512 kHz to 8 kHz, or to 1 kHz for the ECG band
+    words = cic_scale(cic(record, mode), mode)
+    words = halfband(words, first)
     words = halfband(words, second)
-    words = droop(words, outer)
-
-    # 8 kHz to 1 kHz for the ECG band
-    if mode == 1:
-        words = halfband(words, first)
-        words = halfband(words, first)
-        words = halfband(words, second)
-    return words
+    return droop(words, outer)
 
 
 def decimate(codes, mode, **coefficients):

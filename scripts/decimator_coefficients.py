@@ -20,6 +20,7 @@ DROOP_BITS = 17
 BAND_HZ = 2e3
 
 # Half-band shapes, as (taps, pass edge / fs, search span in LSB)
+# Mode 1 runs the same stages at an eighth of these rates, so they are designed once here.
 FIRST_HALFBAND = (11, 2e3 / 32e3, 3)
 SECOND_HALFBAND = (23, 2e3 / 16e3, 2)
 

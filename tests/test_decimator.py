@@ -29,13 +29,11 @@ def full_rate_response(first, second, outer, mode):
     first_taps = decimator_coefficients.halfband_taps(first) / scale
     second_taps = decimator_coefficients.halfband_taps(second) / scale
     droop_taps = np.array(decimator_coefficients.droop_taps(outer)) / 2.0 ** decimator.DROOP_BITS
+    ratio = decimator.CIC_RATIOS[mode]
     response = np.ones(1)
     for _ in range(4):
-        response = np.convolve(response, np.ones(16) / 16)
-    stages = [(first_taps, 16), (second_taps, 32), (droop_taps, 64)]
-    if mode == 1:
-        stages += [(first_taps, 64), (first_taps, 128), (second_taps, 256)]
-    for taps, factor in stages:
+        response = np.convolve(response, np.ones(ratio) / ratio)
+    for taps, factor in ((first_taps, ratio), (second_taps, 2 * ratio), (droop_taps, 4 * ratio)):
         response = np.convolve(response, spread(taps, factor))
     return response * decimator.FULL_SCALE
 
@@ -104,14 +102,15 @@ def test_impulse_response_matches_the_design(mode):
     assert impulse_mismatch(mode) <= 2.0
 
 
+@pytest.mark.parametrize("mode", [0, 1])
 @pytest.mark.parametrize("fault", ["first_doubled", "second_sign"])
-def test_coefficient_fault_is_caught(fault):
+def test_coefficient_fault_is_caught(fault, mode):
     first, second = list(decimator.FIRST_HALFBAND), list(decimator.SECOND_HALFBAND)
     if fault == "first_doubled":
         first[1] *= 2
     else:
         second[3] = -second[3]
-    mismatch = impulse_mismatch(0, first=tuple(first), second=tuple(second))
+    mismatch = impulse_mismatch(mode, first=tuple(first), second=tuple(second))
     assert mismatch > 100.0
 
 
@@ -123,11 +122,21 @@ def test_step_settles_exactly_at_full_scale(mode, level):
     assert np.all(words == level * decimator.FULL_SCALE)
 
 
-def test_step_response_matches_the_design():
-    codes = np.concatenate([np.zeros(2000), np.ones(3000), -np.ones(3000)]).astype(np.int64)
-    words = decimator.all_words(codes, 0)
-    assert np.max(np.abs(words - reference_words(codes, 0))) <= 2.0
-    assert words.size == codes.size // 64
+@pytest.mark.parametrize("mode", [0, 1])
+def test_step_response_matches_the_design(mode):
+    scale = decimator.RATIOS[mode] // 64
+    codes = np.concatenate([np.zeros(2000 * scale), np.ones(3000 * scale),
+                            -np.ones(3000 * scale)]).astype(np.int64)
+    words = decimator.all_words(codes, mode)
+    assert np.max(np.abs(words - reference_words(codes, mode))) <= 2.0
+    assert words.size == codes.size // decimator.RATIOS[mode]
+
+
+def test_cic_scale_rounds_half_up_in_mode_1():
+    samples = np.array([31, 32, 95, 96, -32, -33, 1 << 28, -(1 << 28)])
+    expected = [0, 1, 1, 2, 0, -1, 1 << 22, -(1 << 22)]
+    assert list(decimator.cic_scale(samples, 1)) == expected
+    assert list(decimator.cic_scale(samples[:2], 0)) == [31 << 6, 32 << 6]
 
 
 def test_square_wave_fundamental_has_the_known_level():
@@ -150,8 +159,16 @@ def test_square_wave_fundamental_has_the_known_level():
 def test_word_count_and_edges():
     assert decimator.all_words(np.zeros(64 * 20 + 63), 0).size == 20
     assert decimator.decimate(np.zeros(512 * 20), 1).size == 20 - decimator.HELD_BACK_WORDS
-    edges = decimator.dvalid_edges(3, 0)
-    assert list(edges) == [64 * 16 + 90, 64 * 17 + 90, 64 * 18 + 90]
+    assert list(decimator.dvalid_edges(3, 0)) == [64 * 16 + 90, 64 * 17 + 90, 64 * 18 + 90]
+    assert list(decimator.dvalid_edges(2, 1)) == [512 * 16 + 538, 512 * 17 + 538]
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+def test_held_back_words_cover_the_response(mode):
+    ratio = decimator.RATIOS[mode]
+    length = full_rate_response(DESIGN["first"], DESIGN["second"], DESIGN["droop"], mode).size
+    first_code = ratio * decimator.HELD_BACK_WORDS + ratio - length
+    assert 0 <= first_code < ratio
 
 
 # Refused records

@@ -4,26 +4,29 @@ Decimation filter
 The decimation filter (``rtl/breve_decimator.sv``) turns the modulator's three-level codes at
 512 kHz into 24-bit words at 8 kS/s for the 2 kHz band (mode 0) or at 1 kS/s for the 250 Hz
 ECG band (mode 1). It runs on the modulator clock. A sinc^4 CIC takes the codes down to
-32 kHz, two half-bands take them to 8 kHz and a three-tap corrector flattens the CIC's droop.
-In mode 1, three more half-bands take the words down to 1 kHz. One multiplier and one
-accumulator compute every FIR stage in turn, from a fixed schedule.
+32 kHz (mode 0) or 4 kHz (mode 1), two half-bands decimate by four and a three-tap corrector
+flattens the CIC's droop. Both modes use the same stages, delay lines and coefficients, and
+mode 1 runs them at an eighth of the rate. One multiplier and one accumulator compute every
+FIR stage in turn, from a fixed schedule.
 
-=========================  ==============  ============================  ===================
-Stage                      Rate            Taps                          Folding band it stops
-=========================  ==============  ============================  ===================
-CIC, sinc^4                512 to 32 kHz   61 (four integrators, combs)  32 kHz ± 2 kHz and up
-First half-band            32 to 16 kHz    11 (7 not zero)               14 to 18 kHz
-Second half-band           16 to 8 kHz     23 (13 not zero)              6 to 10 kHz
-Droop corrector            8 kHz           3, [-a, 1 + 2a, -a]           none
-ECG1 (first half-band)     8 to 4 kHz      11                            3.75 to 4.25 kHz
-ECG2 (first half-band)     4 to 2 kHz      11                            1.75 to 2.25 kHz
-ECG3 (second half-band)    2 to 1 kHz      23                            0.75 to 1.25 kHz
-=========================  ==============  ============================  ===================
+=========================  =========================  ============================  ==========================
+Stage                      Rate, mode 0 (mode 1)      Taps                          Folding band it stops
+=========================  =========================  ============================  ==========================
+CIC, sinc^4                512 to 32 kHz (to 4 kHz)   61 (509), integrators, combs  32 kHz ± 2 kHz and up
+                                                                                    (4 kHz ± 250 Hz and up)
+First half-band            32 to 16 kHz (4 to 2 kHz)  11 (7 not zero)               14 to 18 kHz (1.75 to
+                                                                                    2.25 kHz)
+Second half-band           16 to 8 kHz (2 to 1 kHz)   23 (13 not zero)              6 to 10 kHz (0.75 to
+                                                                                    1.25 kHz)
+Droop corrector            8 kHz (1 kHz)              3, [-a, 1 + 2a, -a]           none
+=========================  =========================  ============================  ==========================
 
-The ECG stages reuse the two half-band shapes, because their edges scale with the rate.
-ECG1 and ECG2 pass 250 Hz and stop from 3.75 kHz at 8 kHz and from 1.75 kHz at 4 kHz, the
-first half-band's edges (2 and 14 kHz at 32 kHz). ECG3 passes 250 Hz and stops from 750 Hz
-at 2 kHz, the second half-band's shape (2 and 6 kHz at 16 kHz).
+The stages can be shared because every band edge scales with the rate. In mode 1 the first
+half-band passes 250 Hz and stops from 1.75 kHz at 4 kHz, which are 0.0625 and 0.4375 of its
+input rate as 2 and 14 kHz are at 32 kHz. The second half-band passes 250 Hz and stops from
+750 Hz at 2 kHz (0.125 and 0.375). At 1 kHz, 250 Hz is again a quarter of the corrector's
+rate. Sinc^4 by 128 attenuates 4 kHz ± 250 Hz by 94.3 dB and loses 0.224 dB at 250 Hz, where
+sinc^4 by 16 gives 94.1 dB at 32 kHz ± 2 kHz and 0.223 dB at 2 kHz.
 
 Ports
 -----
@@ -53,10 +56,11 @@ first code and starts the filter's decimation phase. From then on a code is take
 edge until en falls, as the sequencer holds valid high until then. Word m holds the codes up
 to 64 m + 63 (mode 0) or 512 m + 511 (mode 1), counted from that edge as code 0. The first
 16 words are held back in both modes, because the whole chain's response is 1,053 codes
-long in mode 0 and 8,605 in mode 1, and word 16 is the first whose codes all came after
-valid. dout keeps the last word between dvalid pulses. dvalid rises after edge
-64 m + 90 in mode 0 and 512 m + 630 in mode 1, so the first word comes 1,114 clocks
-(2.18 ms) after valid in mode 0 and 8,822 clocks (17.2 ms) in mode 1.
+long in mode 0 and 8,445 in mode 1, and word 16 is the first whose codes all came after
+valid (from code 35 in mode 0 and code 259 in mode 1). dout keeps the last word between
+dvalid pulses. dvalid rises after edge 64 m + 90 in mode 0 and 512 m + 538 in mode 1, so the
+first word comes 1,114 clocks (2.18 ms) after valid in mode 0 and 8,730 clocks (17.1 ms) in
+mode 1.
 
 Full scale and headroom
 -----------------------
@@ -64,8 +68,8 @@ Full scale and headroom
 A code mean of +1 (every code +1) gives exactly +2^22 once the filter has filled, and a
 mean of -1 gives -2^22, because every stage's DC gain is exactly one. The words have 6 dB of
 headroom to ±2^23. The sum of the magnitudes of the whole chain's response is 1.47 in
-mode 0 and 1.49 in mode 1 (and at most 1.49 at every stage's output), so no code record can
-drive any word past 1.49 · 2^22. Each stage still saturates its result at ±(2^23 - 1), which
+both modes (1.17 after the first half-band and 1.43 after the second), so no code record can
+drive any word past 1.47 · 2^22. Each stage still saturates its result at ±(2^23 - 1), which
 no code record reaches.
 
 Fixed point
@@ -74,10 +78,11 @@ Fixed point
 =================  ===========  =================================================================
 Quantity           Width        Reason
 =================  ===========  =================================================================
-CIC registers      18 bits      2 bits of code and 4 · log2(16) of growth. They wrap, and the
-                                combs undo the wrap because the output (at most 2^16) fits
-Half-band lines    18 bits      The first half-band stores the CIC's samples (gain 2^16)
-Other lines        24 bits      Words at 2^22 full scale with the headroom above
+CIC registers      30 bits      2 bits of code and 4 · log2(128) of growth, in both modes. They
+                                wrap, and the combs undo the wrap because the output (at most
+                                2^16 in mode 0 and 2^28 in mode 1) fits
+Delay lines        24 bits      Words at 2^22 full scale with the headroom above, the first
+                                half-band's line included
 Coefficients       19 bits      Half-band taps scaled by 2^18 (centre 2^17). The corrector's
                                 centre, 1.025 · 2^17, takes a scale of 2^17
 Product            43 bits      24 by 19 bits
@@ -85,9 +90,12 @@ Accumulator        43 bits      Largest sum is 2^23 times the second half-band's
                                 1.37 · 2^18, which is 2^41.5
 =================  ===========  =================================================================
 
-Each stage rounds half up by its own shift: 12 bits for the first half-band (2^18 less the
-2^6 that takes the CIC's 2^16 to 2^22), 17 for the corrector and 18 for the others. The
-rounding noise of each stage is near -140 dBFS, far below the modulator's own.
+The CIC's sample is brought to the words' scale of 2^22 before it enters the first
+half-band's line. In mode 0 it is shifted up by 6 bits, which is exact. In mode 1 it is
+rounded half up by 6 bits (add 2^5, shift right arithmetically). That rounding has a step of
+2^-22 of full scale at 4 kHz, which puts its noise at -149 dBFS in 250 Hz, 53 dB under the
+loop's own -96 dBFS. Each FIR stage then rounds half up by its own shift, 18 bits for the
+half-bands and 17 for the corrector, and saturates at ±(2^23 - 1).
 
 Coefficients
 ------------
@@ -114,8 +122,8 @@ H(f) + H(fs/2 - f) = 1 would turn a 0.22 dB lift at 2 kHz into about -32 dB at 6
 start of its stopband. The three-tap corrector at 8 kHz gives 1 + 4a sin^2(pi f / 8 kHz),
 which lifts 2 kHz by 2a. a = 0.013 lifts 2 kHz by exactly the droop, and the script picks
 a = 0.01247 instead, which gives the flattest chain up to 2 kHz (0.0088 dB against 0.0134 dB,
-floating-point design of the script). The corrector lifts 4 kHz by 0.42 dB, which the ECG
-stages' margins cover.
+floating-point design of the script). The same a gives 0.0096 dB up to 250 Hz in mode 1,
+because sinc^4 by 128 droops by nearly the same amount at 250 Hz.
 
 Targets
 -------
@@ -123,46 +131,63 @@ Targets
 The passband must stay within ±0.05 dB up to the band edge (2 kHz in mode 0, 250 Hz in
 mode 1). Every band that folds into the passband at the output rate, k · fout ± the band edge
 for every k ≥ 1 up to 256 kHz, must be at least 90 dB down. At 8 kS/s these are 6 to 10 kHz,
-14 to 18 kHz and so on; at 1 kS/s, 750 Hz to 1.25 kHz and so on. The tightest in mode 0 is
-30 kHz, where only the CIC stops the noise that the modulator's second-order shaping raises,
-and sinc^4 gives 93.9 dB there (sinc^3, one order above the loop's, would give 70 dB). With
+14 to 18 kHz and so on; at 1 kS/s, 750 Hz to 1.25 kHz and so on. The tightest is 30 kHz in
+mode 0 and 3.75 kHz in mode 1, where only the CIC stops the noise that the modulator's
+second-order shaping raises. Sinc^4 gives 93.9 and 94.1 dB there with the half-bands
+(sinc^3, one order above the loop's, would give 70 dB). With
 the model's -3 dBFS code stream at the worst corner, the words must keep the codes' SNDR in
 2 kHz within 0.3 dB.
 
 Schedule
 --------
 
-A frame is 64 clocks, one word at 8 kS/s. The counter that numbers the frame's clocks and
-the frame number modulo 8 start at the first valid edge. A job takes one clock for each tap
-that is not zero, then one to round and write its result into the next stage's line. The
-first half-band's line shifts on every 16th clock, between its two jobs.
+A frame is the time of one word, 64 clocks in mode 0 and 512 in mode 1. A 9-bit counter
+numbers its clocks from the first valid edge. The frame has two halves (32 or 256 clocks),
+and every job is placed in the first 32 clocks of a half, so the schedule below holds in
+both modes. A job takes one clock for each tap that is not zero, then one to round and write
+its result into the next stage's line. The comb runs on every 16th clock in mode 0 and every
+128th in mode 1, so the first half-band's line shifts between its two jobs.
 
-=========  ================================  =====================================
-Clocks     Job                               Runs in
-=========  ================================  =====================================
-1 to 8     First half-band, odd output       every frame from the second
-9 to 22    Second half-band                  every frame from the second
-23 to 26   Droop corrector, word in mode 0   every frame from the second
-33 to 40   First half-band, even output      every frame
-41 to 48   ECG1                              mode 1, even frames from the third
-49 to 56   ECG2                              mode 1, every fourth frame from the fifth
-41 to 54   ECG3, word in mode 1              mode 1, every eighth frame from the tenth
-=========  ================================  =====================================
+==================  ================================  ==========================
+Clocks of the half  Job                               Runs in
+==================  ================================  ==========================
+1 to 8, first       First half-band, odd output       every frame from the second
+9 to 22, first      Second half-band                  every frame from the second
+23 to 26, first     Droop corrector, word out         every frame from the second
+1 to 8, second      First half-band, even output      every frame
+==================  ================================  ==========================
 
-At most 50 of the 64 clocks are used in any frame. Each half-band keeps its odd inputs in
-one shift register and its even inputs in another, because the centre is the only even tap
-that is not zero. This stores 9 words for an 11-tap half-band and 18 for a 23-tap one.
+34 of the 64 clocks are used in mode 0 and 34 of the 512 in mode 1. Each half-band keeps
+its odd inputs in one shift register and its even inputs in another, because the centre is
+the only even tap that is not zero. This stores 9 words for the 11-tap half-band and 18 for
+the 23-tap one, and 3 more are stored for the corrector. The odd lines and the corrector's
+line rotate by one word on each clock of their job, so every tap is read from the line's
+last word and the line is back in order when the job ends. The taps are therefore taken from
+the oldest to the newest, which gives the same sum because the taps are symmetric. The tap
+select is a 5-way multiplexer on the last words of the lines in place of one over all 23
+stored words. The accumulator loads on every clock and is cleared by the first tap of each
+job, because it is read only on the write clock.
 
-Yosys (``synth -top breve_decimator``, generic cells, 24 December 2026) maps the design to
-9,129 cells, of which 1,759 are flip-flops. Most of the flip-flops are the delay lines
-(1,530 bits), which the ECG band needs whatever the arithmetic. One multiplier serves all
-six FIR stages, where separate multipliers would take six.
+The RTL maps with Yosys (``synth -top breve_decimator``, generic cells) to the cells below.
+
+=======================================  ======  =========================================
+Cells                                    Count   Of which
+=======================================  ======  =========================================
+Every cell                               6,393
+Flip-flops                               1,045   870 with an enable, 174 without, 1 (mode)
+                                                 with neither reset nor enable
+Multiplexers                             173
+=======================================  ======  =========================================
+
+The flip-flops are the delay lines (720 bits), the CIC (240), the accumulator (43), the
+output (24 and dvalid) and the counters. One multiplier serves the three FIR stages in both
+modes.
 
 Verification
 ------------
 
 ``bash tests/decimator/run_decimator.sh`` builds the RTL with Verilator on one core,
-feeds it one stimulus of 8.4 million clocks and compares every word (17,965 of them), its value
+feeds it one stimulus of 8.2 million clocks and compares every word (17,709 of them), its value
 and the edge that raised dvalid, with the bit-exact model ``breve/decimator.py``. The testbench also
 fails any dvalid before valid or wider than one clock. An Icarus test then checks that
 dout and dvalid are never unknown from en low through a run past the first words in each
@@ -181,8 +206,8 @@ impulse_mode1       1     One +1 code at each of the 512 input phases, valid wit
 step_mode0_cut      0     Steps to +1 and -1, en falling 29 clocks into a frame
 random_mode1_cut    1     Random codes, mode goes to 0 while en is high, en falling mid-record
 short_mode0         0     300 codes, en falling before the first word
-alias_mode1_0 to    1     Tones in the folding bands, 276 in 24 records of 256 words, read
-alias_mode1_23            as described under ECG folding bands
+alias_mode1_0 to    1     Tones in the folding bands, 274 in 23 records of 256 words, read
+alias_mode1_22            as described under ECG folding bands
 ==================  ====  ==================================================================
 
 The code records come from ``breve.model.sine_run`` with seeds 1 (mode 0) and 2 (mode 1) and
@@ -195,43 +220,44 @@ by the reading of ``breve.extract``, which is repeated in ``breve/decimator.py``
 same figures to 1e-9 dB (``tests/test_decimator.py``). The codes are read over the 65,536
 codes that the 1,024 words cover, shifted by the filter's delay of 526 codes.
 
-Results, all from the RTL, ``signoff sim signoff/breve_loop.toml decimator`` on the
-uncommitted tree on 24 December 2026 (22.7 s of one core, wall clock):
+Results, all from the RTL, ``signoff sim signoff/breve_loop.toml decimator --out
+/work/runs/helper_decimator3/sim`` on the uncommitted tree (22.5 s of one core, wall clock, of
+which the bench itself took 11.7 s):
 
 =========================================  ==========  ==========  ===========
 Figure                                     Mode 0      Mode 1      Limit
 =========================================  ==========  ==========  ===========
 Failures, words differing from the model   0           0           0
 Outputs unknown after reset (Icarus)       0                       0
-Passband deviation, largest (dB)           0.0088      0.0004      0.05
-Folding-band attenuation, smallest (dB)    93.48       94.12       90
-  at                                       30.0 kHz    1.781 kHz
+Passband deviation, largest (dB)           0.0088      0.0093      0.05
+Folding-band attenuation, smallest (dB)    93.48       94.26       90
+  at                                       30.0 kHz    3.750 kHz
   read by                                  impulses    tones
-Floor of that reading (dB)                 -98.5       -121.5
-Floor of the impulse measurement (dB)      -98.5       -88.6
-Group delay, code to dvalid                1,080 us    8,635 us
+Floor of that reading (dB)                 -98.5       -122.6
+Floor of the impulse measurement (dB)      -98.5       -83.8
+Group delay, code to dvalid                1,080 us    8,299 us
 SNDR of the codes, 2 kHz (dB)              82.89
-SNDR of the words (dB)                     82.89       92.16
+SNDR of the words (dB)                     82.89       92.13
 SNDR loss (dB)                             -0.003                  ±0.3
 Noise in 250 Hz without harmonics (dBFS)               -95.7
-Third harmonic in 250 Hz (dBc)                         -102.9
+Third harmonic in 250 Hz (dBc)                         -103.0
 Gain at the tone against the codes (dB)    0.003
 =========================================  ==========  ==========  ===========
 
 The group delays are measured from each impulse's edge to the edge that raised dvalid,
-weighted by the words. They are the filter's own 526 and 4,302 codes plus 27 and 119 clocks
-of schedule. In mode 1 the SNDR in 250 Hz is set by the noise, which lies 10 dB above the
-third harmonic (-105.9 dBFS). The floating-point design of the same coefficients gives 93.9 dB (mode 0, at
-30 kHz) and 94.4 dB (mode 1, at 1.78 kHz) of folding-band attenuation and 0.0088 and
-0.0006 dB of deviation (floating-point design of the script, not the RTL).
+weighted by the words. They are the filter's own 526 and 4,222 codes plus 27 clocks of
+schedule in both modes. In mode 1 the SNDR in 250 Hz is set by the noise, which lies 10 dB
+above the third harmonic (-106.0 dBFS). The floating-point design of the same coefficients
+gives 93.9 dB (mode 0, at 30 kHz) and 94.1 dB (mode 1, at 3.75 kHz) of folding-band
+attenuation and 0.0088 and 0.0096 dB of deviation.
 
 ECG folding bands
 ~~~~~~~~~~~~~~~~~
 
-The impulse reading cannot show mode 1's attenuation. It resolves only to -88.6 dB, because
-the pieced-together response of 8,605 taps carries the rounding of every word (0.29 LSB rms),
-and the spectrum of that error peaks at 2.7 kHz, 15 dB above its mean. It reads 87.6 dB at
-3.86 kHz, which is its floor and not the filter. The bench still prints that reading as
+The impulse reading cannot show mode 1's attenuation. It resolves only to -83.8 dB, because
+the pieced-together response of 8,445 taps carries the rounding of every word and of every
+CIC sample, which a single code leaves small beside its own LSB. It reads 84.0 dB at
+1.107 kHz, which is its floor and not the filter. The bench still prints that reading as
 ``alias_ecg_impulse_db`` beside ``impulse_floor_ecg_db``, and mode 1's passband deviation and
 group delay still come from the impulses.
 
@@ -245,8 +271,8 @@ from the floating-point design of the integer taps on the same bin grid:
 - In the bands that the design stops by less than 120 dB (k = 1, 2, 4 and 8), a tone on each
   local peak of the response and on both band edges as well.
 
-Bins within one bin of k · 1 kHz are left out, because they alias onto DC. This gives 276
-tones. They are packed into 24 records of at most 12 tones, with every alias at least two
+Bins within one bin of k · 1 kHz are left out, because they alias onto DC. This gives 274
+tones. They are packed into 23 records of at most 12 tones, with every alias at least two
 bins from the others in its record. Each tone has an amplitude of 0.5/12 (-27.6 dBFS) and a
 seeded random phase, so no record exceeds half of full scale. The codes come from a
 second-order error-feedback modulator in the bench, NTF (1 - z^-1)^2, with uniform dither of
@@ -258,25 +284,23 @@ least 6 dB above that floor, and the others read only as "at least the floor".
 ====================================================  ======================
 Figure (mode 1, RTL, same run as above)               Value
 ====================================================  ======================
-Smallest attenuation, ``alias_ecg_db``                94.12 dB at 1.781 kHz
-Design at the same bin (floating point)               94.46 dB
-Floor of that tone's record, ``alias_ecg_floor_db``   -121.5 dB
-Highest floor of any record, ``tone_floor_ecg_db``    -108.2 dB
-Tones, resolved                                       276, 20
-Largest difference from the design, resolved          2.5 dB
+Smallest attenuation, ``alias_ecg_db``                94.26 dB at 3.750 kHz
+Design at the same bin (floating point)               94.09 dB
+Floor of that tone's record, ``alias_ecg_floor_db``   -122.6 dB
+Highest floor of any record, ``tone_floor_ecg_db``    -107.9 dB
+Tones, resolved                                       274, 14
+Largest difference from the design, resolved          2.4 dB
 ====================================================  ======================
 
-Every record's floor lies at least 18 dB below -90 dB, so the reading resolves 90 dB in
-every band. The 20 resolved tones all lie in the bands k = 1, 2, 4 and 8. Every tone in the
-higher bands reads under its floor, in agreement with the design's 121.8 dB or more there. The floor rises
-from about -122 dB in the records of low bands to -108 dB in the last records, which hold the
-tones near 256 kHz, where the modulator's own noise is largest. The largest difference from
-the design (2.5 dB) belongs to a tone only 6 to 10 dB above its floor. The worst tone, 27 dB
-above its floor, reads 0.34 dB from the design. Mode 1 therefore meets 90 dB on the RTL by
-4.1 dB. The sign-off configuration holds a row for mode 0's figure only, so mode 1's is
-printed by the bench without a row and is not yet checked against its limit by sign-off.
-Mode 0's ``alias_db`` keeps the impulse reading, which resolves its 93.5 dB and costs
-no extra records.
+Every record's floor lies at least 17 dB below -90 dB, so the reading resolves 90 dB in
+every band. The 14 resolved tones all lie in the bands k = 1, 2 and 4. Every tone in the
+higher bands reads under its floor, in agreement with the design's 119 dB or more there. The
+floor rises from about -124 dB in the records of low bands to -108 dB in the last records,
+which hold the tones near 256 kHz, where the modulator's own noise is largest. The largest
+difference from the design belongs to a tone near its floor. The worst tone, 28 dB above
+its floor, reads 0.16 dB from the design. Mode 1 therefore meets 90 dB on the RTL by 4.3 dB,
+and the sign-off row ``decimator_alias_ecg`` checks it. Mode 0's ``alias_db`` keeps the
+impulse reading, which resolves its 93.5 dB and costs no extra records.
 
 Response plot
 ~~~~~~~~~~~~~
@@ -284,7 +308,8 @@ Response plot
 ``bash tests/decimator/run_decimator.sh --response FILE`` has the bench write both modes'
 measured responses (the impulse reconstructions and the tone points) to FILE, and
 ``scripts/decimator_plot.py FILE PNG`` draws them. ``make plots`` does both. The figure below
-was made this way from the RTL, on the uncommitted tree on 24 December 2026.
+was made this way from the RTL, on the uncommitted tree, with the response written to
+``/work/runs/helper_decimator3/response.txt``.
 
 .. figure:: ../plots/decimator_response.png
 
@@ -293,17 +318,19 @@ was made this way from the RTL, on the uncommitted tree on 24 December 2026.
    The impulse floor, the -90 dB line and the bands that fold into the passband are marked.
 
 ``pytest tests/test_decimator.py`` checks the model against a floating-point chain written
-with the noble identities: impulses at every phase and a step within 2 LSB, steps settling
-at exactly ±2^22 and 0, and a 1 kHz square wave whose fundamental must be 4/pi times the
-designed gain to 2e-5. Doubling one of the first half-band's taps or swapping the sign of
-one of the second's moves the impulse response by more than 100 LSB, and the tests show
-the impulse test catches both. The tests also check that the model and the RTL hold the
+with the noble identities: impulses at every phase (every seventh in mode 1) and steps within
+2 LSB in both modes, steps settling at exactly ±2^22 and 0, and a 1 kHz square wave whose
+fundamental must be 4/pi times the designed gain to 2e-5. Doubling one of the first
+half-band's taps or swapping the sign of one of the second's moves the impulse response by
+more than 100 LSB in either mode, and the tests show the impulse test catches both. They
+also check the rounding of mode 1's CIC samples and that the 16 held-back words cover the
+response in each mode. The tests also check that the model and the RTL hold the
 generated coefficients, and that an empty record, a code outside -1, 0, +1 or a record of
 the wrong shape is refused.
 
-The planted fault ``tests/faults/decimator_truncated.patch`` makes the second half-band and
-the ECG stages truncate in place of rounding. Applied to a copy of the tree, the bench gave
-6,588 failures and the row ``decimator_bench`` missed, while every other row was still met.
+The planted fault ``tests/faults/decimator_truncated.patch`` makes both half-bands truncate
+in place of rounding. Applied to a copy of the tree, the bench gave 11,174 failures and the
+row ``decimator_bench`` missed, while every other row was still met.
 
 Behavioural view through the decimator
 --------------------------------------

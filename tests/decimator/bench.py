@@ -35,7 +35,7 @@ WAIT_CLOCKS = 34
 
 # Impulse records: one impulse at each input phase, spaced by more than the response
 IMPULSE_SPACING_WORDS = {0: 20, 1: 18}
-RESPONSE_LENGTHS = {0: 1053, 1: 8605}
+RESPONSE_LENGTHS = {0: 1053, 1: 8445}
 
 # Mode 1 tone records in the folding bands, each read over 256 words on its own bin grid
 ALIAS_WORDS = 256
@@ -294,15 +294,13 @@ def ideal_response(mode):
     first = decimator.halfband_taps(decimator.FIRST_HALFBAND) / 2.0 ** decimator.COEFFICIENT_BITS
     second = decimator.halfband_taps(decimator.SECOND_HALFBAND) / 2.0 ** decimator.COEFFICIENT_BITS
     droop = decimator.droop_taps() / 2.0 ** decimator.DROOP_BITS
+    ratio = decimator.CIC_RATIOS[mode]
     response = np.ones(1)
     for _ in range(decimator.CIC_ORDER):
-        response = np.convolve(response, np.ones(decimator.CIC_RATIO))
-    stages = [(first, 16), (second, 32), (droop, 64)]
-    if mode == 1:
-        stages += [(first, 64), (first, 128), (second, 256)]
-    for taps, factor in stages:
+        response = np.convolve(response, np.ones(ratio))
+    for taps, factor in ((first, ratio), (second, 2 * ratio), (droop, 4 * ratio)):
         response = np.convolve(response, spread(taps, factor))
-    return response * decimator.FULL_SCALE / decimator.CIC_RATIO ** decimator.CIC_ORDER
+    return response * decimator.FULL_SCALE / ratio ** decimator.CIC_ORDER
 
 
 def response_figures(response, mode):
