@@ -82,11 +82,14 @@ def _removed_bins(basis, coefficients, weight):
 
 def _read(codes, fs, band, beta, lobe_bins, orders):
     record = _codes(codes, MIN_SNDR_CODES)
-    if not 0 < band <= fs / 2:
-        raise ValueError(f"band {band} Hz must lie in (0, fs/2] for fs = {fs} Hz")
     if np.all(record == record[0]):
         raise ValueError("no signal in band; the record holds one code")
+    return _read_record(record, fs, band, beta, lobe_bins, orders)
 
+
+def _read_record(record, fs, band, beta, lobe_bins, orders):
+    if not 0 < band <= fs / 2:
+        raise ValueError(f"band {band} Hz must lie in (0, fs/2] for fs = {fs} Hz")
     count = record.size
     band_bins = int(math.floor(band / fs * count))
     default_beta, default_lobe = WIDE_WINDOW if band_bins >= WIDE_BAND_BINS else NARROW_WINDOW
@@ -187,17 +190,21 @@ def _read(codes, fs, band, beta, lobe_bins, orders):
     fourth = basis.T @ (weight[:, None] ** 2 * basis)
     covariance = np.linalg.solve(gram, np.linalg.solve(gram, fourth).T)
     harmonics = {}
+    distortion = 0.0
     for index, order in enumerate(in_band, start=1):
         cosine, sine = 1 + 2 * index, 2 + 2 * index
         fitted = float(coefficients[cosine] ** 2 + coefficients[sine] ** 2) / 2.0
         variance = levels[1 + index] / float(np.sum(weight))
         floor = variance * float(covariance[cosine, cosine] + covariance[sine, sine]) / 2.0
-        harmonics[order] = 10.0 * math.log10(max(fitted - floor, floor) / signal_power)
+        harmonic = max(fitted - floor, floor)
+        harmonics[order] = 10.0 * math.log10(harmonic / signal_power)
+        distortion += harmonic
 
     return {
         "sndr_db": 10.0 * math.log10(signal_power / noise_power),
         "signal_dbfs": 10.0 * math.log10(signal_power / 0.5),
         "tone_hz": tone_bins * fs / count,
+        "noise_dbfs": 10.0 * math.log10(max(noise_power - distortion, 1e-30) / 0.5),
         "harmonics_dbc": harmonics,
     }
 
@@ -240,7 +247,23 @@ def spectrum_figures(codes, fs=512e3, band=2e3):
     """SNDR, tone level, tone frequency and both harmonics from one reading."""
     figures = _read(codes, fs, band, None, None, HARMONICS)
     harmonics = figures.pop("harmonics_dbc")
+    del figures["noise_dbfs"]
     figures["hd2_dbc"], figures["hd3_dbc"] = harmonics[2], harmonics[3]
+    return figures
+
+
+def record_figures(record, fs, band):
+    """SNDR, tone level and frequency, in-band noise without the harmonics, and each
+    harmonic that lies in band, of any record in full-scale units (a sine of amplitude 1
+    is 0 dBFS), read exactly as a code record is."""
+    record = _vector(record, "record")
+    if record.size == 0:
+        raise ValueError("record is empty")
+    if not np.all(np.isfinite(record)):
+        raise ValueError("record contains NaN or infinity")
+    figures = _read_record(record, fs, band, None, None, ())
+    for order, level in figures.pop("harmonics_dbc").items():
+        figures[f"hd{order}_dbc"] = level
     return figures
 
 

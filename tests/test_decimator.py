@@ -193,12 +193,12 @@ def test_unknown_mode_is_refused():
 
 # Word record reading
 
-def test_word_reader_reads_code_records_as_extract_does():
+def test_record_reading_matches_the_code_reading():
     rng = np.random.default_rng(3)
     count = 16384
     sine = 0.7 * np.sin(2 * np.pi * 18 * np.arange(count) / count)
     codes = np.clip(np.round(sine + rng.normal(0, 0.3, count)), -1, 1).astype(int)
-    ours = decimator.tone_figures(codes.astype(float), 512e3, 2e3)
+    ours = extract.record_figures(codes.astype(float), 512e3, 2e3)
     theirs = extract.spectrum_figures(codes, fs=512e3, band=2e3)
     for name in ("sndr_db", "signal_dbfs", "hd2_dbc", "hd3_dbc"):
         assert ours[name] == pytest.approx(theirs[name], abs=1e-9)
@@ -212,7 +212,7 @@ def test_word_reader_finds_a_known_snr(mode, count, tone_bin):
     record = amplitude * np.sin(2 * np.pi * tone_bin * np.arange(count) / count)
     record = record + rng.normal(0, sigma, count)
     expected = 10 * math.log10((amplitude ** 2 / 2) / (sigma ** 2 * 2 * band / rate))
-    figures = decimator.tone_figures(record, rate, band)
+    figures = extract.record_figures(record, rate, band)
     assert figures["sndr_db"] == pytest.approx(expected, abs=0.3)
     assert figures["tone_hz"] == pytest.approx(tone_bin * rate / count, rel=1e-6)
 

@@ -215,9 +215,9 @@ the parameters of ``tests/cases/loop_parameters_ff_cold.json``, the corner with 
 model SNDR. The frequency response is the FFT of the full-rate impulse response pieced
 together from the 64 (or 512) impulse records, each word giving one tap. Its floor is the
 largest difference from the floating-point response of the same coefficients. SNDR is read
-by the reading of ``breve.extract``, which is repeated in ``breve/decimator.py`` because
-``breve.extract`` refuses any value other than a code. On the same code record both give the
-same figures to 1e-9 dB (``tests/test_decimator.py``). The codes are read over the 65,536
+by the product extractor, ``breve.extract.record_figures`` for words and
+``spectrum_figures`` for codes, which share one reading (``tests/test_decimator.py`` checks
+that both give the same figures on the same code record). The codes are read over the 65,536
 codes that the 1,024 words cover, shifted by the filter's delay of 526 codes.
 
 Results, all from the RTL, ``signoff sim signoff/breve_loop.toml decimator --out
