@@ -93,7 +93,7 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	mv $(COSIM_DIR)/.so $@
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
 logic:
 	bash tests/logic/run_logic.sh
@@ -119,7 +119,9 @@ signoff:
 	  signoff run $$config; \
 	done
 
-test: all pytest signoff
+# pytest runs on one core beside the sign-off runs, once everything is built
+test: all
+	$(MAKE) --no-print-directory -j 2 pytest signoff
 
 clean:
 	rm -rf build
