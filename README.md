@@ -19,7 +19,7 @@ The input is a 1.0 Vpp differential signal about a 0.9 V common mode, driven thr
 
 ## State of the design
 
-Every analog block is built at transistor level as an xschem schematic on the kit's devices, with the levels above in hand-written SPICE, and the whole circuit converts at all five corners with the sequencer acting in the run through d_cosim. The core (the first OTA with the DAC unit sources and their references) is drawn in Magic, passes DRC in KLayout and Magic and LVS, and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are simulated from their schematics with estimated wire loads. A loop model in Python takes every parameter from transistor runs at each corner and gives the SNDR, and it agrees with the whole circuit on transistors within 0.061% FS at three DC inputs. The sequencer is placed and routed by the kit's OpenROAD flow. Every row of the specification is met. What is not met or not yet run is listed in `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.md`, gives every figure with the run that made it.
+Every analog block is built at transistor level as an xschem schematic on the kit's devices, with the levels above in hand-written SPICE, and the whole circuit converts at all five corners with the sequencer acting in the run through d_cosim. The core (the first OTA with the DAC unit sources and their references) is drawn in Magic, passes DRC in KLayout and Magic and LVS, and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are simulated from their schematics with estimated wire loads. A loop model in Python takes every parameter from transistor runs at each corner and gives the SNDR, and it agrees with the whole circuit on transistors within 0.061% FS at three DC inputs. The sequencer and the decimation filter, which turns the codes into 24-bit words at 8 kS/s or 1 kS/s, are placed and routed by the kit's OpenROAD flow. Every row of the specification is met. What is not met or not yet run is listed in `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.md`, gives every figure with the run that made it.
 
 ## Results
 
@@ -79,6 +79,21 @@ The core is about twice the plan's 10,000 um². Most of it is device area that t
 | CODE[1:0] | digital out | Two's complement code (01 = +1, 00 = 0, 11 = -1), registered on the falling edge, 00 until VALID |
 | VALID | digital out | High from 2 + 32 clocks after EN rises until EN falls |
 
+## Decimation filter
+
+`rtl/breve_decimator.sv` turns CODE into 24-bit words at 8 kS/s in the 2 kHz band (MODE 0) or at 1 kS/s in a 250 Hz ECG band (MODE 1). It is a soft block that you place in the SoC's digital domain on the modulator clock. A bit-exact Python model (`breve/decimator.py`) is the reference for its self-checking bench, and `doc/notes/decimator.rst` gives its design.
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK | in | The modulator clock, 512 kHz |
+| EN | in | Enable, asynchronous. Low clears every register, DOUT = 0, DVALID = 0 |
+| VALID, CODE[1:0] | in | From the macro. The filter starts at the first rising edge with VALID high |
+| MODE | in | 0: 8 kS/s, 2 kHz band. 1: 1 kS/s, 250 Hz band. Taken only while EN is low, with the clock running |
+| DOUT[23:0] | out | Word, two's complement. A code mean of ±1 gives ±2^22 (6 dB of headroom) |
+| DVALID | out | High for one clock with each word, from the 17th word after VALID |
+
+On its RTL (`signoff sim signoff/breve_loop.toml decimator` at e8f7b72) the passband is flat within 0.0088 dB to 2 kHz and 0.0093 dB to 250 Hz, every band that folds into the passband is at least 93.5 dB down in MODE 0 and 94.3 dB in MODE 1, and the words keep the SNDR of the loop model's -3 dBFS codes at ff_cold (82.89 dB for both). In MODE 1 the same codes give 92.1 dB in 250 Hz. The kit's OpenROAD flow routes it in 75,365 um² of cells with no violation and with 0.547 ns and 0.105 ns of slack at the slow and fast corners (`bash flow/run.sh breve_decimator` at 24f37cd). The datasheet gives the rest. `behavioural/breve_loop_behavioural.sv` is a behavioural view of the macro (CLK, EN and a real-valued INP and INN in, CODE and VALID out) for simulating the SoC around the decimator without transistors; it is neither synthesised nor signed off.
+
 ## Running it
 
 You need the chip image's tools on PATH (ngspice, xschem, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout) and the SKY130 PDK under `$PDK_ROOT`. You also need `signoff`, the project's sign-off tool, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -96,7 +111,7 @@ make model
 make agreement
 ```
 
-To redraw the datasheet's plots from the model at five corners and the `wake` bench at tt, use `make plots` (about 5 minutes). To place and route the sequencer with the kit's OpenROAD flow, use `make flow` (about 90 s). The transistor spectra, 8,192 codes of a -3 dBFS sine at 562.5 Hz after VALID at each of the five corners, are `make spectrum`. The target runs the five corners in parallel, one core each, for about 2.6 hours outside CI, and prints a table of `sndr_db`, tone level, `hd2_dbc`, `hd3_dbc`, both integrators' peaks and the CPU time per clock. `make -j 2 spectrum spectrum-gear` runs the same record at ss_cold with Gear integration beside them. The whole circuit with the model's largest tone at the STF peak, +5.5 dBFS at 141.5 kHz, is `signoff sim benches/long/spectrum.toml stf_tone --corner ss_hot` (about 11 minutes of one core). The short benches that split the loop to find the third harmonic are in `benches/mechanism/mechanism.toml` (see `doc/design_notes.rst`).
+To redraw the datasheet's plots from the model at five corners and the `wake` bench at tt, use `make plots` (about 5 minutes). To place and route the sequencer and the decimator with the kit's OpenROAD flow, use `make flow` (about 1 minute for the sequencer and 11 minutes for the decimator, on two and four threads). To run the decimator's bench, or the behavioural view into the decimator, use `signoff sim signoff/breve_loop.toml decimator` or `signoff sim signoff/breve_loop.toml behavioural` (each under half a minute). `make spectrum-decimator` reads each corner's transistor codes from `make spectrum` through the decimator's RTL. The transistor spectra, 8,192 codes of a -3 dBFS sine at 562.5 Hz after VALID at each of the five corners, are `make spectrum`. The target runs the five corners in parallel, one core each, for about 2.6 hours outside CI, and prints a table of `sndr_db`, tone level, `hd2_dbc`, `hd3_dbc`, both integrators' peaks and the CPU time per clock. `make -j 2 spectrum spectrum-gear` runs the same record at ss_cold with Gear integration beside them. The whole circuit with the model's largest tone at the STF peak, +5.5 dBFS at 141.5 kHz, is `signoff sim benches/long/spectrum.toml stf_tone --corner ss_hot` (about 11 minutes of one core). The short benches that split the loop to find the third harmonic are in `benches/mechanism/mechanism.toml` (see `doc/design_notes.rst`).
 
 To draw the core and sign it off on its own, use the commands below. `make layout` writes `build/layout/core.mag` and `core.gds` in a few seconds, and `make doc/core_layout.png` redraws the picture above with KLayout.
 
@@ -105,7 +120,7 @@ make netlist lvs layout
 signoff run signoff/core.toml
 ```
 
-To pass the tests on a fresh machine, run the command that CI runs. It installs the Python packages and runs `make wake` as above. It then lints and synthesises the sequencer, runs pytest and runs `signoff run` on every configuration in `signoff/`:
+To pass the tests on a fresh machine, run the command that CI runs. It installs the Python packages and runs `make wake` as above. It then lints and synthesises the sequencer and the decimator, and runs pytest beside `signoff run` on every configuration in `signoff/`:
 
 ```
 bash .ci/run
@@ -121,8 +136,9 @@ bash .ci/run
 | `layout/` | Magic scripts that draw the core and its two halves |
 | `benches/` | Sign-off benches, the model bench's decks in `benches/model/`, the long spectrum in `benches/long/`, the third-harmonic benches in `benches/mechanism/`, and short cell benches in `benches/cell/` (run with `scripts/run_cell_bench.sh NAME [tt\|ss_cold\|ff_hot]`) |
 | `scripts/` | Netlisting, cell-bench, model, agreement, spectrum and plot scripts |
-| `rtl/` | Sequencer and its d_cosim wrapper |
-| `breve/` | Loop model, its transistor measurements, and code-record measurements (SNDR, mean code, offset) |
-| `flow/` | OpenROAD flow settings and script for the sequencer |
-| `tests/` | pytest tests, the logic bench and planted faults |
+| `rtl/` | Sequencer, its d_cosim wrapper, and the decimation filter |
+| `behavioural/` | Behavioural view of the macro for SoC simulation (not synthesised, not signed off) |
+| `breve/` | Loop model, its transistor measurements, code-record measurements (SNDR, mean code, offset) and the decimator's bit-exact model |
+| `flow/` | OpenROAD flow script, and the settings of the sequencer and the decimator |
+| `tests/` | pytest tests, the sequencer's and decimator's logic benches, the behavioural view's bench and planted faults |
 | `doc/` | Datasheet and its plots, design review findings, design notes and notes on each cell group |

@@ -130,6 +130,41 @@ With EN low the bias is off, the clock is stopped at its first gate, the integra
 
 When EN rises, the sequencer synchronises it in two clocks and raises BIAS_EN, releases the integrators 16 clocks later (INT_HOLD falls) and raises VALID 16 clocks after that, 65.27 us after EN at every corner. The first code after VALID already tracks the input: the mean of the 128 codes after VALID at +0.25 FS is 0.250 to 0.258 FS over the five corners. The waveform above is the `wake` bench at tt with the extracted core (`make plots` at c1a47f9). Once the bias is up, the reset switches hold x1 and x2 near zero until INT_HOLD falls, and then they carry the loop's shaped quantization noise.
 
+## Decimation filter
+
+`rtl/breve_decimator.sv` turns CODE at 512 kHz into 24-bit words. It is a soft block in synthesisable SystemVerilog that you place in the SoC's digital domain beside the macro, on the modulator clock. A sinc^4 CIC decimates by 16 (mode 0) or 128 (mode 1), two half-bands decimate by four and a three-tap corrector takes out the CIC's droop. Both modes share the stages and one multiplier. `doc/notes/decimator.rst` gives the stages, coefficients, word widths and schedule.
+
+| Pin | Direction | Description |
+|---|---|---|
+| CLK | in | The modulator clock, 512 kHz |
+| EN | in | Enable, asynchronous. Low clears every register, DOUT = 0, DVALID = 0 |
+| VALID, CODE[1:0] | in | From the macro. The filter starts at the first rising edge with VALID high |
+| MODE | in | 0: 2 kHz band at 8 kS/s. 1: 250 Hz ECG band at 1 kS/s. Taken only while EN is low, with the clock running |
+| DOUT[23:0] | out | Word, two's complement. A code mean of +1 gives +2^22, so the words have 6 dB of headroom. Saturates at ±(2^23 - 1), which no code record reaches |
+| DVALID | out | High for one clock with each new word. Low until the filter has filled, 16 words after VALID |
+
+| Figure | Mode 0 | Mode 1 | Target | Source |
+|---|---|---|---|---|
+| Output rate (kS/s), band (Hz) | 8, 2,000 | 1, 250 | | |
+| Passband deviation, largest (dB) | 0.0088 | 0.0093 | at most ±0.05 | RTL impulse responses |
+| Attenuation of every band that folds into the passband, smallest (dB) | 93.5 at 30 kHz | 94.3 at 3.75 kHz | at least 90 | RTL, impulses (mode 0), tones in the folding bands (mode 1) |
+| Group delay, code to DVALID (ms) | 1.08 | 8.30 | stated | RTL |
+| First word after VALID (ms) | 2.18 | 17.1 | | RTL |
+| SNDR of the words against the codes, -3 dBFS at 562.5 Hz (dB) | 82.89 against 82.89 | | loss at most 0.3 | RTL, loop model codes at ff_cold |
+| SNDR in 250 Hz, -3 dBFS at 50.8 Hz (dB) | | 92.1 | printed | RTL, loop model codes at ff_cold |
+| Noise in 250 Hz without harmonics (dBFS), third harmonic (dBc) | | -95.7, -103.0 | printed | same run |
+| Words differing from the bit-exact model, outputs unknown after reset | 0, 0 | 0, 0 | 0 | RTL (Verilator, Icarus) |
+
+The figures come from `signoff sim signoff/breve_loop.toml decimator` at commit e8f7b72 (2026-12-24), which measures the RTL's own responses: the frequency response is pieced together from impulses at every input phase, and in mode 1, where that reading's floor is -84 dB, from 274 tones placed in the folding bands. The code records come from the loop model at ff_cold, the corner with the lowest model SNDR. In mode 1 the SNDR is set by the input-referred thermal and flicker noise that the model draws, which falls by about 9 dB in the eight times narrower band, while the shaped quantization noise falls far more.
+
+![Decimator response](plots/decimator_response.png)
+
+Routed by the kit's OpenROAD flow (`bash flow/run.sh breve_decimator` at commit 24f37cd), the decimator takes 75,365 um² of cells at 34% utilization, with no routing, antenna or DRC violation in KLayout and Magic. Its worst slack is 0.547 ns at the slow corner and 0.105 ns at the fast one, both hold, with a 5% derate; setup slack is about 950 ns.
+
+A behavioural view of the macro for the SoC's own simulation, `behavioural/breve_loop_behavioural.sv`, takes CLK, EN and a real-valued INP and INN and gives CODE and VALID, with the sequencer's RTL inside and the loop model's step at the typical corner in real arithmetic. It is not synthesised and not signed off. Its 65,536 codes of a -3 dBFS sine at 562.5 Hz equal the noiseless loop model's on the same input code for code (SNDR 88.7 dB), and through the decimator its words read 88.7 dB in 2 kHz, against 87.5 dB for the model's own noiseless record through the decimator model, whose sine starts at another phase (`behavioural` bench at commit e8f7b72, Icarus). `doc/notes/behavioural.rst` says what it leaves out.
+
+TRANSISTOR_RECORD
+
 ## Planted faults
 
 Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the tree. It must turn a passing row into a failing one.
