@@ -1,14 +1,18 @@
-Sequencer layout flow
-=====================
+Digital layout flow
+===================
 
-The sequencer (``rtl/breve_seq.sv``, top ``breve_seq``) is placed and routed by the
-kit's stock OpenROAD flow on sky130hd. ``flow/run.sh`` runs the flow from an empty
-folder, checks the final GDS in KLayout and Magic, and times the routed design at a
-slow and a fast corner. You run it with ``make flow``. Its work folder and logs are in
-``build/flow``.
+The sequencer (``rtl/breve_seq.sv``, top ``breve_seq``) and the decimation filter
+(``rtl/breve_decimator.sv``, top ``breve_decimator``) are placed and routed by the kit's
+stock OpenROAD flow on sky130hd. ``flow/run.sh DESIGN`` runs the flow for one of them from
+an empty folder, checks the final GDS in KLayout and Magic, and times the routed design at
+a slow and a fast corner. Each design has its own settings, ``flow/DESIGN.mk`` and
+``flow/DESIGN.sdc``. You run both with ``make flow``. The work folder and logs of each are
+in ``build/flow/DESIGN``. The sequencer sits inside the macro, and the decimator is a soft
+block that the SoC places in its own digital domain, so the two are routed apart rather
+than in one digital top.
 
-Set-up
-------
+Set-up of the sequencer
+-----------------------
 
 .. list-table::
    :header-rows: 1
@@ -32,6 +36,33 @@ Set-up
 
 EN clears every register and is released through the two-stage synchroniser, so the
 hold (removal) checks from EN are false paths. Recovery is still timed.
+
+Set-up of the decimator
+-----------------------
+
+The decimator keeps the sequencer's clock, derates, repair corners and cells kept out, with
+these differences.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Setting
+   * - Reader
+     - slang (``SYNTH_HDL_FRONTEND = slang``), because the stock Verilog-2005 reader
+       refuses the design's SystemVerilog
+   * - Floorplan
+     - Sized by the flow from the synthesised area, 30% utilization, placement density
+       0.45, which keeps the detailed router's repair passes short
+   * - Ports
+     - EN, VALID, CODE and MODE driven by buf_4, with half the period as input delay
+       because CODE and VALID leave the sequencer on the falling edge. DOUT and DVALID
+       have 20% of the period as output delay and 10 fF
+   * - Global routing
+     - No timing repair (``SKIP_INCREMENTAL_REPAIR``), because setup slack is about half
+       the period. Hold is repaired after clock tree synthesis
+   * - Threads
+     - 4
 
 Figures
 -------
@@ -58,15 +89,28 @@ is missing, or when a figure can't be read.
    * - ``slack_slow_ns``, ``slack_fast_ns``
      - Worst of setup and hold slack at each corner, also printed apart as
        ``setup_slack_*`` and ``hold_slack_*``
+   * - ``area_um2``, ``utilization_percent``
+     - Cell area of the routed design and its share of the core area, at the slow
+       corner's session
 
 Results
 -------
 
-The last run gave 0 violations of every kind, a slack of 0.625 ns at the slow corner
-and 0.155 ns at the fast one. Both are hold slack on the synchroniser. Setup slack is
-about 584 ns at both corners, set by the half-period paths into and out of the
-falling-edge decision flops. The whole script
-takes about 90 s, of which the flow takes about 85 s.
+The sequencer's last run (``bash flow/run.sh breve_seq`` at commit 663a082) gave 0
+violations of every kind, a slack of 0.625 ns at the slow corner and 0.155 ns at the fast
+one, and 672 um² of cells at 28% utilization. Both slacks are hold slack on the
+synchroniser. Setup slack is about 584 ns at both corners, set by the half-period paths
+into and out of the falling-edge decision flops. The whole script takes about 65 s.
+
+The decimator's last run (``bash flow/run.sh breve_decimator`` at commit 24f37cd) gave 0
+violations of every kind, a slack of 0.547 ns at the slow corner and 0.105 ns at the fast
+one, both hold, and 75,365 um² of cells at 34% utilization. Setup slack is about 950 ns.
+The script took 652 s with six other single-thread jobs on the eight cores, of which the
+detailed router took 276 s, global routing 61 s, the KLayout deck 81 s and Magic's deck
+about 100 s. The first routed version of the decimator, which had three more half-band
+stages for its ECG mode, took 97,600 um² and 1,335 s, 946 s of it in the detailed
+router. The ECG mode now runs through the same stages with a longer CIC, which cut the
+flops from 1,759 to 1,045.
 
 Failures met
 ------------
