@@ -62,12 +62,12 @@ for name in "${simulators[@]}"; do
     echo "run_behavioural: building with $name in $run"
     case "$name" in
         icarus)
-            iverilog -g2012 -o "$run/tb_icarus.vvp" "${sources[@]}" > "$log" 2>&1 || {
+            iverilog -g2012 -I "$root/tests/behavioural" -o "$run/tb_icarus.vvp" "${sources[@]}" > "$log" 2>&1 || {
                 cat "$log"; echo "run_behavioural: Icarus build failed" >&2; exit 1; }
             command=(vvp -n "$run/tb_icarus.vvp")
             ;;
         verilator)
-            verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style \
+            verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style -I"$root/tests/behavioural" \
                 --top-module tb_breve_loop_behavioural -Mdir "$run/verilator" -o tb_verilator \
                 "${sources[@]}" > "$log" 2>&1 || {
                 cat "$log"; echo "run_behavioural: Verilator build failed" >&2; exit 1; }
@@ -117,7 +117,7 @@ done
 # Run the view into the decimator with Icarus, as an SoC connects them
 echo "run_behavioural: building tb_behavioural_decimator with Icarus in $run"
 log="$run/build_decimator.log"
-iverilog -g2012 -o "$run/tb_decimator.vvp" "$root/tests/behavioural/tb_behavioural_decimator.sv" \
+iverilog -g2012 -I "$root/tests/behavioural" -o "$run/tb_decimator.vvp" "$root/tests/behavioural/tb_behavioural_decimator.sv" \
     "$view" "$root/rtl/breve_seq.sv" "$root/rtl/breve_decimator.sv" > "$log" 2>&1 || {
     cat "$log"; echo "run_behavioural: Icarus build of the decimator testbench failed" >&2; exit 1; }
 echo "run_behavioural: running the view into the decimator"
