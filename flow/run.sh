@@ -10,7 +10,7 @@ root=$(dirname "$here")
 # Pick the design
 design=${1:-}
 [[ -n "$design" ]] || { echo "usage: flow/run.sh DESIGN (breve_seq or breve_decimator)" >&2; exit 1; }
-[[ -f "$here/$design.mk" && -f "$here/$design.sdc" ]] || { echo "flow: no $here/$design.mk or .sdc" >&2; exit 1; }
+[[ "$design" != sky130hd && -f "$here/$design.mk" && -f "$here/$design.sdc" ]] || { echo "flow: no $here/$design.mk or .sdc" >&2; exit 1; }
 export FLOW_DESIGN=$design
 out="$root/build/flow/$design"
 work="$out/work"
