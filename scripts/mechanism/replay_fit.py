@@ -1,7 +1,9 @@
 # First-stage error of a replay run
+import json
+import math
 import os
 import sys
-from pathlib import Path, json, math
+from pathlib import Path
 import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
