@@ -127,6 +127,15 @@ The mend retimes the DAC. ``spice/retimer.spice`` samples H and L again in two k
 
 The retime adds about 6 ns to the loop delay at ss_cold, which is 206 ns there in the model bench against the plan's 195 ns (10% of the period). No row holds the loop delay, and the model carries it in its SNDR.
 
+Transistor spectra of the mended circuit
+----------------------------------------
+
+``make spectrum`` ran the whole circuit with the retimed DAC and the extracted core at all five corners (8,192 codes of a -3 dBFS tone at 562.5 Hz after VALID, circuit of commit 8903a71, 2026-12-24). It read 86.1 dB at tt (third harmonic -93.9 dBc), 80.1 at ss_cold (-81.2), 83.4 at ff_hot (-84.5), 80.1 at ss_hot (-81.5) and 78.0 at ff_cold (-78.7). Before the mend the same runs read 86.9, 78.3, 79.0, 79.0 and 76.3 dB, with third harmonics of -92.9, -79.9, -81.6, -81.5 and -77.9 dBc. The retime took the decision time out of the DAC edges, and the SNDR rose by 1.1 to 4.4 dB where it had missed, but the third harmonic moved by only 1.3 dB at ss_cold, 0.8 dB at ff_cold and not at all at ss_hot. The edge-time mechanism above is therefore real but not the main cause at those corners, which is consistent with the model reproducing only part of the size with it (-83.5 against about -80 dBc at ss_cold). ff_cold still misses the 80 dB stretch on transistors, and ss_cold and ss_hot meet it by 0.1 dB.
+
+The model does not see the remaining error. With device noise off and the same tone, level and record, the transistor SNDR lies 0.9 (ff_hot) to 4.1 dB (ss_hot) below the spread of ten noiseless model runs widened by 0.5 dB, and the third harmonic is within 3 dB of the model's at tt and ff_hot only (``make spectrum-model``). The datasheet has the table.
+
+One more hypothesis was tested at ss_hot after these runs. The ``replay`` bench (4,096 noiseless model codes with the same sine, into the transistor first integrator and DAC with ideal edges 3 ns after each clock, parameters of the ``model`` bench at ss_hot on the same circuit, ``replay_fit.py``) leaves a first-stage third harmonic of -105.5 dBc at ss_hot, at the fit's floor, and -93.5 dBc at tt. At ss_hot the first integrator and DAC driven at fixed edges are therefore not the cause, so the third harmonic there arises in the retimed DAC switches' own edges or downstream of x1 (OTA2 carries its largest swing, 0.34 V, at ss_hot), where the first integrator's gain at 1.7 kHz, about 24 dB, is all that shapes it. This is where the search goes next. The two fit scripts failed on their first line when they were moved into the project (an import of ``json`` and ``math`` from ``pathlib``), which this run found and which is fixed.
+
 DAC level mismatch read from the settling
 -----------------------------------------
 

@@ -389,6 +389,18 @@ SNDR of the words, 128 words, three copies      84.63 dB    RTL, Verilator
 Loss, codes less words                          -0.005 dB   RTL
 ==============================================  ==========  ==========================
 
-No transistor record has been read yet, because the long spectrum runs had not finished.
-Run ``make spectrum-decimator`` after ``make spectrum``. It fails when no corner folder holds
-``codes.txt``.
+``make spectrum-decimator`` read the five transistor records of ``make spectrum`` (whole
+circuit, extracted core, circuit of commit 8903a71, run on 2026-12-24) through the RTL at
+commit d86a2d5. It fails when no corner folder holds ``codes.txt``.
+
+=========  ====================  ====================  ===========
+Corner     Codes, SNDR (dB)      Words, SNDR (dB)      Loss (dB)
+=========  ====================  ====================  ===========
+tt         86.07                 86.03                 0.039
+ss_cold    80.07                 80.08                 -0.015
+ff_hot     83.43                 83.44                 -0.015
+ss_hot     80.11                 80.11                 0.004
+ff_cold    78.05                 78.04                 0.014
+=========  ====================  ====================  ===========
+
+The words keep the transistor codes' SNDR within 0.04 dB at every corner.

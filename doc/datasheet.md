@@ -110,7 +110,17 @@ The SNDR row is the loop model's, over 65,536 codes of a -3 dBFS sine at 562.5 H
 
 SNDR rises with input level up to about -4 dBFS, stays within 2 dB of its peak of about 86 dB up to -0.5 dBFS, the maximum stable amplitude at every corner, and falls by more than 20 dB at 0 dBFS, where the loop overloads (model at tt, 16,384 codes a level, `make plots` at c1a47f9).
 
-No transistor spectrum of the mended circuit is given here. `make spectrum` (8,192 codes of the same tone after VALID at all five corners in parallel, extracted core) has not been run on the retimed circuit as it now stands, because at 1.12 s of one core per clock a corner takes about 2.6 hours; it is listed in `signoff/pending`. Before the mend, the same kind of run (a -3 dBFS tone at 562.5 Hz, 8,192 codes) gave 78.3 dB at ss_cold (third harmonic -79.9 dBc), 76.3 dB at ff_cold (-77.9 dBc), 79.0 dB at ss_hot and ff_hot and 86.9 dB at tt, as recorded in the design review. `make spectrum-model` prints each corner's transistor figures beside the noiseless model's spread over ten initial states and the noisy model.
+The whole circuit on transistors, with the extracted core and the retimed DAC, was run by `make spectrum` at every corner: 8,192 codes of a -3 dBFS sine at 562.5 Hz after VALID, ngspice's trapezoidal rule, circuit of commit 8903a71, run on 2026-12-24 (about 2.2 hours of one core a corner). The transistor transient has no device noise, so it is set beside the noiseless model at the same tone, level and record length, run from ten slightly different initial states, and beside the model with noise over eight seeds (`make spectrum-model`, model parameters from the `model` bench at each corner on the same circuit).
+
+| Corner | SNDR (dB) | Tone (dBFS) | HD2, HD3 (dBc) | x1, x2 peak (V) | CPU (s a clock) | Model without noise, SNDR (dB) | Model without noise, HD3 (dBc) | Model with noise, SNDR (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 86.1 | -2.98 | -99.9, -93.9 | 0.120, 0.213 | 0.97 | 87.7 to 91.7 | -97.0 to -89.3 | 84.5 (82.7 to 86.5) |
+| ss_cold | 80.1 | -2.94 | -96.6, -81.2 | 0.101, 0.163 | 0.99 | 84.4 to 88.6 | -94.7 to -85.1 | 83.2 (82.4 to 85.2) |
+| ff_hot | 83.4 | -3.02 | -99.7, -84.5 | 0.182, 0.322 | 0.94 | 84.8 to 89.0 | -90.1 to -86.0 | 84.1 (82.3 to 85.2) |
+| ss_hot | 80.1 | -3.01 | -92.0, -81.5 | 0.181, 0.340 | 0.91 | 84.7 to 87.4 | -88.2 to -85.1 | 83.0 (80.6 to 84.2) |
+| ff_cold | 78.0 | -2.96 | -97.8, -78.7 | 0.094, 0.150 | 1.01 | 82.4 to 87.5 | -88.3 to -83.4 | 81.8 (80.1 to 83.3) |
+
+The 80 dB stretch is met on transistors at tt, ff_hot, ss_cold (80.07 dB) and ss_hot (80.11 dB), and missed at ff_cold (78.05 dB). The third harmonic is still the largest error at the cold corners and at ss_hot. Against the same runs before the mend (78.3, 76.3, 79.0 and 79.0 dB at ss_cold, ff_cold, ss_hot and ff_hot), the retimed DAC raised the SNDR by 1.1 to 4.4 dB at those four corners, but moved the third harmonic by only 1.3 dB at ss_cold, 0.8 dB at ff_cold and not at all at ss_hot (2.9 dB at ff_hot). The model does not yet see this error: the transistor SNDR lies below the noiseless model's spread widened by 0.5 dB at every corner (by 0.9 dB at ff_hot up to 4.1 dB at ss_hot), and the third harmonic is within 3 dB of the model's only at tt and ff_hot. Both are listed in `signoff/pending`. The SNDR row stays the noisy model's figure at 65,536 codes, as the specification's limit is judged on it.
 
 ![STF and NTF](plots/transfer.png)
 
@@ -163,7 +173,7 @@ Routed by the kit's OpenROAD flow (`bash flow/run.sh breve_decimator` at commit 
 
 A behavioural view of the macro for the SoC's own simulation, `behavioural/breve_loop_behavioural.sv`, takes CLK, EN and a real-valued INP and INN and gives CODE and VALID, with the sequencer's RTL inside and the loop model's step at the typical corner in real arithmetic. It is not synthesised and not signed off. Its 65,536 codes of a -3 dBFS sine at 562.5 Hz equal the noiseless loop model's on the same input code for code (SNDR 88.7 dB), and through the decimator its words read 88.7 dB in 2 kHz, against 87.5 dB for the model's own noiseless record through the decimator model, whose sine starts at another phase (`behavioural` bench at commit e8f7b72, Icarus). `doc/notes/behavioural.rst` says what it leaves out.
 
-TRANSISTOR_RECORD
+The transistor codes of `make spectrum` (whole circuit, extracted core, 8,192 codes of a -3 dBFS tone at 562.5 Hz after VALID, circuit of commit 8903a71, run on 2026-12-24) read through the decimator's RTL (`make spectrum-decimator`) give words whose SNDR in 2 kHz is that of the codes within 0.04 dB at every corner: 86.03 against 86.07 dB at tt, 80.08 against 80.07 at ss_cold, 83.44 against 83.43 at ff_hot, 80.11 against 80.11 at ss_hot and 78.04 against 78.05 at ff_cold. The 128 words of each record are read from the record run three times through the filter, as `doc/notes/decimator.rst` describes.
 
 ## Planted faults
 
@@ -175,6 +185,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | `early_valid` | VALID compares against the wrong count and rises while INT_HOLD is high | `logic_bench` | caught |
 | `c1_small` | Writes the first integrator's capacitors ten times too small | `sndr`, through the model's measured g1 | caught at every corner (46.2, 55.8, 29.2, 26.5 and 69.5 dB at tt, ss_cold, ff_hot, ss_hot and ff_cold, in the sign-off run above) |
 | `core_gate_contact` | Leaves out a gate contact of one input-pair unit in the core layout | LVS in `signoff run signoff/core.toml` | caught |
+| `decimator_truncated` | Truncates both half-bands' results in place of rounding them | `decimator_bench` | DECIMATOR_FAULT |
 
 At ff_cold the faulty loop is unstable when linearised, but the three-level quantizer's gain falls with the large y, and the model runs it bounded with the second integrator held at its swing limit; its SNDR there, 69.5 dB, is the closest to the limit.
 
@@ -185,7 +196,8 @@ Every row of the specification is met at every corner it is held at, including b
 | Item | Figure | Reason |
 |---|---|---|
 | Loop delay at ss_cold | 206 ns, 10.5% of T, with the DAC retimed | Just over the plan's 10% budget, not a row of the specification; the model includes it |
-| Third harmonic and SNDR on transistors after the mend | not yet measured | The five-corner transistor spectra of the retimed circuit have not been run; listed in `signoff/pending` |
+| SNDR on transistors at ff_cold, -3 dBFS at 562.5 Hz, 8,192 codes | 78.05 dB against the 80 dB stretch (third harmonic -78.7 dBc) | The third harmonic's main cause at the cold corners is not yet found; the retimed DAC removed the comparators' decision time from the DAC edges but moved it by 0.8 dB there. Listed in `signoff/pending` |
+| Model against the transistor spectra | transistor SNDR 0.9 to 4.1 dB below the noiseless model's spread, third harmonic within 3 dB at tt and ff_hot only | The model lacks the third harmonic's mechanism at the cold corners and ss_hot. Listed in `signoff/pending` |
 | Core area | 19,570 um² | The plan budgeted 10,000 um², not a row of the specification. Most of it is gate and resistor area that the noise and offset sizing set |
 
 A whole-circuit transient with the retimed DAC costs 1.12 s of one core per clock at tt with the extracted core (`wake` deck under `/usr/bin/time -v` at c1a47f9), against 0.496 s before the retimer (`doc/notes/retimer.rst`).
