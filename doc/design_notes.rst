@@ -89,7 +89,7 @@ Transistor spectrum against the model
 Latch integration in the whole-circuit decks
 --------------------------------------------
 
-The model bench's quantizer deck made wrong decisions at ff_cold with the trapezoidal rule and now uses Gear. The whole-circuit decks keep the trapezoidal rule. The ``wake`` deck was rerun with ``.options method=gear`` at tt and ff_cold under ``signoff sim``: VALID time and the mean of 128 codes agreed with the trapezoidal runs to five digits, power within 0.005% and the integrator peaks within 0.3%. The ``agreement`` deck has the same solver settings and DC inputs. The spectrum deck, with its sine input, was not rerun with Gear.
+The model bench's quantizer deck made wrong decisions at ff_cold with the trapezoidal rule and now uses Gear. The whole-circuit decks keep the trapezoidal rule. The ``wake`` deck was rerun with ``.options method=gear`` at tt and ff_cold under ``signoff sim``: VALID time and the mean of 128 codes agreed with the trapezoidal runs to five digits, power within 0.005% and the integrator peaks within 0.3%. The ``agreement`` deck has the same solver settings and DC inputs. The spectrum deck, with its sine input, was run with Gear at ss_cold beside its trapezoidal run (``make -j 2 spectrum spectrum-gear``, circuit of commit 8903a71, 2026-12-24). Gear read 79.76 dB against 80.07 dB, a third harmonic of -81.08 against -81.22 dBc, a second harmonic of -92.4 against -96.6 dBc (both near the noise along them, so upper bounds), integrator peaks of 0.095 and 0.160 V against 0.101 and 0.163 V, at 1.25 against 0.99 s of one core per clock. The SNDR and third harmonic move by less than a noiseless loop moves from one record to the next (the model's spread of ten records spans 4 dB at ss_cold), so Gear changes no figure that the decks give, and every whole-circuit deck keeps the trapezoidal rule, which costs 26% less. Note that the Gear record reads ss_cold 0.24 dB below the 80 dB stretch, so ss_cold's transistor figure sits on the stretch limit within that scatter.
 
 Third harmonic: DAC edges taken from the comparators
 -----------------------------------------------------

@@ -120,7 +120,7 @@ The whole circuit on transistors, with the extracted core and the retimed DAC, w
 | ss_hot | 80.1 | -3.01 | -92.0, -81.5 | 0.181, 0.340 | 0.91 | 84.7 to 87.4 | -88.2 to -85.1 | 83.0 (80.6 to 84.2) |
 | ff_cold | 78.0 | -2.96 | -97.8, -78.7 | 0.094, 0.150 | 1.01 | 82.4 to 87.5 | -88.3 to -83.4 | 81.8 (80.1 to 83.3) |
 
-The 80 dB stretch is met on transistors at tt, ff_hot, ss_cold (80.07 dB) and ss_hot (80.11 dB), and missed at ff_cold (78.05 dB). The third harmonic is still the largest error at the cold corners and at ss_hot. Against the same runs before the mend (78.3, 76.3, 79.0 and 79.0 dB at ss_cold, ff_cold, ss_hot and ff_hot), the retimed DAC raised the SNDR by 1.1 to 4.4 dB at those four corners, but moved the third harmonic by only 1.3 dB at ss_cold, 0.8 dB at ff_cold and not at all at ss_hot (2.9 dB at ff_hot). The model does not yet see this error: the transistor SNDR lies below the noiseless model's spread widened by 0.5 dB at every corner (by 0.9 dB at ff_hot up to 4.1 dB at ss_hot), and the third harmonic is within 3 dB of the model's only at tt and ff_hot. Both are listed in `signoff/pending`. The SNDR row stays the noisy model's figure at 65,536 codes, as the specification's limit is judged on it.
+The 80 dB stretch is met on transistors at tt, ff_hot, ss_cold (80.07 dB) and ss_hot (80.11 dB), and missed at ff_cold (78.05 dB). The same ss_cold record run with Gear integration in place of the trapezoidal rule reads 79.76 dB and -81.1 dBc (`make spectrum-gear`, same run), within a noiseless loop's scatter from one record to the next, so the decks keep the trapezoidal rule and ss_cold sits on the stretch limit. The third harmonic is still the largest error at the cold corners and at ss_hot. Against the same runs before the mend (78.3, 76.3, 79.0 and 79.0 dB at ss_cold, ff_cold, ss_hot and ff_hot), the retimed DAC raised the SNDR by 1.1 to 4.4 dB at those four corners, but moved the third harmonic by only 1.3 dB at ss_cold, 0.8 dB at ff_cold and not at all at ss_hot (2.9 dB at ff_hot). The model does not yet see this error: the transistor SNDR lies below the noiseless model's spread widened by 0.5 dB at every corner (by 0.9 dB at ff_hot up to 4.1 dB at ss_hot), and the third harmonic is within 3 dB of the model's only at tt and ff_hot. Both are listed in `signoff/pending`. The SNDR row stays the noisy model's figure at 65,536 codes, as the specification's limit is judged on it.
 
 ![STF and NTF](plots/transfer.png)
 
