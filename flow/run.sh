@@ -27,6 +27,11 @@ fail() {
 rm -rf "$out"
 mkdir -p "$out"
 
+# Drop any parent make's job settings
+# Under make -j the flow's own make joins the parent's job server and builds its steps out
+# of order, which stops it at the floorplan.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Run the flow to the final GDS, then KLayout DRC
 # Make runs from the output folder with --file, never with -C, because extraction writes
 # DESIGN.totCap into make's working folder, which under -C is the kit's own tree.
