@@ -25,8 +25,9 @@ export PLACE_DENSITY    = 0.45
 export SKIP_INCREMENTAL_REPAIR = 1
 
 # Threads
-# Four, because its detailed routing is the longest single job of the sign-off run.
-export NUM_CORES = 4
+# Eight, because its detailed routing is the last job of the sign-off run's benches, which
+# has the machine nearly to itself by then.
+export NUM_CORES = 8
 
 # Corners for repair and cells kept out
 include $(FLOW_DIR)sky130hd.mk

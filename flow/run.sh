@@ -37,14 +37,29 @@ unset MAKEFLAGS MFLAGS MAKELEVEL
 # DESIGN.totCap into make's working folder, which under -C is the kit's own tree.
 cd "$out"
 start=$(date +%s)
-for target in finish drc; do
-    echo "flow: make $target"
+run_make() {
+    echo "flow: make $1"
     make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/$design.mk" WORK_HOME="$work" \
-        "$target" > "$out/flow_$target.log" 2>&1 || {
-        tail -20 "$out/flow_$target.log" >&2
-        fail "make $target failed, log in $out/flow_$target.log"
+        "$1" > "$out/flow_$1.log" 2>&1 || {
+        tail -20 "$out/flow_$1.log" >&2
+        fail "make $1 failed, log in $out/flow_$1.log"
     }
-done
+}
+run_make finish
+[[ -s "$results/6_final.gds" ]] || fail "missing $results/6_final.gds"
+
+# Check the final GDS in Magic beside KLayout DRC
+# The flow's KLayout deck checks metal and via rules only, so Magic's full deck covers the
+# cells' own layers.
+# It runs in an empty folder, so that no stray .mag of the design can stand in for the GDS.
+magic_log="$out/magic_drc.log"
+mkdir -p "$out/magic"
+(cd "$out/magic" && FLOW_GDS="$results/6_final.gds" magic -dnull -noconsole \
+    -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$here/magic_drc.tcl" \
+    < /dev/null > "$magic_log" 2>&1) &
+magic_job=$!
+run_make drc
+wait "$magic_job" || fail "Magic DRC failed, log in $magic_log"
 echo "flow: took $(( $(date +%s) - start )) s"
 
 logs="$work/logs/sky130hd/$design/base"
@@ -68,16 +83,7 @@ pin_antennas=$(sed -n 's/.*ANT-0001\] Found \([0-9][0-9]*\) pin violations.*/\1/
 grep -q '</report-database>' "$reports/6_drc.lyrdb" || fail "unreadable KLayout DRC report"
 drc_violations=$(grep -c '<item>' "$reports/6_drc.lyrdb" || true)
 
-# Check the final GDS in Magic too
-# The flow's KLayout deck checks metal and via rules only, so Magic's full deck covers the
-# cells' own layers.
-# It runs in an empty folder, so that no stray .mag of the design can stand in for the GDS.
-magic_log="$out/magic_drc.log"
-mkdir -p "$out/magic"
-cd "$out/magic"
-FLOW_GDS="$results/6_final.gds" magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
-    "$here/magic_drc.tcl" < /dev/null > "$magic_log" 2>&1 || fail "Magic DRC failed, log in $magic_log"
-cd "$out"
+# Read Magic's count
 grep '^magic_drc: ' "$magic_log" || true
 magic_violations=$(sed -n 's/^magic_drc_violations = \([0-9][0-9]*\)$/\1/p' "$magic_log")
 [[ -n "$magic_violations" ]] || fail "no Magic DRC count in $magic_log"

@@ -4,7 +4,7 @@ Digital layout flow
 The sequencer (``rtl/breve_seq.sv``, top ``breve_seq``) and the decimation filter
 (``rtl/breve_decimator.sv``, top ``breve_decimator``) are placed and routed by the kit's
 stock OpenROAD flow on sky130hd. ``flow/run.sh DESIGN`` runs the flow for one of them from
-an empty folder, checks the final GDS in KLayout and Magic, and times the routed design at
+an empty folder, checks the final GDS in KLayout and, at the same time, in Magic, and times the routed design at
 a slow and a fast corner. Each design has its own settings, ``flow/DESIGN.mk`` and
 ``flow/DESIGN.sdc``. You run both with ``make flow``. The work folder and logs of each are
 in ``build/flow/DESIGN``. The sequencer sits inside the macro, and the decimator is a soft
@@ -62,7 +62,8 @@ these differences.
      - No timing repair (``SKIP_INCREMENTAL_REPAIR``), because setup slack is about half
        the period. Hold is repaired after clock tree synthesis
    * - Threads
-     - 4
+     - 8, because its detailed routing is the last bench of the sign-off run to finish and
+       has the machine nearly to itself by then
 
 Figures
 -------
@@ -122,3 +123,16 @@ see them, because it checks metal and via rules only. The flow streams its own c
 the cell layouts, and in that copy a2111oi_0, buf_16, clkdlybuf4s15_1 and
 clkdlybuf4s18_1 break licon.8a. The kit's copy of the same four cells is clean. The
 four cells are now in ``DONT_USE_CELLS``, and Magic's deck runs on every flow.
+
+**Both flows stopped at the floorplan under make -j.** Once ``make test`` ran pytest beside
+the sign-off runs with ``make -j 2``, the flow's own make inherited the parent's job server
+through ``MAKEFLAGS`` and built its steps out of order. Both designs stopped with ``No rule
+to make target 2_1_floorplan.sdc`` in CI at commit e9690a1. ``flow/run.sh`` now unsets
+``MAKEFLAGS``, ``MFLAGS`` and ``MAKELEVEL`` before it calls the flow, and the sequencer's
+flow then ran clean under a parent ``make -j 2``.
+
+**The decimator's flow set the length of CI.** In CI at commit ae9b552 the decimator's flow
+started 511 s into the sign-off run's benches, after every corner bench, and took 752 s on
+four threads with Magic's deck after it, so the benches took 1,522 s against 954 s without
+it and CI took 1,972 s. The flow now runs on eight threads, and Magic's deck runs beside the
+KLayout deck.

@@ -185,7 +185,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | `early_valid` | VALID compares against the wrong count and rises while INT_HOLD is high | `logic_bench` | caught |
 | `c1_small` | Writes the first integrator's capacitors ten times too small | `sndr`, through the model's measured g1 | caught at every corner (46.2, 55.8, 29.2, 26.5 and 69.5 dB at tt, ss_cold, ff_hot, ss_hot and ff_cold, in the sign-off run above) |
 | `core_gate_contact` | Leaves out a gate contact of one input-pair unit in the core layout | LVS in `signoff run signoff/core.toml` | caught |
-| `decimator_truncated` | Truncates both half-bands' results in place of rounding them | `decimator_bench` | DECIMATOR_FAULT |
+| `decimator_truncated` | Truncates both half-bands' results in place of rounding them | `decimator_bench` | caught (11,174 words differ from the model, CI run at e9690a1) |
 
 At ff_cold the faulty loop is unstable when linearised, but the three-level quantizer's gain falls with the large y, and the model runs it bounded with the second integrator held at its swing limit; its SNDR there, 69.5 dB, is the closest to the limit.
 
