@@ -134,5 +134,8 @@ flow then ran clean under a parent ``make -j 2``.
 **The decimator's flow set the length of CI.** In CI at commit ae9b552 the decimator's flow
 started 511 s into the sign-off run's benches, after every corner bench, and took 752 s on
 four threads with Magic's deck after it, so the benches took 1,522 s against 954 s without
-it and CI took 1,972 s. The flow now runs on eight threads, and Magic's deck runs beside the
-KLayout deck.
+it and CI took 1,972 s. The flow was then given eight threads, and Magic's deck now runs beside the
+KLayout deck. In CI at commit 4dc9268 that was slower, 2,059 s in all: the eight threads
+competed with the agreement bench's runs, which took 1,127 s at tt against 730 s before, and
+the sequencer's flow took 240 s against 60 s. Four threads, or the flow started at the
+beginning of the run, is the next thing to try, and CI stays above its 30-minute aim until then.
