@@ -25,9 +25,8 @@ export PLACE_DENSITY    = 0.45
 export SKIP_INCREMENTAL_REPAIR = 1
 
 # Threads
-# Eight, because its detailed routing is the last job of the sign-off run's benches, which
-# has the machine nearly to itself by then.
-export NUM_CORES = 8
+# Four. Eight competed with the agreement bench's runs and made the sign-off run longer.
+export NUM_CORES = 4
 
 # Corners for repair and cells kept out
 include $(FLOW_DIR)sky130hd.mk

@@ -62,8 +62,7 @@ these differences.
      - No timing repair (``SKIP_INCREMENTAL_REPAIR``), because setup slack is about half
        the period. Hold is repaired after clock tree synthesis
    * - Threads
-     - 8, because its detailed routing is the last bench of the sign-off run to finish and
-       has the machine nearly to itself by then
+     - 4. Eight competed with the agreement bench's runs and made CI longer (below)
 
 Figures
 -------
@@ -137,5 +136,6 @@ four threads with Magic's deck after it, so the benches took 1,522 s against 954
 it and CI took 1,972 s. The flow was then given eight threads, and Magic's deck now runs beside the
 KLayout deck. In CI at commit 4dc9268 that was slower, 2,059 s in all: the eight threads
 competed with the agreement bench's runs, which took 1,127 s at tt against 730 s before, and
-the sequencer's flow took 240 s against 60 s. Four threads, or the flow started at the
-beginning of the run, is the next thing to try, and CI stays above its 30-minute aim until then.
+the sequencer's flow took 240 s against 60 s. The flow is back on four threads, with Magic's deck still beside the
+KLayout deck. Starting the flow at the beginning of the run, or fewer cells, is the next thing
+to try, and CI stays above its 30-minute aim until then.

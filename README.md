@@ -111,7 +111,7 @@ make model
 make agreement
 ```
 
-To redraw the datasheet's plots from the model at five corners and the `wake` bench at tt, use `make plots` (about 5 minutes). To place and route the sequencer and the decimator with the kit's OpenROAD flow, use `make flow` (about 1 minute for the sequencer and 11 minutes for the decimator, on two and eight threads). To run the decimator's bench, or the behavioural view into the decimator, use `signoff sim signoff/breve_loop.toml decimator` or `signoff sim signoff/breve_loop.toml behavioural` (each under half a minute). `make spectrum-decimator` reads each corner's transistor codes from `make spectrum` through the decimator's RTL. The transistor spectra, 8,192 codes of a -3 dBFS sine at 562.5 Hz after VALID at each of the five corners, are `make spectrum`. The target runs the five corners in parallel, one core each, for about 2.6 hours outside CI, and prints a table of `sndr_db`, tone level, `hd2_dbc`, `hd3_dbc`, both integrators' peaks and the CPU time per clock. `make -j 2 spectrum spectrum-gear` runs the same record at ss_cold with Gear integration beside them. The whole circuit with the model's largest tone at the STF peak, +5.5 dBFS at 141.5 kHz, is `signoff sim benches/long/spectrum.toml stf_tone --corner ss_hot` (about 11 minutes of one core). The short benches that split the loop to find the third harmonic are in `benches/mechanism/mechanism.toml` (see `doc/design_notes.rst`).
+To redraw the datasheet's plots from the model at five corners and the `wake` bench at tt, use `make plots` (about 5 minutes). To place and route the sequencer and the decimator with the kit's OpenROAD flow, use `make flow` (about 1 minute for the sequencer and 11 minutes for the decimator, on two and four threads). To run the decimator's bench, or the behavioural view into the decimator, use `signoff sim signoff/breve_loop.toml decimator` or `signoff sim signoff/breve_loop.toml behavioural` (each under half a minute). `make spectrum-decimator` reads each corner's transistor codes from `make spectrum` through the decimator's RTL. The transistor spectra, 8,192 codes of a -3 dBFS sine at 562.5 Hz after VALID at each of the five corners, are `make spectrum`. The target runs the five corners in parallel, one core each, for about 2.6 hours outside CI, and prints a table of `sndr_db`, tone level, `hd2_dbc`, `hd3_dbc`, both integrators' peaks and the CPU time per clock. `make -j 2 spectrum spectrum-gear` runs the same record at ss_cold with Gear integration beside them. The whole circuit with the model's largest tone at the STF peak, +5.5 dBFS at 141.5 kHz, is `signoff sim benches/long/spectrum.toml stf_tone --corner ss_hot` (about 11 minutes of one core). The short benches that split the loop to find the third harmonic are in `benches/mechanism/mechanism.toml` (see `doc/design_notes.rst`).
 
 To draw the core and sign it off on its own, use the commands below. `make layout` writes `build/layout/core.mag` and `core.gds` in a few seconds, and `make doc/core_layout.png` redraws the picture above with KLayout.
 
