@@ -112,16 +112,20 @@ model: netlist $(DRAWN)
 agreement: netlist $(DRAWN) cosim
 	signoff sim signoff/breve_loop.toml agreement --corner tt
 
-# Run every sign-off configuration whole
-signoff:
-	@set -e; for config in $(SIGNOFF_RUNS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config; \
-	done
+# Run every sign-off configuration whole, side by side
+# The decimator's flow has a configuration of its own so that its routing starts beside the
+# macro's corner benches (signoff/decimator_flow.toml says why).
+SIGNOFF_TARGETS := $(patsubst signoff/%.toml,signoff-%,$(SIGNOFF_RUNS))
 
-# pytest runs on one core beside the sign-off runs, once everything is built
+signoff: $(SIGNOFF_TARGETS)
+
+signoff-%:
+	signoff run signoff/$*.toml
+
+# pytest runs on one core beside the sign-off runs, once everything is built; each job's
+# output is printed whole when it ends
 test: all
-	$(MAKE) --no-print-directory -j 2 pytest signoff
+	$(MAKE) --no-print-directory -j $(words pytest $(SIGNOFF_TARGETS)) --output-sync=target pytest signoff
 
 clean:
 	rm -rf build

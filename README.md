@@ -120,7 +120,7 @@ make netlist lvs layout
 signoff run signoff/core.toml
 ```
 
-To pass the tests on a fresh machine, run the command that CI runs. It installs the Python packages and runs `make wake` as above. It then lints and synthesises the sequencer and the decimator, and runs pytest beside `signoff run` on every configuration in `signoff/`:
+To pass the tests on a fresh machine, run the command that CI runs. It installs the Python packages and runs `make wake` as above. It then lints and synthesises the sequencer and the decimator, and runs pytest and `signoff run` on every configuration in `signoff/`, all side by side. The decimator's flow has a configuration of its own, `signoff/decimator_flow.toml`, because signoff starts a configuration's benches in the order of its rows, and in the macro's configuration the flow's rows come after every locked row, so its twelve minutes of routing began only after every corner bench:
 
 ```
 bash .ci/run
