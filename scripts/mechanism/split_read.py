@@ -34,8 +34,15 @@ def harmonics(codes, tone_hz=TONE_HZ, fclk=FCLK):
     gram = basis.T @ (weight[:, None] * basis)
     c = np.linalg.solve(gram, basis.T @ (weight * codes))
     amplitude = [math.hypot(c[1 + 2 * k], c[2 + 2 * k]) for k in range(3)]
+
+    # In-band noise of the residual, from above the DC lobe to the band edge, scaled to the
+    # whole band
+    residual = (codes - basis @ c) * windows.kaiser(n, 12.0, sym=False)
+    power = np.abs(np.fft.rfft(residual)) ** 2 * 2 / (n * np.sum(windows.kaiser(n, 12.0, sym=False) ** 2))
+    edge = int(2e3 / fclk * n)
+    noise = np.sum(power[4:edge + 1]) * edge / (edge - 3)
     return (20 * math.log10(amplitude[0]), 20 * math.log10(amplitude[1] / amplitude[0]),
-            20 * math.log10(amplitude[2] / amplitude[0]))
+            20 * math.log10(amplitude[2] / amplitude[0]), 10 * math.log10(noise / 0.5))
 
 
 def codes_of(folder, count):
@@ -52,5 +59,6 @@ if __name__ == "__main__":
         codes = codes_of(folder, count).astype(float)
         if codes.size < count:
             sys.exit(f"{folder}: {codes.size} codes, fewer than {count}")
-        level, hd2, hd3 = harmonics(codes)
-        print(f"{folder}: tone {level:.2f} dBFS, hd2 {hd2:.1f} dBc, hd3 {hd3:.1f} dBc ({count} codes)")
+        level, hd2, hd3, noise = harmonics(codes)
+        print(f"{folder}: tone {level:.2f} dBFS, hd2 {hd2:.1f} dBc, hd3 {hd3:.1f} dBc, "
+              f"noise {noise:.1f} dBFS in band ({count} codes)")
