@@ -9,7 +9,9 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 MODEL_RUNS = Path(os.environ.get("MECHANISM_MODEL", ROOT / "build/mechanism/model/spec/model"))
 from breve import model
-run = sys.argv[1]; corner = run.rstrip("/").split("/")[-1]
+run = sys.argv[1]
+corner = next(name for name in ("ss_cold", "ss_hot", "ff_cold", "ff_hot", "tt")
+              if run.rstrip("/").split("/")[-1].startswith(name))
 params = model.LoopParameters.from_dict(json.load(open(MODEL_RUNS / corner / "parameters.json")))
 vdd = {"tt": 1.8, "ss_cold": 1.62, "ff_cold": 1.98, "ss_hot": 1.62, "ff_hot": 1.98}[corner]
 T = params.period_s
@@ -59,6 +61,30 @@ def fit(with_timing):
         extra = f" TH {c['TH']/(unit/T):+.3f} TL {c['TL']/(unit/T):+.3f} (1.0 expected)"
     print(f"{corner} timing={with_timing}: hd2 {out[0]:.1f} hd3 {out[1]:.1f}{extra}")
 fit(False); fit(True)
+
+
+# Input-side cubic
+# The DAC's per-pulse charge error (|code|) is fitted as a column of its own, because the
+# model carries it. What is left at the third harmonic is compared with an input error
+# -k3 u^3: k3 > 0 compresses the input, k3 < 0 expands it.
+def fit_cubic():
+    cols = {"U": np.cumsum(uin), "D": np.cumsum(d), "Dp": np.cumsum(dp), "X": np.cumsum(xprev),
+            "one": np.ones(N), "u": uin, "d": d, "dp": dp, "A": np.cumsum(np.abs(d)).astype(float)}
+    harmonic = dict(cols)
+    for k in (2, 3):
+        harmonic[f"s{k}"] = np.sin(k*ph); harmonic[f"c{k}"] = np.cos(k*ph)
+    cubic = dict(cols); cubic["U3"] = np.cumsum(uin**3)
+    skip = 128
+    results = []
+    for columns in (harmonic, cubic):
+        names = list(columns); A = np.vstack([columns[k] for k in names]).T[skip:]
+        coef, *_ = np.linalg.lstsq(A, xs[skip:], rcond=None); results.append(dict(zip(names, coef)))
+    c, q = results
+    hd3 = 20*math.log10(math.hypot(c["s3"], c["c3"])*3*w*T/c["U"]/amp)
+    k3 = -q["U3"]/q["U"]
+    print(f"{corner} with |code|: hd3 {hd3:.1f} dBc; input cubic k3 {k3:.4g} /V^2 "
+          f"(alone {20*math.log10(abs(k3)*amp**2/4):.1f} dBc)")
+fit_cubic()
 # timing against overdrive and against input phase
 th_h = params.vth_v + params.offset_high_v
 yd = np.interp(edges[:N] - 2e-9, t, y)
