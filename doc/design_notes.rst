@@ -136,6 +136,42 @@ The model does not see the remaining error. With device noise off and the same t
 
 One more hypothesis was tested at ss_hot after these runs. The ``replay`` bench (4,096 noiseless model codes with the same sine, into the transistor first integrator and DAC with ideal edges 3 ns after each clock, parameters of the ``model`` bench at ss_hot on the same circuit, ``replay_fit.py``) leaves a first-stage third harmonic of -105.5 dBc at ss_hot, at the fit's floor, and -93.5 dBc at tt. At ss_hot the first integrator and DAC driven at fixed edges are therefore not the cause, so the third harmonic there arises in the retimed DAC switches' own edges or downstream of x1 (OTA2 carries its largest swing, 0.34 V, at ss_hot), where the first integrator's gain at 1.7 kHz, about 24 dB, is all that shapes it. This is where the search goes next. The two fit scripts failed on their first line when they were moved into the project (an import of ``json`` and ``math`` from ``pathlib``), which this run found and which is fixed.
 
+Third harmonic after the retime: an input-side cubic in the first stage
+-----------------------------------------------------------------------
+
+The benches below split the retimed loop at ff_cold, where the third harmonic is largest, and at ss_hot. Each is a whole-circuit run of ``benches/mechanism/mechanism.toml`` (4,096 codes of the -3 dBFS tone at 562.5 Hz after VALID, extracted core, the circuit of the spectra above, run on 24 December 2026) with one block replaced by an ideal one from ``benches/mechanism/ideal_blocks.spice``. The codes' harmonics are read by ``scripts/mechanism/split_read.py``, which fits the tone and its harmonics by weighted least squares, because 4.5 cycles are too few for the product extractor. Read the same way, the first 4,096 codes of the 8,192-code spectra give -79.5 dBc at ff_cold and -81.3 dBc at ss_hot, and the baseline runs below repeat those records to the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Hypothesis
+     - Bench and figure
+     - Verdict
+   * - OTA2's nonlinearity, which carries the largest swing at ss_hot
+     - ``whole_circuit_ota2_ideal``: OTA2 replaced by a linear amplifier of gain 2,000. Third harmonic -79.7 dBc at ff_cold (baseline -79.5) and -79.2 dBc at ss_hot (baseline -81.3).
+     - Refuted.
+   * - The comparators: kickback into the adder, their input capacitance, their bias lines
+     - ``whole_circuit_quantizer_ideal``: the real adder and threshold ladder feed an ideal comparison sampled by a kit flip-flop at the clock edge, with 50 fF for the comparators' input. Third harmonic -76.9 dBc at ff_cold.
+     - Refuted. The 2.6 dB change is within the spread of a noiseless loop from one record to the next.
+   * - The first stage in the real loop, with its retimed DAC edges
+     - ``whole_circuit`` with x1 saved, fitted by ``scripts/mechanism/stage1_fit.py`` to the linear integrator of the input and the codes, with the DAC's per-pulse charge (a column in \|code\|) fitted as the model carries it. A first-stage third harmonic of -85.7 dBc is left at ff_cold and -88.2 dBc at ss_hot. At ff_cold it lies exactly in antiphase with a u³ term of the input, and at ss_hot in phase with it, so it is an input-side cubic, u - k3 u³, with k3 = +1.68e-3 /V² (compressive) at ff_cold and -1.16e-3 /V² (expansive) at ss_hot. Columns for each code transition and for x1² and x1³ do not remove it.
+     - Confirmed as the remaining cause.
+
+The noiseless loop itself makes a third harmonic of -84 to -89 dBc at these corners with a three-level quantizer at -3 dBFS, which the model carries. The first-stage cubic adds to it. ``scripts/mechanism/model_cubic.py`` runs the noiseless model with the input replaced by u - k3 u³, over ten records from slightly different initial states, on the parameters of the ``make spectrum-model`` run:
+
+=========  ===================  ===================  =====================  ==================
+Corner     Model, k3 = 0        Model with k3        Transistors            Transistors HD3
+           SNDR / HD3           SNDR / HD3           (make spectrum)
+=========  ===================  ===================  =====================  ==================
+ff_cold    83.1-86.7 dB         78.2-80.2 dB         78.05 dB               -78.7 dBc
+           -88.7 to -83.8 dBc   -81.0 to -78.3 dBc
+ss_hot     84.2-87.9 dB         80.8-84.0 dB         80.11 dB               -81.5 dBc
+           -89.5 to -85.2 dBc   -84.4 to -81.0 dBc
+=========  ===================  ===================  =====================  ==================
+
+With k3 the model's third harmonic holds the transistors' at both corners, and its SNDR spread, widened by 0.5 dB, holds ff_cold and misses ss_hot by 0.16 dB. With the other sign of k3 at ss_hot the model reads -93.6 to -89.5 dBc, so the sign read from the phase is the one that matters. k3 is not yet a parameter of ``breve/model.py``, because the ``model`` bench has no short bench that measures it on transistors, and a whole-circuit run of 4,096 codes costs about 70 minutes of one core. Both stay listed in ``signoff/pending``.
+
 DAC level mismatch read from the settling
 -----------------------------------------
 

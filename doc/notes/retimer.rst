@@ -121,7 +121,7 @@ cap, KLU) and run ``/usr/bin/time ngspice -b run.sp``. Other long simulations sh
 machine, and the same deck took between 32.5 and 46.7 s of CPU on the same day, so compare
 CPU seconds only within one batch. Time points and Newton iterations repeat exactly from run
 to run. The figures below come from one batch, two decks at a time, on 24 December 2026
-(schematic). The edge check is the retimer bench at the five corners with the 100 ns cap.
+(the deck as signoff writes it: extracted core, every other block from its schematic). The edge check is the retimer bench at the five corners with the 100 ns cap.
 
 =====================================  ==========  ===========  ==========  =============
 Candidate                              CPU         Time points  Newton      Edges after

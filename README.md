@@ -51,7 +51,7 @@ Each figure comes from one `signoff run signoff/breve_loop.toml` of the design a
 
 The offset row is held at tt, ss_cold and ss_hot only. The mean code at ss_hot reads one code above 0.25 FS, because at the fast-RC corners the loop moves through all three codes and a 128-code mean is good to one code. The `model` bench measures the DAC's charge error per pulse at each corner on the extracted core, at most 0.143 ns·I_unit (+1 pulse at ff_cold), against the plan's budget of 0.5 ns·I_unit. The crossing runs of every cell bench, the first integrator's common-mode margin on schematic and layout, and the simulator settings are given in `doc/notes/corners.rst`.
 
-A whole-circuit transient costs 1.12 s of one core per clock period at tt with the extracted core and the retimed DAC (`signoff sim signoff/breve_loop.toml wake --corner tt` under `/usr/bin/time -v`, 193.9 s for 172.5 clocks, at c1a47f9). Before the retimer it was 0.496 s with the core's identical parallel fingers merged and its shorted dummies dropped (`doc/notes/extraction_cost.rst`), against 0.84 s as Magic writes it. The retimer's first delay line, twelve delay buffers, made it 2.69 s (`doc/notes/retimer.rst`).
+A whole-circuit transient costs 1.12 s of one core per clock period at tt with the extracted core and the retimed DAC (`signoff sim signoff/breve_loop.toml wake --corner tt` under `/usr/bin/time -v`, 193.9 s for 172.5 clocks, at c1a47f9). Before the retimer it was 0.496 s with the core's identical parallel fingers merged and its shorted dummies dropped (`doc/notes/extraction_cost.rst`), against 0.84 s as Magic writes it. The retimer's first delay line, twelve delay buffers, made it 2.69 s (`doc/notes/retimer.rst`). Resetting the delay chain at the falling clock edge (commit 61078b5) brought the tt `wake` deck to 0.89 s per clock against 0.99 s without the reset, two runs of the deck as signoff writes it (extracted core), side by side on a shared machine on 24 December 2026 (`doc/notes/retimer.rst`, Cost of the candidates).
 
 ## Core layout
 

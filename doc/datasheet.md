@@ -200,4 +200,4 @@ Every row of the specification is met at every corner it is held at, including b
 | Model against the transistor spectra | transistor SNDR 0.9 to 4.1 dB below the noiseless model's spread, third harmonic within 3 dB at tt and ff_hot only | The model lacks the third harmonic's mechanism at the cold corners and ss_hot. Listed in `signoff/pending` |
 | Core area | 19,570 um² | The plan budgeted 10,000 um², not a row of the specification. Most of it is gate and resistor area that the noise and offset sizing set |
 
-A whole-circuit transient with the retimed DAC costs 1.12 s of one core per clock at tt with the extracted core (`wake` deck under `/usr/bin/time -v` at c1a47f9), against 0.496 s before the retimer (`doc/notes/retimer.rst`).
+A whole-circuit transient with the retimed DAC costs 1.12 s of one core per clock at tt with the extracted core (`wake` deck under `/usr/bin/time -v` at c1a47f9), against 0.496 s before the retimer (`doc/notes/retimer.rst`). Resetting the delay chain at the falling clock edge (commit 61078b5) brought the tt `wake` deck to 0.89 s per clock against 0.99 s without the reset, two runs of the deck as signoff writes it (extracted core), side by side on a shared machine on 24 December 2026 (`doc/notes/retimer.rst`, Cost of the candidates).
