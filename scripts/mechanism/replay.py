@@ -15,8 +15,16 @@ level = float(os.environ.get("REPLAY_DBFS", "-3"))
 ftone = 562.5
 params = model.LoopParameters.from_dict(json.load(open(MODEL_RUNS / corner / "parameters.json")))
 T = params.period_s
-u = model.sine_input(params, level, N, frequency_hz=ftone)
-codes = model.simulate(params, u, noise=False)["codes"]
+# Codes of the noiseless model, or of a whole-circuit run (REPLAY_CODES_FILE, one code a line)
+# with the sine's phase at its first code (REPLAY_PHASE_DEG)
+phase_deg = float(os.environ.get("REPLAY_PHASE_DEG", "0"))
+if "REPLAY_CODES_FILE" in os.environ:
+    codes = np.loadtxt(os.environ["REPLAY_CODES_FILE"]).astype(int)[:N]
+    if codes.size < N:
+        sys.exit(f"{os.environ['REPLAY_CODES_FILE']}: {codes.size} codes, fewer than {N}")
+else:
+    u = model.sine_input(params, level, N, frequency_hz=ftone)
+    codes = model.simulate(params, u, noise=False)["codes"]
 np.savetxt(run/"codes.txt", codes, fmt="%d")
 amp = params.full_scale_v*10**(level/20)
 
@@ -53,8 +61,8 @@ xbias vdd 0 bias_en bias_enb ib_ota1 ib_ota2 ib_dacref ib_cmph ib_cmpl bias_gen
 rspare_ota2 vdd ib_ota2 900k
 rspare_cmph vdd ib_cmph 900k
 rspare_cmpl vdd ib_cmpl 900k
-vinp inp_src 0 sin(0.9 {amp/2} {ftone} {t0} 0)
-vinn inn_src 0 sin(0.9 {-amp/2} {ftone} {t0} 0)
+vinp inp_src 0 sin(0.9 {amp/2} {ftone} {t0} 0 {phase_deg})
+vinn inn_src 0 sin(0.9 {-amp/2} {ftone} {t0} 0 {phase_deg})
 rsrcp inp_src inp 10k
 rsrcn inn_src inn 10k
 vh hdrv 0 pwl({pwl(h)})
