@@ -170,7 +170,11 @@ ss_hot     84.2-87.9 dB         80.8-84.0 dB         80.11 dB               -81.
            -89.5 to -85.2 dBc   -84.4 to -81.0 dBc
 =========  ===================  ===================  =====================  ==================
 
-With k3 the model's third harmonic holds the transistors' at both corners, and its SNDR spread, widened by 0.5 dB, holds ff_cold and misses ss_hot by 0.16 dB. With the other sign of k3 at ss_hot the model reads -93.6 to -89.5 dBc, so the sign read from the phase is the one that matters. k3 is not yet a parameter of ``breve/model.py``, because the ``model`` bench has no short bench that measures it on transistors, and a whole-circuit run of 4,096 codes costs about 70 minutes of one core. Both stay listed in ``signoff/pending``.
+With k3 the model's third harmonic holds the transistors' at both corners, and its SNDR spread, widened by 0.5 dB, holds ff_cold and misses ss_hot by 0.16 dB. With the other sign of k3 at ss_hot the model reads -93.6 to -89.5 dBc, so the sign read from the phase is the one that matters. The same fit at the other corners (``whole_circuit``, circuit of commit 61078b5 with the retimer reset at the falling edge, 24 December 2026) gives k3 = 1.53e-3 /V² at ss_cold (codes' third harmonic -77.6 dBc on 4,096 codes), 0.40e-3 at tt (-96.0 dBc) and -0.89e-3 at ff_hot (-83.5 dBc). The cubic is largest at the cold corners, as the third harmonic is.
+
+Three more runs locate it in OTA1. With OTA1's bias current raised through an ideal mirror of the bias generator's output (``whole_circuit_ota1_bias``, ``--at ota1_bias_extra=0.5`` and ``1.0``), k3 at ff_cold falls from 1.68e-3 to 0.96e-3 and 0.74e-3 /V², and the codes' third harmonic from -79.5 to -81.2 and -82.8 dBc. At ss_hot doubling the bias takes k3 from -1.16e-3 to -0.50e-3 /V² and the third harmonic from -81.3 to -84.3 dBc. The cubic is therefore OTA1's, and more bias is the direction of the mend. It is not OTA1's static transfer, whose cubic term (``ota1_transfer``) is ten times too small, and replaying the ff_cold run's own codes into the first stage alone (``replay`` with ``REPLAY_CODES_FILE``, ideal edges 3 ns after each clock, or the real retimer with ``REPLAY_RETIMER=1``) leaves -89.3 and -90.3 dBc at a phase of -45 degrees, not the loop's -92 degrees. What the closed loop adds to OTA1's response is not yet reproduced by a first-stage bench. A run of the ff_cold baseline with ``-D reltol=1e-4``, to check that the cubic is not the simulator's, did not finish within the bench's 120 minutes and gave no figure.
+
+k3 is not yet a parameter of ``breve/model.py``, because the ``model`` bench has no short bench that measures it on transistors, and a whole-circuit run of 4,096 codes costs about 70 minutes of one core. Both stay listed in ``signoff/pending``.
 
 DAC level mismatch read from the settling
 -----------------------------------------

@@ -29,7 +29,11 @@ np.savetxt(run/"codes.txt", codes, fmt="%d")
 amp = params.full_scale_v*10**(level/20)
 
 t0 = 20e-6       # first decision
-tl = 3e-9        # latch delay
+# With REPLAY_RETIMER=1 the codes change 1 ns after a 512 kHz clock and the DAC follows the
+# real retimer's flip-flops, as in the loop; otherwise the DAC's controls are ideal edges
+# 3 ns after each clock
+retimed = os.environ.get("REPLAY_RETIMER") == "1"
+tl = 1e-9 if retimed else 3e-9   # latch delay
 edge = 0.2e-9
 def pwl(values):
     pts = [(0.0, values[0])]
@@ -49,6 +53,8 @@ deck = f"""replay of model codes into the first integrator
 .include {ROOT}/spice/integrator1.spice
 .include {ROOT}/spice/integrator2.spice
 .include {ROOT}/spice/dac.spice
+{'.include ' + os.environ['PDK_ROOT'] + '/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice' if retimed else ''}
+{'.include ' + str(ROOT) + '/spice/retimer.spice' if retimed else ''}
 vsupply vdd 0 {vdd}
 vref_source vref_src 0 0.9
 rref vref_src vref 100
@@ -74,7 +80,9 @@ rhb hbdrv hb 500
 rl ldrv l 500
 rlb lbdrv lb 500
 xint1 vdd 0 bias_en bias_enb hold holdb ib_ota1 vref inp inn sump sumn x1p x1n vgp vcp vcn refd ip in integrator1
-xdac vdd 0 bias_en bias_enb ib_dacref vref h hb l lb sump sumn vgp vcp vcn refd ip in dac
+{'xretimer vdd 0 clkg h l hr hrb lr lrb dac_retimer' if retimed else ''}
+{'vclock clkg 0 pulse(0 ' + str(vdd) + ' ' + str(t0 % T) + ' 0.3n 0.3n ' + str(T/2 - 0.3e-9) + ' ' + str(T) + ')' if retimed else ''}
+xdac vdd 0 bias_en bias_enb ib_dacref vref {'hr hrb lr lrb' if retimed else 'h hb l lb'} sump sumn vgp vcp vcn refd ip in dac
 xr2p x1p vref 0 second_resistor
 xr2n x1n vref 0 second_resistor
 xadder 0 vref x1p x1n vref vref yp yn adder
