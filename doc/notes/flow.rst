@@ -137,5 +137,11 @@ it and CI took 1,972 s. The flow was then given eight threads, and Magic's deck 
 KLayout deck. In CI at commit 4dc9268 that was slower, 2,059 s in all: the eight threads
 competed with the agreement bench's runs, which took 1,127 s at tt against 730 s before, and
 the sequencer's flow took 240 s against 60 s. The flow is back on four threads, with Magic's deck still beside the
-KLayout deck. Starting the flow at the beginning of the run, or fewer cells, is the next thing
-to try, and CI stays above its 30-minute aim until then.
+KLayout deck.
+
+signoff starts a configuration's benches in the order of its rows, and the decimator's rows
+came after every locked row. The flow now has a configuration of its own,
+``signoff/decimator_flow.toml``, and ``make test`` runs pytest and every configuration side
+by side, so the routing starts with the macro's corner benches. In CI at commit f2dbd48
+(24 December 2026) the macro's benches took 1,154 s, every configuration ended in SIGNOFF
+PASS, and the whole of ``.ci/run`` took 1,524 s on 8 cores, inside the 30-minute aim.
