@@ -34,6 +34,14 @@ t0 = 20e-6       # first decision
 # 3 ns after each clock
 retimed = os.environ.get("REPLAY_RETIMER") == "1"
 tl = 1e-9 if retimed else 3e-9   # latch delay
+if retimed:
+    retimer_includes = (f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
+                        f".include {ROOT}/spice/retimer.spice")
+    retimer = (f"xretimer vdd 0 clkg h l hr hrb lr lrb dac_retimer\n"
+               f"vclock clkg 0 pulse(0 {vdd} {t0 % T} 0.3n 0.3n {T/2 - 0.3e-9} {T})")
+    controls = "hr hrb lr lrb"
+else:
+    retimer_includes, retimer, controls = "", "", "h hb l lb"
 edge = 0.2e-9
 def pwl(values):
     pts = [(0.0, values[0])]
@@ -53,8 +61,7 @@ deck = f"""replay of model codes into the first integrator
 .include {ROOT}/spice/integrator1.spice
 .include {ROOT}/spice/integrator2.spice
 .include {ROOT}/spice/dac.spice
-{'.include ' + os.environ['PDK_ROOT'] + '/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice' if retimed else ''}
-{'.include ' + str(ROOT) + '/spice/retimer.spice' if retimed else ''}
+{retimer_includes}
 vsupply vdd 0 {vdd}
 vref_source vref_src 0 0.9
 rref vref_src vref 100
@@ -80,9 +87,8 @@ rhb hbdrv hb 500
 rl ldrv l 500
 rlb lbdrv lb 500
 xint1 vdd 0 bias_en bias_enb hold holdb ib_ota1 vref inp inn sump sumn x1p x1n vgp vcp vcn refd ip in integrator1
-{'xretimer vdd 0 clkg h l hr hrb lr lrb dac_retimer' if retimed else ''}
-{'vclock clkg 0 pulse(0 ' + str(vdd) + ' ' + str(t0 % T) + ' 0.3n 0.3n ' + str(T/2 - 0.3e-9) + ' ' + str(T) + ')' if retimed else ''}
-xdac vdd 0 bias_en bias_enb ib_dacref vref {'hr hrb lr lrb' if retimed else 'h hb l lb'} sump sumn vgp vcp vcn refd ip in dac
+{retimer}
+xdac vdd 0 bias_en bias_enb ib_dacref vref {controls} sump sumn vgp vcp vcn refd ip in dac
 xr2p x1p vref 0 second_resistor
 xr2n x1n vref 0 second_resistor
 xadder 0 vref x1p x1n vref vref yp yn adder

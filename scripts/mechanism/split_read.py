@@ -16,7 +16,7 @@ import numpy as np
 from scipy.signal import windows
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from breve.extract import read_codes, transient_codes  # noqa: E402
+from breve.extract import _fit, read_codes, transient_codes  # noqa: E402
 
 FCLK = 512e3
 TONE_HZ = 562.5
@@ -25,20 +25,15 @@ VDD = {"tt": 1.8, "ss_cold": 1.62, "ff_cold": 1.98, "ss_hot": 1.62, "ff_hot": 1.
 
 def harmonics(codes, tone_hz=TONE_HZ, fclk=FCLK):
     n = codes.size
-    t = np.arange(n) / fclk
-    columns = [np.ones(n)]
-    for order in (1, 2, 3):
-        columns += [np.cos(2 * math.pi * order * tone_hz * t), np.sin(2 * math.pi * order * tone_hz * t)]
-    basis = np.column_stack(columns)
     weight = windows.kaiser(n, 12.0, sym=False) ** 2
-    gram = basis.T @ (weight[:, None] * basis)
-    c = np.linalg.solve(gram, basis.T @ (weight * codes))
+    bins = [order * tone_hz / fclk * n for order in (1, 2, 3)]
+    basis, _, c = _fit(codes, weight, bins)
     amplitude = [math.hypot(c[1 + 2 * k], c[2 + 2 * k]) for k in range(3)]
 
     # In-band noise of the residual, from above the DC lobe to the band edge, scaled to the
     # whole band
-    residual = (codes - basis @ c) * windows.kaiser(n, 12.0, sym=False)
-    power = np.abs(np.fft.rfft(residual)) ** 2 * 2 / (n * np.sum(windows.kaiser(n, 12.0, sym=False) ** 2))
+    residual = (codes - basis @ c) * np.sqrt(weight)
+    power = np.abs(np.fft.rfft(residual)) ** 2 * 2 / (n * np.sum(weight))
     edge = int(2e3 / fclk * n)
     noise = np.sum(power[4:edge + 1]) * edge / (edge - 3)
     return (20 * math.log10(amplitude[0]), 20 * math.log10(amplitude[1] / amplitude[0]),

@@ -41,8 +41,11 @@ s = edges[:N]; Te = np.diff(edges[:N+1])
 uin = amp*(np.cos(w*s) - np.cos(w*(s+Te)))/(w*Te)
 d = codes.astype(float); dp = np.r_[d[0], d[:-1]]
 xprev = np.r_[xs[0], xs[:-1]]; ph = w*(s + Te)
+def linear_columns():
+    return {"U": np.cumsum(uin), "D": np.cumsum(d), "Dp": np.cumsum(dp), "X": np.cumsum(xprev),
+            "one": np.ones(N), "u": uin, "d": d, "dp": dp}
 def fit(with_timing):
-    cols = {"U": np.cumsum(uin), "D": np.cumsum(d), "Dp": np.cumsum(dp), "X": np.cumsum(xprev), "one": np.ones(N), "u": uin, "d": d, "dp": dp}
+    cols = linear_columns()
     if with_timing:
         mH = np.nanmean(tH[dH != 0]); mL = np.nanmean(tL[dL != 0])
         cols["TH"] = np.cumsum(dH*np.where(dH != 0, 0.5*(tH+tHb) - mH, 0))
@@ -68,8 +71,8 @@ fit(False); fit(True)
 # model carries it. What is left at the third harmonic is compared with an input error
 # -k3 u^3: k3 > 0 compresses the input, k3 < 0 expands it.
 def fit_cubic():
-    cols = {"U": np.cumsum(uin), "D": np.cumsum(d), "Dp": np.cumsum(dp), "X": np.cumsum(xprev),
-            "one": np.ones(N), "u": uin, "d": d, "dp": dp, "A": np.cumsum(np.abs(d)).astype(float)}
+    cols = linear_columns()
+    cols["A"] = np.cumsum(np.abs(d)).astype(float)
     harmonic = dict(cols)
     for k in (2, 3):
         harmonic[f"s{k}"] = np.sin(k*ph); harmonic[f"c{k}"] = np.cos(k*ph)
